@@ -1,0 +1,6 @@
+"""Subris: sizing of current-input filtering front ends on SKY130 thick-oxide devices."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
