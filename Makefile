@@ -1,0 +1,60 @@
+# Subris flow for the reference target. `make` is the main job, `make check` the test command.
+
+TARGET ?= targets/reference.toml
+BUILD := build
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SUBRIS := $(PYTHON) -m subris.cli --build $(BUILD)
+SIGNOFF_CONFIG := signoff/filtering_tia.toml
+CELL := fb_ota
+
+# each stage prints its wall time
+STAGE = @start=$$(date +%s); echo "== stage $(1)"; $(2) && echo "== stage $(1): $$(( $$(date +%s) - start )) s"
+
+.PHONY: all check env tables size netlist check-op layout test signoff pending clean
+
+all: layout signoff pending
+
+check: layout test signoff pending
+
+env: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+tables: $(BUILD)/tables/.done
+$(BUILD)/tables/.done: $(VENV)/.installed $(wildcard subris/gmid/*.py subris/gmid/templates/*.j2) subris/spice.py
+	$(call STAGE,tables,$(SUBRIS) tables)
+	touch $@
+
+size: $(BUILD)/design.json
+$(BUILD)/design.json: $(BUILD)/tables/.done $(TARGET) $(wildcard subris/sizing/*.py) subris/target.py
+	$(call STAGE,sizing,$(SUBRIS) size --target $(TARGET))
+
+netlist: $(BUILD)/netlist/$(CELL).spice
+$(BUILD)/netlist/$(CELL).spice: $(BUILD)/design.json $(wildcard subris/netlist/*.py subris/netlist/templates/*.j2) subris/sizing/multiplicity.py
+	$(call STAGE,netlist,$(SUBRIS) netlist)
+
+check-op: $(BUILD)/sizing/ota_check.json
+$(BUILD)/sizing/ota_check.json: $(BUILD)/netlist/$(CELL).spice subris/sizing/check.py subris/sizing/templates/ota_check.spice.j2
+	$(call STAGE,schematic characterisation,$(SUBRIS) check-op)
+
+layout: $(BUILD)/gds/$(CELL).gds
+$(BUILD)/gds/$(CELL).gds: $(BUILD)/sizing/ota_check.json $(wildcard subris/layout/*.py)
+	$(call STAGE,layout,$(SUBRIS) layout)
+
+test: $(VENV)/.installed
+	$(call STAGE,pytest,$(PYTHON) -m pytest -q -rxX)
+
+signoff: $(BUILD)/gds/$(CELL).gds
+	$(call STAGE,sign-off,signoff run $(SIGNOFF_CONFIG))
+
+pending:
+	@echo "== signoff/pending: open items"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

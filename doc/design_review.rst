@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan of the filtering TIA was reviewed before design work, by reviewers
+who had only the specification and the plan, working concrete cases through it
+(headroom, range, stability and start-up at the worst corner). The table keeps
+each fault that they showed, how the plan was fixed, and the test or run that
+covers it now. "Not built yet" means that the covering test does not exist, and
+the pending row named in the last column stays in ``signoff/pending`` until it
+does.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Bare network at tt with an ideal 14 mS OTA and 3 pF at X: beta is
+       about 50 near 30 MHz, and a two-pole op-amp of 20 to 35 MHz GBW leaves
+       closed-loop poles in the right half plane (+16.6 +/- j80.8 MHz).
+     - serious
+     - Damping resistor Rd in series with the coupling C2, chosen with the
+       op-amp from the closed-loop poles of the full model. C1, C2 and R2 are
+       re-solved with Rd.
+     - Not built yet (``subris:review:dr1``, ``filtering_tia:spec:phase_margin_dm``,
+       ``filtering_tia:spec:phase_margin_cm``).
+   * - DR2
+     - R1 is lowest at ff with low R, so the least gm rises to about 13.9 mS
+       with Rd, and a 25 % gm margin on a constant-gm bias costs 1.57 to
+       1.74 mA against 1.5 mA. A plain PMOS diode reference at 0.85 V against
+       2.7 V on the OTA device adds 1.7 to 1.8 times the mirror current.
+     - serious
+     - OTA at or below 0.3 uA/um with L of at least 1 um, a replica reference
+       for the PMOS mirror, a 5 % gm margin and a per-corner current table.
+     - Partly. ``tests/test_sizing.py`` holds the OTA's per-corner current for
+       both halves at or below its 1.10 mA share, with a case just past it
+       that must fail. The block's 1.5 mA total is not tested, because the
+       op-amp and bias are not sized (``subris:review:dr2``).
+   * - DR3
+     - An OTA half at 0.5 uA/um and L = 0.5 um has go = 0.4 mS at P and
+       1.2 pF at N, which gives a zero ratio of 9.72 where an ideal cell
+       gives 10.95.
+     - serious
+     - Full model with go, the capacitance at N and X, the level-shift
+       divider, Rd, Riso, RDC and a two-pole op-amp. Sizing reports go, the
+       capacitance at N and the level-shift loss per corner for it.
+     - Not built yet (``subris:review:dr3``). Sizing already writes the
+       figures the full model needs into ``build/design.json``.
+   * - DR4
+     - At 800 kHz and 125 C the input pair is flicker-limited. A pair sized
+       from gm alone reads 53 nV/rtHz per device, about 11.5 pA/rtHz at the
+       input.
+     - serious
+     - Templated .noise sweeps in the tables stage, and the pair sized by
+       gate area.
+     - Not built yet (``subris:tables:noise``, ``subris:review:dr4``).
+   * - DR5
+     - The op-amp output is the outp net itself, so the loop-gain probe has
+       nowhere to go in the extracted netlist.
+     - serious
+     - A small res_high_po Riso between each output stage and its pin, with
+       both nets labelled, and a command bench that breaks the loop there.
+     - Not built yet (``subris:review:dr5``, ``subris:bench:loopgain``).
+   * - DR6
+     - A datasheet built from sign-off's values cannot be a rebuilt view of
+       the same run without running sign-off twice.
+     - serious
+     - ``make check`` runs sign-off exactly once, then regenerates the
+       datasheet and compares it with the committed one.
+     - Partly. CI runs ``signoff run`` once and prints each stage's time.
+       The datasheet comparison is not built (``subris:review:dr6``).
+   * - DR7
+     - A bias-mirror fault planted in sizing is undone by sizing's own
+       checks.
+     - minor
+     - Cut the ratio in the one helper that turns mirror ratios into device
+       multiplicities (``subris.sizing.multiplicity``), after sizing.
+     - The helper exists and both the netlist and the layout writers call
+       it. The fault itself is not planted (``subris:fault:ota_bias_tenth``).
+   * - DR8
+     - The codes' -3 dB frequencies run from 0.95 to 3.38 MHz over the
+       corners, so a narrow trim-search window voids most measures.
+     - minor
+     - Measure 100 kHz and 0.8 to 4 MHz, list the per-code measures in
+       may_fail, and rank a code outside the window by its side.
+     - Not built yet (``subris:bench:ac``).
+   * - DR9
+     - At ss and 125 C the RC product is 1.363, which needs k = 0.734,
+       below the planned 0.74.
+     - minor
+     - k from 0.70 to 1.40 with a step of at most 6.7 %.
+     - Not built yet (``subris:sizing:banks``, ``subris:bench:ac``).
+   * - DR10
+     - Area was counted at mid-code and without the level-shift capacitors.
+     - minor
+     - Area counted at full code with every capacitor.
+     - Not built yet (``filtering_tia`` has no layout). The OTA cell's own
+       area is read from sign-off's ``fb_ota.area_um2``.
+
+Second review
+-------------
+
+Two cases came from a second reading of the plan. Nothing was simulated for
+them, because the op-amp they concern is not designed yet. Both hold for the
+plan as written, so each rule below is part of the op-amp's description and
+each case stays pending until its bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the design
+     - Covered by
+   * - R2.1
+     - The supply ramps from 0 V with the outputs at 0 V. R1 is the only DC
+       path to X, so the NMOS input pair stays off, the first-stage loads
+       hold the second stages off, and the outputs stay at vss with a healthy
+       bias. Every bench starts from an operating point, which can be the
+       good one.
+     - serious
+     - The op-amp gets a start-up path that lifts X until the input pair
+       conducts. A bench ramps the whole block's supply, slow and fast, at
+       every corner, and checks the output common mode and the supply
+       current.
+     - Not built yet (``subris:bench:startup:block_ramp``).
+   * - R2.2
+     - The CMFB senses the outputs before Riso, so breaking the loop at Riso
+       leaves the CMFB loop closed and the common-mode margin describes only
+       the external path. The differential row misses the R1 path in the
+       same way if R1 is taken from the op-amp output while C2 is taken from
+       the pin.
+     - serious
+     - R1, the C2 coupling and the CMFB sense resistors all connect on the
+       pin side of Riso. A common-mode step transient must settle.
+     - Not built yet (``subris:bench:loopgain:cm_step``).

@@ -1,0 +1,68 @@
+"""Command line: subris tables | size | netlist | check-op | layout."""
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from subris import BUILD
+
+
+def _tables(args):
+    from subris.gmid import sweep
+    sweep.build(out=Path(args.build) / "tables", runs_root=Path(args.build) / "runs" / "tables")
+
+
+def _size(args):
+    from subris.sizing import design, ota
+    result = design.size(args.target, Path(args.build) / "design.json", Path(args.build) / "tables",
+                         Path(args.build) / "runs" / "sizing")
+    print(ota.table(result))
+
+
+def _netlist(args):
+    from subris.netlist import writer
+    for path in writer.write(Path(args.build) / "design.json", Path(args.build) / "netlist"):
+        print(f"wrote {path}")
+
+
+def _check_op(args):
+    from subris.sizing import check
+    build = Path(args.build)
+    design = json.loads((build / "design.json").read_text())
+    simulated = check.run(build / "design.json", build / "netlist" / f"{design['ota']['cell']}.spice",
+                          build / "runs" / "ota_check")
+    errors = check.compare(design, simulated)
+    out = build / "sizing" / "ota_check.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"simulated": simulated, "errors": errors}, indent=1, sort_keys=True) + "\n")
+    print(check.table(errors))
+
+
+def _layout(args):
+    from subris.layout.__main__ import main as layout_main
+    return layout_main(["--design", str(Path(args.build) / "design.json"), "--out", str(args.build)])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="subris")
+    parser.add_argument("--build", default=str(BUILD))
+    sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("tables")
+    size = sub.add_parser("size")
+    size.add_argument("--target", default="targets/reference.toml")
+    sub.add_parser("netlist")
+    sub.add_parser("check-op")
+    sub.add_parser("layout")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    handler = {"tables": _tables, "size": _size, "netlist": _netlist, "check-op": _check_op,
+               "layout": _layout}[args.command]
+    status = handler(args) or 0
+    print(f"subris {args.command}: {time.monotonic() - started:.0f} s")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+"""Process and temperature corners of the tables and of sizing."""
+
+from dataclasses import dataclass
+
+RESCAP = {"tt": "typical", "ss": "high", "ff": "low"}
+PROCESSES = ("tt", "ss", "ff")
+TEMPS = (-40, 27, 125)
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: int
+
+    @property
+    def name(self):
+        label = "m40c" if self.temp < 0 else f"{self.temp}c"
+        return f"{self.process}_{label}"
+
+    @property
+    def rescap(self):
+        return RESCAP[self.process]
+
+
+TABLE_CORNERS = tuple(Corner(p, t) for p in PROCESSES for t in TEMPS)

@@ -1,0 +1,126 @@
+"""build/design.json for a target: passives, OTA sizing and its operating-point check."""
+
+import json
+import math
+from pathlib import Path
+
+from subris import spice, target
+from subris.netlist import writer
+from subris.sizing import ota as ota_sizing
+from subris.sizing import passives
+from subris.sizing.corners import TABLE_CORNERS
+
+NOMINAL = "tt_27c"
+# lowest density the current bisection starts from
+DENSITY_FLOOR = 1e-9
+
+
+def _level_shift(ota_target, mim):
+    """The largest level-shift capacitor that the area allows: gm only grows with it."""
+    units = math.floor(ota_target["max_cls_f"] / mim[NOMINAL])
+    if units < 1:
+        raise ota_sizing.SizingError("the level-shift bound is below one MIM unit")
+
+    def cls_of(width, l_um, tabs):
+        return units, {name: units * value for name, value in mim.items()}
+
+    return cls_of
+
+
+def _pfet_diode(table, l_um, current_density, vdd):
+    """VSG of a diode-connected PMOS carrying the given density."""
+    low, high = 0.05, vdd - 0.05
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if table.at_vgs(l_um, middle, vds=middle)["id_w"] < current_density:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, row, vdd):
+    """Reference current that sets the halves' current, through the replica loop."""
+    nfet, pfet = tabs[("nfet", corner)], tabs[("pfet", corner)]
+    width_ref = reference_fingers * finger_w
+    width_mirror = loop["n_ratio"] * width_ref
+    width_diode = loop["p_fingers"] * finger_w
+    width_out = loop["p_ratio"] * width_diode
+    replica = row["i_half_a"] / row["ratio"]
+    vsg = 1.0
+    for _ in range(8):
+        mirrored = width_mirror * nfet.at_vgs(l_um, row["vgs_n"], vds=vdd - vsg)["id_w"]
+        vsg = _pfet_diode(pfet, l_um, mirrored / width_diode, vdd)
+    iref = width_out * pfet.at_vgs(l_um, vsg, vds=row["vsg_p"])["id_w"]
+    return {"replica_a": replica, "iref_a": iref, "mirror_ratio": row["i_half_a"] / iref,
+            "loop_a": replica + mirrored + iref}
+
+
+def size(target_path, out_path, tables_root, runs_root):
+    data = target.load(target_path)
+    network, ota_target = data["network"], data["ota"]
+    vdd = data["target"]["vdd"]
+    runs_root = Path(runs_root)
+
+    units = passives.units(TABLE_CORNERS, ota_target["res_w_um"], ota_target["res_segment_l_um"],
+                           ota_target["mim_unit_um"], runs_root / "passives")
+    r1 = {name: network["r1_ohm"] * u["r1_unit_ohm"] / units[NOMINAL]["r1_unit_ohm"] for name, u in units.items()}
+    mim = {name: u["mim_f"] for name, u in units.items()}
+    res = {name: u["res_ohm"] for name, u in units.items()}
+    targets = ota_sizing.gm_targets(network, ota_target, r1)
+
+    tabs = ota_sizing.tables(tables_root)
+    lengths = [l for l in tabs[("nfet", NOMINAL)].lengths if l >= ota_target["min_l_um"]]
+    unit = ota_target["unit_fingers"]
+    reference = ota_target["reference_fingers"]
+    most = int(ota_target["max_width_um"] // ota_target["finger_w_um"])
+    fingers_choices = [f for f in range(unit, most + 1, unit) if f % reference == 0]
+    chosen, rows, tried = ota_sizing.solve(targets, ota_target, vdd, tabs, lengths, fingers_choices,
+                                           DENSITY_FLOOR, _level_shift(ota_target, mim))
+
+    l_um, fingers = chosen["l_um"], chosen["fingers"]
+    loop = {"n_ratio": 1, "p_fingers": reference, "p_ratio": 1}
+    for name, row in rows.items():
+        row["r1_ohm"] = r1[name]
+        row["ratio"] = fingers / reference
+        row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference, row, vdd))
+        del row["ratio"]
+
+    cls_f = {name: chosen["cls_units"] * value for name, value in mim.items()}
+    c2 = {name: network["c2_f"] * value / mim[NOMINAL] for name, value in mim.items()}
+    rdc_segments = math.ceil(max(1 / (2 * math.pi * ota_target["rdc_doublet_max_hz"] * res[n] * c2[n]) for n in res))
+    rb_segments = math.ceil(max(ota_target["rb_min_omega_rc"] / (2 * math.pi * data["target"]["if_hz"] * res[n] * cls_f[n])
+                                for n in res))
+    for name, row in rows.items():
+        row["rdc_ohm"] = rdc_segments * res[name]
+        row["rdc_doublet_hz"] = 1 / (2 * math.pi * row["rdc_ohm"] * c2[name])
+        row["rb_ohm"] = rb_segments * res[name]
+        row["cls_f"] = cls_f[name]
+
+    design = {
+        "generator": "subris size",
+        "target": data["target"],
+        "network": network,
+        "ota": {
+            "cell": ota_target["cell"],
+            "l_um": l_um,
+            "finger_w_um": ota_target["finger_w_um"],
+            "unit_fingers": unit,
+            "mirror": {"ratio": fingers / reference, "reference_fingers": reference},
+            "loop": loop,
+            "rdc": {"w_um": ota_target["res_w_um"], "segment_l_um": ota_target["res_segment_l_um"],
+                    "segments": rdc_segments},
+            "rb": {"w_um": ota_target["res_w_um"], "segment_l_um": ota_target["res_segment_l_um"],
+                   "segments": rb_segments},
+            "cls": {"unit_um": ota_target["mim_unit_um"], "units": chosen["cls_units"]},
+            "cc": {"unit_um": ota_target["mim_unit_um"], "units": ota_target["cc_units"]},
+            "vdd": vdd,
+            "corners": rows,
+            "budget": ota_sizing.budget_check(rows, ota_target["current_budget_a"]),
+            "candidates": tried,
+        },
+    }
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
+    return design

@@ -1,0 +1,31 @@
+"""Listed misses: failing cases that stay in and are printed, without failing the run."""
+
+from pathlib import Path
+
+import pytest
+
+MISSES = Path(__file__).resolve().parent / "misses.txt"
+
+
+def _misses():
+    listed = {}
+    for number, line in enumerate(MISSES.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        test_id, separator, reason = line.partition("  ")
+        if not separator or not reason.strip():
+            raise pytest.UsageError(f"{MISSES}:{number}: a miss needs a test id and a reason")
+        listed[test_id.strip()] = reason.strip()
+    return listed
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = _misses()
+    collected = {item.nodeid for item in items}
+    files = {item.nodeid.split("::")[0] for item in items}
+    stale = [t for t in listed if t.split("::")[0] in files and t not in collected]
+    if stale:
+        raise pytest.UsageError(f"listed misses that no longer exist: {', '.join(stale)}")
+    for item in items:
+        if item.nodeid in listed:
+            item.add_marker(pytest.mark.xfail(reason=f"listed miss: {listed[item.nodeid]}", strict=False))

@@ -1,0 +1,167 @@
+"""OTA sizing: targets, worst-corner picks, the current budget and the op check."""
+
+import json
+import math
+
+import pytest
+
+from subris import BUILD, target
+from subris.sizing import ota
+from subris.sizing.multiplicity import MultiplicityError, ota_devices
+
+OTA_BUDGET_A = 1.10e-3
+
+
+def _built(name):
+    path = BUILD / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make check-op` first")
+    return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="module")
+def design():
+    return _built("design.json")
+
+
+@pytest.fixture(scope="module")
+def op_check():
+    return _built("sizing/ota_check.json")
+
+
+# gm targets
+
+def test_gm_target_at_the_plan_corner_is_the_margin_times_least_gm():
+    network = {"least_gm_s": 13.9e-3, "least_gm_r1_ohm": 8020.0}
+    targets = ota.gm_targets(network, {"gm_margin": 1.05}, {"ff_125c": 8020.0, "tt_27c": 8880.0})
+    assert targets["ff_125c"] == pytest.approx(14.595e-3, rel=1e-6)
+    assert targets["tt_27c"] == pytest.approx(14.595e-3 * 8020 / 8880, rel=1e-6)
+
+
+# worst corner
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_picks_the_greater_in_either_order(order):
+    values = {"a": 1.0e-3, "b": 1.2e-3}
+    rows = {name: {"i_total_a": values[name]} for name in order}
+    assert ota.worst(rows, "i_total_a") == ("b", 1.2e-3)
+
+
+@pytest.mark.parametrize("rows", [{}, {"a": {"i_total_a": math.nan}}, {"a": {"i_total_a": "1 mA"}}])
+def test_worst_refuses_empty_or_garbled_rows(rows):
+    with pytest.raises(ota.SizingError):
+        ota.worst(rows, "i_total_a")
+
+
+def test_worst_refuses_a_missing_figure():
+    with pytest.raises(KeyError):
+        ota.worst({"a": {"gm_s": 1.0}}, "i_total_a")
+
+
+# budget
+
+def test_budget_just_under_meets_and_just_past_fails():
+    assert ota.budget_check({"x": {"i_total_a": 1.0999e-3}}, OTA_BUDGET_A)["meets"]
+    assert not ota.budget_check({"x": {"i_total_a": 1.1001e-3}}, OTA_BUDGET_A)["meets"]
+
+
+def test_sized_budget_record_is_consistent(design):
+    budget = design["ota"]["budget"]
+    rows = design["ota"]["corners"]
+    assert budget["i_total_a"] == max(row["i_total_a"] for row in rows.values())
+    assert budget["budget_a"] == OTA_BUDGET_A
+    assert budget["meets"] == (budget["i_total_a"] <= OTA_BUDGET_A)
+
+
+def test_ota_current_for_both_halves_within_budget_at_every_corner(design):
+    worst = max(design["ota"]["corners"].items(), key=lambda item: item[1]["i_total_a"])
+    assert worst[1]["i_total_a"] <= OTA_BUDGET_A, (
+        f"{worst[0]}: {worst[1]['i_total_a'] * 1e3:.3f} mA for both halves")
+
+
+# sized design
+
+def test_every_corner_meets_its_gm_target_within_density_and_length(design):
+    sized = design["ota"]
+    assert sized["l_um"] >= 1.0
+    assert len(sized["corners"]) == 9
+    for name, row in sized["corners"].items():
+        assert row["gm_s"] >= row["gm_target_s"] * (1 - 1e-6), name
+        assert row["density_a_per_um"] <= 0.3e-6 * (1 + 1e-9), name
+
+
+def test_rdc_doublet_below_20_khz_at_every_corner(design):
+    for name, row in design["ota"]["corners"].items():
+        assert row["rdc_doublet_hz"] <= 20e3, name
+
+
+# operating point against the tables
+
+@pytest.mark.parametrize("figure, tolerance", [
+    ("i_half", 0.02), ("gmn", 0.02), ("gmp", 0.02), ("go", 0.05), ("vgs_n", 0.02),
+    ("mirror_ratio", 0.02), ("replica_ratio", 0.01),
+])
+def test_simulated_operating_point_matches_the_tables(op_check, figure, tolerance):
+    assert len(op_check["errors"]) == 9
+    for name, errors in op_check["errors"].items():
+        assert abs(errors[figure]) <= tolerance, f"{name}: {figure} off by {errors[figure]:.2%}"
+
+
+# multiplicity helper
+
+def _ota(**changes):
+    base = {"finger_w_um": 10.0, "l_um": 1.0, "unit_fingers": 10,
+            "mirror": {"ratio": 120, "reference_fingers": 2},
+            "loop": {"n_ratio": 1, "p_fingers": 2, "p_ratio": 1},
+            "rdc": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 27},
+            "rb": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 14},
+            "cls": {"unit_um": 20.0, "units": 24}, "cc": {"unit_um": 20.0, "units": 2}}
+    base.update(changes)
+    return base
+
+
+def test_main_devices_carry_ratio_times_the_reference_fingers():
+    devices = {d["name"]: d for d in ota_devices(_ota())}
+    assert devices["MP_p"]["m"] == 240 and devices["MPD"]["m"] == 2
+    assert devices["MN_n"]["m"] == 240 and devices["MND"]["m"] == 2
+    assert devices["CLS_p"]["top"] == "gp_p" and devices["CLS_p"]["m"] == 24
+
+
+@pytest.mark.parametrize("changes", [
+    {"mirror": {"ratio": 120.5, "reference_fingers": 2}},
+    {"mirror": {"ratio": 121, "reference_fingers": 2}},
+    {"rdc": {"w_um": 0.5, "segment_l_um": 50.0, "segments": 27}},
+    {"cls": {"unit_um": 20.0, "units": 0}},
+])
+def test_multiplicity_refuses_fractions_odd_units_and_unknown_widths(changes):
+    with pytest.raises(MultiplicityError):
+        ota_devices(_ota(**changes))
+
+
+# target files
+
+def test_reference_target_reads():
+    assert target.load("targets/reference.toml")["ota"]["cell"] == "fb_ota"
+
+
+@pytest.mark.parametrize("text", [
+    "[target]\nname = 'x'\n",
+    "not toml at all [",
+])
+def test_garbled_or_short_target_fails(tmp_path, text):
+    path = tmp_path / "t.toml"
+    path.write_text(text)
+    with pytest.raises(target.TargetError):
+        target.load(path)
+
+
+def test_missing_target_fails(tmp_path):
+    with pytest.raises(target.TargetError):
+        target.load(tmp_path / "none.toml")
+
+
+def test_negative_bound_fails():
+    data = target.load("targets/reference.toml")
+    data["ota"]["max_density_a_per_um"] = -1.0
+    with pytest.raises(target.TargetError):
+        target.check(data)
