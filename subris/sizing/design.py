@@ -101,6 +101,9 @@ def size(target_path, out_path, tables_root, runs_root):
         "generator": "subris size",
         "target": data["target"],
         "network": network,
+        "passives": {"res_unit": {"w_um": ota_target["res_w_um"], "l_um": ota_target["res_segment_l_um"]},
+                     "r1_unit": passives.R1_UNIT,
+                     "mim_unit_um": ota_target["mim_unit_um"], "corners": units},
         "ota": {
             "cell": ota_target["cell"],
             "l_um": l_um,

@@ -5,6 +5,8 @@ from subris.sizing.multiplicity import MIM, RES
 
 # a 1 V ac source at this frequency reads a MIM unit as a susceptance
 PROBE_HZ = 1e6
+# R1 is not drawn yet; a 1.41 um segment stands in for its corner spread
+R1_UNIT = {"w_um": 1.41, "l_um": 20.0}
 
 
 def deck(corner, res_w_um, res_l_um, r1_w_um, r1_l_um, mim_unit_um):
@@ -30,9 +32,10 @@ print mim_f
 """
 
 
-def units(corners, res_w_um, res_l_um, mim_unit_um, root, r1_w_um=1.41, r1_l_um=20.0):
+def units(corners, res_w_um, res_l_um, mim_unit_um, root):
     """Unit resistor, R1 unit and MIM unit at every corner."""
-    runs = [spice.Run(f"passives_{c.name}", deck(c, res_w_um, res_l_um, r1_w_um, r1_l_um, mim_unit_um))
+    runs = [spice.Run(f"passives_{c.name}",
+                      deck(c, res_w_um, res_l_um, R1_UNIT["w_um"], R1_UNIT["l_um"], mim_unit_um))
             for c in corners]
     values = {}
     for corner, run in zip(corners, spice.run_all(runs, root)):
