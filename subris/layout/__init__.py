@@ -1,0 +1,1 @@
+"""Magic layouts of the project's cells."""

@@ -1,0 +1,159 @@
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from subris.layout import __main__ as cli
+from subris.layout import mos
+from subris.layout.fb_ota import Builder, DUMMY_FINGERS
+from subris.layout.magic import LayoutError
+from subris.sizing.multiplicity import MultiplicityError, ota_devices
+
+ROOT = Path(__file__).resolve().parents[1]
+PROVISIONAL = json.loads((ROOT / "tests" / "cases" / "design_provisional.json").read_text())
+
+
+def design(**changes):
+    result = copy.deepcopy(PROVISIONAL)
+    ota = result["ota"]
+    for path, value in changes.items():
+        node = ota
+        *parents, key = path.split("__")
+        for parent in parents:
+            node = node[parent]
+        node[key] = value
+    return result
+
+
+def devices_of(design_json):
+    return {device["name"]: device for device in ota_devices(design_json["ota"])}
+
+
+# patterns
+
+@pytest.mark.parametrize("units", range(10, 27))
+def test_common_centroid_balances_every_size(units):
+    grid = mos.common_centroid(units, 14590, 11000)
+    assert sum(row.count("A") for row in grid) == units
+    assert sum(row.count("B") for row in grid) == units
+    assert mos.centroid(grid, "A") == mos.centroid(grid, "B")
+    for row in grid:
+        filled = [c for c, cell in enumerate(row) if cell]
+        assert all(row[c] for c in range(filled[0], filled[-1] + 1)), "a hole inside a row"
+
+
+@pytest.mark.parametrize("units", [10, 13, 18, 25])
+def test_every_row_has_dummies_at_both_ends(units):
+    grid = mos.common_centroid(units, 14590, 11000)
+    rows = mos.pair_rows(grid, ("MN_p", "out_p", "in_p"), ("MN_n", "out_n", "in_n"), 10, DUMMY_FINGERS, "vss")
+    for row in rows:
+        for end in (row[0], row[-1]):
+            assert end.device is None and end.nets == ("vss",) * 3
+        assert {slot.device for slot in row} - {None} <= {"MN_p", "MN_n"}
+
+
+@pytest.mark.parametrize("units", [10, 13, 18, 25])
+def test_each_gap_between_rows_holds_one_gate_net(units):
+    grid = mos.common_centroid(units, 14590, 11000)
+    rows = mos.pair_rows(grid, ("MN_p", "out_p", "in_p"), ("MN_n", "out_n", "in_n"), 10, DUMMY_FINGERS, "vss")
+    for gap in range(len(rows) + 1):
+        below = [slot for slot in rows[gap - 1] if slot.up] if gap else []
+        above = [slot for slot in rows[gap] if not slot.up] if gap < len(rows) else []
+        assert len({slot.nets[1] for slot in below + above if slot.device}) <= 1
+        for column in range(len(rows[0])):
+            facing = [row[column] for row, slots in ((rows[gap - 1], below), (rows[gap] if gap < len(rows) else [], above))
+                      if row and row[column] in slots]
+            assert len(facing) <= 1, f"gate contacts face each other in gap {gap}, column {column}"
+
+
+def test_no_pattern_for_nothing():
+    with pytest.raises(mos.PatternError):
+        mos.common_centroid(0, 14590, 11000)
+
+
+# the cell, built as Tcl without running Magic
+
+def test_unit_counts_follow_the_device_table():
+    builder = Builder(PROVISIONAL).build()
+    table = devices_of(PROVISIONAL)
+    unit = PROVISIONAL["ota"]["unit_fingers"]
+    for key, names in (("n_pair", ("MN_p", "MN_n")), ("p_pair", ("MP_p", "MP_n"))):
+        slots = [slot for slot, _ in builder.placed[key].block.placed]
+        for name in names:
+            fingers = [slot.fingers for slot in slots if slot.device == name]
+            assert set(fingers) == {unit} and len(fingers) * unit == table[name]["m"]
+    for key in ("bias_p", "bias_n"):
+        for slot, _ in builder.placed[key].block.placed:
+            if slot.device:
+                assert slot.fingers == table[slot.device]["m"]
+    for key in ("RDC", "RB"):
+        assert builder.placed[f"{key}_p"].block.segments == table[f"{key}_p"]["segments"]
+        assert len(builder.placed[f"{key}_p"].block.bodies) == table[f"{key}_p"]["segments"]
+    bank = builder.placed["bank"].block
+    for name in ("CLS_p", "CC", "CLS_n"):
+        assert list(bank.slots.values()).count(name) == table[name]["m"]
+
+
+def test_manifest_rings_enclose_their_pairs():
+    builder = Builder(PROVISIONAL).build()
+    manifest = builder.manifest()
+    kinds = {tuple(pair["devices"]): (pair["ring"], pair["net"]) for pair in manifest["pairs"]}
+    assert kinds == {("MN_p", "MN_n"): ("substrate", "vss"), ("MP_p", "MP_n"): ("nwell", "vdd")}
+    for pair in manifest["pairs"]:
+        (ax0, ay0, ax1, ay1), (rx0, ry0, rx1, ry1) = pair["active_um"], pair["ring_um"]
+        assert rx0 < ax0 < ax1 < rx1 and ry0 < ay0 < ay1 < ry1
+
+
+def test_ports_are_labelled_in_order():
+    text = Builder(PROVISIONAL).build().script.text()
+    found = [line.split()[1] for line in text.splitlines() if line.strip().startswith("label ")]
+    assert found == ["in_p", "in_n", "out_p", "out_n", "iref", "vdd", "vss"]
+    assert [line.split()[2] for line in text.splitlines() if line.strip().startswith("port make")] == [str(n) for n in range(1, 8)]
+
+
+@pytest.mark.parametrize("changes", [
+    {"mirror__ratio": 50, "mirror__reference_fingers": 2},
+    {"mirror__ratio": 65, "mirror__reference_fingers": 2},
+    {"mirror__ratio": 130, "mirror__reference_fingers": 2},
+    {"rdc__segments": 10, "rb__segments": 60},
+    {"rdc__segments": 61, "rb__segments": 11},
+    {"cls__units": 4, "cc__units": 1},
+    {"cls__units": 30, "cc__units": 5},
+])
+def test_the_generator_follows_the_design(changes):
+    builder = Builder(design(**changes)).build()
+    table = devices_of(design(**changes))
+    assert builder.placed["RDC_p"].block.segments == table["RDC_p"]["segments"]
+    assert sum(1 for slot, _ in builder.placed["n_pair"].block.placed if slot.device == "MN_p") * 10 == table["MN_p"]["m"]
+    assert "gds" not in builder.script.text()
+
+
+def test_fingers_that_do_not_split_into_units_fail():
+    with pytest.raises(MultiplicityError):
+        Builder(design(mirror__ratio=91, mirror__reference_fingers=2))
+
+
+def test_capacitors_of_unlike_units_are_refused():
+    with pytest.raises(LayoutError):
+        Builder(design(cc__unit_um=15.0))
+
+
+def test_command_fails_without_magic(tmp_path, monkeypatch):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(PROVISIONAL))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert cli.main(["--design", str(path), "--out", str(tmp_path / "build")]) == 1
+    assert not (tmp_path / "build" / "gds" / "fb_ota.gds").exists()
+
+
+def test_magic_writes_the_gds_and_the_manifest(tmp_path):
+    assert shutil.which("magic"), "magic is not on PATH"
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(PROVISIONAL))
+    assert cli.main(["--design", str(path), "--out", str(tmp_path / "build")]) == 0
+    gds = tmp_path / "build" / "gds" / "fb_ota.gds"
+    assert gds.stat().st_size > 100_000
+    manifest = json.loads((tmp_path / "build" / "layout" / "fb_ota.guard.json").read_text())
+    assert len(manifest["pairs"]) == 2
