@@ -205,6 +205,38 @@ OTA's 1.10 mA share of the block's budget by 13 %. The miss is listed in
 ``tests/misses.txt`` and in ``signoff/pending`` as
 ``subris:sizing:ota:current_budget``.
 
+Layout
+------
+
+``python -m subris.layout`` writes Magic Tcl from the same device table as the
+netlist (``subris.sizing.multiplicity.ota_devices``), and Magic writes
+``build/gds/fb_ota.gds``. Every device comes from Magic's sky130 generators.
+
+The two matched pairs sit on the vertical axis, the PMOS pair above the NMOS
+pair. Each pair is split into units of ten fingers, laid as a checkerboard
+(8 rows of 6 units at the reference size) whose two centroids coincide, with
+dummy columns at both ends of every row. Each pair has one continuous tap ring
+on li and met1 (substrate tap on vss for the NMOS pair, n-well tap on vdd for
+the PMOS pair) and one unbroken thick-oxide marker. Latch-up rules want a tap
+within 15 um of every diffusion, so tap strips also run between the columns
+inside the rings. The bias loop's transistors form two short rows between
+dummies, each in its own ring. RDC and RB are chains of 50 um res_high_po
+segments with a dummy segment at each end, left and right of the pairs. The
+level-shift capacitors and CC share one MIM bank above the pairs, with a ring
+of dummy units, bottom plates on met3 and top plates on met4.
+
+The generator also writes ``build/layout/fb_ota.guard.json``, which lists each
+ring-protected pair with its ring's net and the bounding boxes of the pair and
+of the ring, for the guard-ring rule script.
+
+The cell is 212 um by 421 um, 90,536 um2 by sign-off's ``fb_ota.area_um2``
+(``signoff run signoff/filtering_tia.toml``). The MIM bank is about half of
+it. Sign-off's extraction (``signoff extract signoff/filtering_tia.toml
+fb_ota``, read from ``build/extracted/fb_ota.spice``) puts 0.98 pF of wiring
+between gp and in of each half in parallel with CLS, 0.46 pF from in to vss
+and 0.24 pF between out_p and out_n. The full model must add the second to the
+capacitance at N.
+
 What the tables showed
 ----------------------
 
