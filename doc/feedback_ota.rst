@@ -237,6 +237,99 @@ between gp and in of each half in parallel with CLS, 0.46 pF from in to vss
 and 0.24 pF between out_p and out_n. The full model must add the second to the
 capacitance at N.
 
+After extraction
+----------------
+
+Sign-off runs ``benches/ota_gm.py`` on the extracted netlist at each of the
+13 corners of the specification, with the reference current that sizing
+predicts for the corner's process and temperature. The bench drives in_p
+through 1 F, holds out_p at AC ground through 1 F, and reads the output
+current at 800 kHz, so the level-shift loss with the layout's parasitics is
+in the figure. It multiplies gm by R1 at the corner, taken from a res_high_po
+segment in the same deck. The project's own row ``ota_gm_r1`` holds this
+product at or above 111.5, the damped network's least gm times its R1. The
+figures below come from ``signoff sim signoff/filtering_tia.toml ota``.
+
+.. list-table:: OTA after extraction
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - gm R1
+     - Margin over 111.5 (%)
+     - Supply current (mA)
+   * - tt
+     - 13.10
+     - 116.29
+     - 4.3
+     - 0.839
+   * - tt_m40c_3v0
+     - 13.62
+     - 117.69
+     - 5.6
+     - 0.685
+   * - tt_m40c_3v6
+     - 13.31
+     - 114.97
+     - 3.1
+     - 0.667
+   * - tt_125c_3v0
+     - 12.47
+     - 117.20
+     - 5.1
+     - 1.057
+   * - tt_125c_3v6
+     - 12.28
+     - 115.42
+     - 3.5
+     - 1.039
+   * - ss_m40c_3v0
+     - 12.07
+     - 117.72
+     - 5.6
+     - 0.595
+   * - ss_m40c_3v6
+     - 11.79
+     - 114.97
+     - 3.1
+     - 0.580
+   * - ss_125c_3v0
+     - 11.04
+     - 117.22
+     - 5.2
+     - 0.914
+   * - ss_125c_3v6
+     - 10.87
+     - 115.40
+     - 3.5
+     - 0.898
+   * - ff_m40c_3v0
+     - 15.84
+     - 117.67
+     - 5.6
+     - 0.819
+   * - ff_m40c_3v6
+     - 15.48
+     - 115.00
+     - 3.2
+     - 0.797
+   * - ff_125c_3v0
+     - 14.50
+     - 117.19
+     - 5.1
+     - 1.270
+   * - ff_125c_3v6
+     - 14.28
+     - 115.46
+     - 3.6
+     - 1.248
+
+The supply current includes the bias loop. gm falls by about 2 % from 3.0 V to
+3.6 V at a fixed reference current, because MNM's drain follows the supply
+while the replica diode MND sits at its gate voltage, so the loop's NMOS
+mirror gains current with vdd and the halves lose it. A cascode on MNM would
+remove most of it. The least margin is 3.1 %, at -40 C and 3.6 V.
+
 What the tables showed
 ----------------------
 
