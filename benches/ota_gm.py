@@ -48,7 +48,7 @@ def main():
         fail(f"sign-off's environment is incomplete: {error}")
 
     design = json.loads(Path("build/design.json").read_text())
-    label = "m40c" if temp < 0 else f"{temp:.0f}c"
+    label = f"m{-temp:.0f}c" if temp < 0 else f"{temp:.0f}c"
     corners = design["ota"]["corners"]
     corner = f"{process}_{label}"
     if corner not in corners:

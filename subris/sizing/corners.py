@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from subris.gmid.lookup import temp_label
+
 RESCAP = {"tt": "typical", "ss": "high", "ff": "low"}
 PROCESSES = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
@@ -14,8 +16,7 @@ class Corner:
 
     @property
     def name(self):
-        label = "m40c" if self.temp < 0 else f"{self.temp}c"
-        return f"{self.process}_{label}"
+        return f"{self.process}_{temp_label(self.temp)}"
 
     @property
     def rescap(self):
