@@ -34,6 +34,7 @@ prints at the end.
 |---|---|
 | `subris/` | the Python package: tables (`gmid/`), sizing, netlists, layout, ngspice runner |
 | `targets/` | target files (`reference.toml`) |
+| `benches/` | benches that sign-off runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with cases written here in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
