@@ -143,3 +143,41 @@ each case stays pending until its bench exists.
      - R1, the C2 coupling and the CMFB sense resistors all connect on the
        pin side of Riso. A common-mode step transient must settle.
      - Not built yet (``subris:bench:loopgain:cm_step``).
+
+Found while building the OTA
+----------------------------
+
+Two of the plan's estimates did not hold against the kit's models. Both come
+from ``make size`` (``subris size`` on the reference target) and are described
+in the feedback OTA's design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At L = 1 um and 0.3 uA/um the thick-oxide gates have 2.5 fF/um
+       (NMOS) and 1.8 fF/um (PMOS), so the sized 2.4 mm devices put about
+       9.5 pF at N where the plan expected 1.4 pF, and a 20 pF level-shift
+       capacitor still loses 16 to 20 % of gmp. Both OTA halves then need
+       1.242 mA at ff 125 C against their 1.10 mA share.
+     - serious
+     - None yet. Sizing reports the capacitance at N, gp and N's wiring and
+       the loss per corner for the full model, and three recorded sizings
+       show the share out of reach at the plan's least gm.
+     - ``tests/test_sizing.py`` (listed miss),
+       ``subris:sizing:ota:current_budget``, ``subris:review:dr3``.
+   * - F2
+     - R1 is lowest at ff and -40 C (7.43 kohm), not at ff and 125 C
+       (8.08 kohm), because res_high_po's temperature coefficient is
+       positive. The least gm is therefore highest in the cold.
+     - minor
+     - gm targets are scaled by R1 simulated at every corner, so the cold
+       corners are held too.
+     - ``tests/test_sizing.py`` (every corner meets its gm target) and the
+       ``ota_gm_r1`` row of ``signoff/filtering_tia.toml`` after extraction.
