@@ -66,7 +66,7 @@ def model_lines(process, res="typical", cap="typical"):
 
 
 def workers():
-    return max(1, os.cpu_count() or 1)
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def _run_one(run, root, timeout):
