@@ -47,7 +47,10 @@ def main():
     except (KeyError, ValueError) as error:
         fail(f"sign-off's environment is incomplete: {error}")
 
-    design = json.loads(Path("build/design.json").read_text())
+    try:
+        design = json.loads(Path("build/design.json").read_text())
+    except (OSError, ValueError) as error:
+        fail(f"no readable build/design.json: {error}")
     label = f"m{-temp:.0f}c" if temp < 0 else f"{temp:.0f}c"
     corners = design["ota"]["corners"]
     corner = f"{process}_{label}"

@@ -81,3 +81,10 @@ def test_bench_fails_when_the_netlist_is_broken(tmp_path):
     env = _project(tmp_path, 4884.03)
     Path(env["SIGNOFF_NETLIST"]).write_text(".subckt fb_ota in_p\n.ends fb_ota\n")
     assert _bench(tmp_path, env).returncode != 0
+
+
+def test_bench_fails_without_a_design(tmp_path):
+    env = _project(tmp_path, 4884.03)
+    (tmp_path / "build" / "design.json").write_text("{ garbled")
+    result = _bench(tmp_path, env)
+    assert result.returncode != 0 and "design.json" in result.stderr

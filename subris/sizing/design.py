@@ -39,14 +39,14 @@ def _pfet_diode(table, l_um, current_density, vdd):
     return high
 
 
-def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, row, vdd):
+def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, ratio, row, vdd):
     """Reference current that sets the halves' current, through the replica loop."""
     nfet, pfet = tabs[("nfet", corner)], tabs[("pfet", corner)]
     width_ref = reference_fingers * finger_w
     width_mirror = loop["n_ratio"] * width_ref
     width_diode = loop["p_fingers"] * finger_w
     width_out = loop["p_ratio"] * width_diode
-    replica = row["i_half_a"] / row["ratio"]
+    replica = row["i_half_a"] / ratio
     vsg = 1.0
     for _ in range(8):
         mirrored = width_mirror * nfet.at_vgs(l_um, row["vgs_n"], vds=vdd - vsg)["id_w"]
@@ -82,9 +82,8 @@ def size(target_path, out_path, tables_root, runs_root):
     loop = {"n_ratio": 1, "p_fingers": reference, "p_ratio": 1}
     for name, row in rows.items():
         row["r1_ohm"] = r1[name]
-        row["ratio"] = fingers / reference
-        row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference, row, vdd))
-        del row["ratio"]
+        row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference,
+                             fingers / reference, row, vdd))
 
     cls_f = {name: chosen["cls_units"] * value for name, value in mim.items()}
     c2 = {name: network["c2_f"] * value / mim[NOMINAL] for name, value in mim.items()}
