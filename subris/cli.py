@@ -1,4 +1,4 @@
-"""Command line: subris tables | size | netlist | check-op | layout."""
+"""Command line: subris tables | solve | size | netlist | check-op | layout."""
 
 import argparse
 import json
@@ -7,11 +7,30 @@ import time
 from pathlib import Path
 
 from subris import BUILD
+from subris.equations.filtering_tia import SolveError
+from subris.spice import SpiceError
+from subris.target import TargetError
 
 
 def _tables(args):
     from subris.gmid import sweep
     sweep.build(out=Path(args.build) / "tables", runs_root=Path(args.build) / "runs" / "tables")
+
+
+def _solve(args):
+    from subris import target
+    from subris.equations import solve
+    data = target.load(args.target)
+    if data["target"]["block"] == "filtering_tia":
+        from subris.sizing import passives
+        from subris.sizing.corners import Corner
+        units = passives.units([Corner("tt", 27)], data["ota"]["res_w_um"], data["ota"]["res_segment_l_um"],
+                               data["banks"]["mim_unit_um"], Path(args.build) / "runs" / "solve")
+        network = solve.filtering(data, units["tt_27c"]["mim_f"])
+    else:
+        network = solve.first_order(data)
+    print(solve.table(data, network))
+    solve.write(Path(args.build) / "design.json", data, args.target, network)
 
 
 def _size(args):
@@ -50,6 +69,8 @@ def main(argv=None):
     parser.add_argument("--build", default=str(BUILD))
     sub = parser.add_subparsers(dest="command", required=True)
     sub.add_parser("tables")
+    solve = sub.add_parser("solve")
+    solve.add_argument("--target", default="targets/reference.toml")
     size = sub.add_parser("size")
     size.add_argument("--target", default="targets/reference.toml")
     sub.add_parser("netlist")
@@ -57,9 +78,13 @@ def main(argv=None):
     sub.add_parser("layout")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    handler = {"tables": _tables, "size": _size, "netlist": _netlist, "check-op": _check_op,
+    handler = {"tables": _tables, "solve": _solve, "size": _size, "netlist": _netlist, "check-op": _check_op,
                "layout": _layout}[args.command]
-    status = handler(args) or 0
+    try:
+        status = handler(args) or 0
+    except (TargetError, SolveError, SpiceError) as exc:
+        print(f"subris {args.command}: {exc}", file=sys.stderr)
+        return 2
     print(f"subris {args.command}: {time.monotonic() - started:.0f} s")
     return status
 

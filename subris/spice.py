@@ -1,5 +1,6 @@
 """Batch ngspice runs: one folder, one thread and one process per run."""
 
+import math
 import os
 import re
 import shutil
@@ -119,3 +120,26 @@ def measures(log):
         except ValueError as exc:
             raise SpiceError(f"garbled value for {match.group(1)}: {match.group(2)}") from exc
     return found
+
+
+def read_wrdata(path):
+    """Frequency and one complex vector from an ac wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no wrdata file at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError as exc:
+            raise SpiceError(f"{path}:{number}: garbled line {line.strip()!r}") from exc
+        if len(values) != 3 or not all(math.isfinite(v) for v in values):
+            raise SpiceError(f"{path}:{number}: expected frequency, real and imaginary, got {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise SpiceError(f"{path} holds no data")
+    freq = [row[0] for row in rows]
+    return freq, [complex(row[1], row[2]) for row in rows]

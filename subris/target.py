@@ -1,15 +1,39 @@
 """Target files: reading and checking."""
 
+import math
 import tomllib
 from pathlib import Path
 
-REQUIRED = {
-    "target": ("name", "if_hz", "cutoff_hz", "q", "zt_dbohm", "vdd"),
-    "network": ("r1_ohm", "r2_ohm", "c1_f", "c2_f", "rd_ohm", "least_gm_s", "least_gm_r1_ohm"),
-    "ota": ("cell", "gm_margin", "max_density_a_per_um", "min_l_um", "max_width_um", "current_tolerance",
-            "max_cls_f", "current_budget_a", "finger_w_um", "unit_fingers",
-            "reference_fingers", "rdc_doublet_max_hz", "rb_min_omega_rc", "res_w_um",
-            "res_segment_l_um", "mim_unit_um", "cc_units"),
+BLOCKS = ("filtering_tia", "first_order_tia")
+
+# ranges that the equation layer accepts, as the README gives them
+CUTOFF_HZ = (0.5e6, 5e6)
+ZT_DBOHM = (70.0, 90.0)
+Q_RANGE = (0.5, 3.0)
+VDD = (3.0, 3.6)
+
+POSITIVE = "positive"
+NON_NEGATIVE = "non-negative"
+WHOLE = "whole"
+NAME = "name"
+
+COMMON = {"name": NAME, "block": NAME, "if_hz": POSITIVE, "cutoff_hz": POSITIVE, "vdd": POSITIVE}
+SECTIONS = {
+    "first_order_tia": {
+        "target": (COMMON | {"zt_dbohm": POSITIVE}, {}),
+    },
+    "filtering_tia": {
+        "target": (COMMON | {"q": POSITIVE}, {"zt_dbohm": POSITIVE, "cutoff_is": NAME}),
+        "network": ({"rd_ohm": NON_NEGATIVE},
+                    {"c2_f": POSITIVE, "r2_ohm": POSITIVE, "r1_ohm": POSITIVE}),
+        "banks": ({"bits": WHOLE, "k_min": POSITIVE, "k_max": POSITIVE, "max_step": POSITIVE,
+                   "mim_unit_um": POSITIVE}, {}),
+        "ota": ({key: POSITIVE for key in (
+            "gm_margin", "max_density_a_per_um", "min_l_um", "max_width_um", "current_tolerance",
+            "max_cls_f", "current_budget_a", "finger_w_um", "unit_fingers", "reference_fingers",
+            "rdc_doublet_max_hz", "rb_min_omega_rc", "res_w_um", "res_segment_l_um", "mim_unit_um",
+            "cc_units")} | {"cell": NAME}, {}),
+    },
 }
 
 
@@ -23,23 +47,86 @@ def load(path):
         raise TargetError(f"target file not found: {path}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
         raise TargetError(f"{path}: {exc}") from exc
     check(data, path.name)
     return data
 
 
+def _value(where, section, key, value, kind):
+    label = f"{where}: [{section}] {key}"
+    if kind == NAME:
+        if not isinstance(value, str) or not value:
+            raise TargetError(f"{label} must be a name, not {value!r}")
+        return
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TargetError(f"{label} must be a number, not {value!r}")
+    if kind == WHOLE and (not isinstance(value, int) or value < 1):
+        raise TargetError(f"{label} must be a whole number of at least 1, not {value!r}")
+    if kind == POSITIVE and value <= 0:
+        raise TargetError(f"{label} must be positive, not {value!r}")
+    if kind == NON_NEGATIVE and value < 0:
+        raise TargetError(f"{label} must not be negative, not {value!r}")
+
+
+def _within(where, section, key, value, low, high, low_open=False):
+    below = value <= low if low_open else value < low
+    if below or value > high:
+        side = "above" if low_open else "from"
+        raise TargetError(f"{where}: [{section}] {key} = {value:g} is outside the accepted range "
+                          f"({side} {low:g} to {high:g})")
+
+
 def check(data, where="target"):
-    for section, keys in REQUIRED.items():
-        if section not in data:
+    if not isinstance(data.get("target"), dict):
+        raise TargetError(f"{where}: section [target] is missing")
+    block = data["target"].get("block")
+    if block not in BLOCKS:
+        raise TargetError(f"{where}: [target] block must be one of {', '.join(BLOCKS)}, not {block!r}")
+    sections = SECTIONS[block]
+
+    for section in data:
+        if section not in sections:
+            raise TargetError(f"{where}: section [{section}] is not used by a {block} target")
+    for section, (required, optional) in sections.items():
+        if not isinstance(data.get(section), dict):
             raise TargetError(f"{where}: section [{section}] is missing")
-        for key in keys:
+        for key in data[section]:
+            if key not in required and key not in optional:
+                raise TargetError(f"{where}: [{section}] {key} is not a known key")
+        for key, kind in required.items():
             if key not in data[section]:
                 raise TargetError(f"{where}: [{section}] {key} is missing")
-            value = data[section][key]
-            if key in ("name", "cell"):
-                if not isinstance(value, str) or not value:
-                    raise TargetError(f"{where}: [{section}] {key} must be a name")
-            elif isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise TargetError(f"{where}: [{section}] {key} must be a positive number, not {value!r}")
+            _value(where, section, key, data[section][key], kind)
+        for key, kind in optional.items():
+            if key in data[section]:
+                _value(where, section, key, data[section][key], kind)
+
+    # ranges
+    top = data["target"]
+    _within(where, "target", "cutoff_hz", top["cutoff_hz"], *CUTOFF_HZ)
+    _within(where, "target", "vdd", top["vdd"], *VDD)
+    if top["if_hz"] >= top["cutoff_hz"]:
+        raise TargetError(f"{where}: [target] if_hz = {top['if_hz']:g} must lie below cutoff_hz")
+    if "zt_dbohm" in top:
+        _within(where, "target", "zt_dbohm", top["zt_dbohm"], *ZT_DBOHM)
+    if block == "filtering_tia":
+        _check_filtering(data, where)
     return data
+
+
+def _check_filtering(data, where):
+    top, network, banks = data["target"], data["network"], data["banks"]
+    _within(where, "target", "q", top["q"], *Q_RANGE, low_open=True)
+    if top.get("cutoff_is", "f3db") not in ("f3db", "fo"):
+        raise TargetError(f"{where}: [target] cutoff_is must be f3db or fo, not {top['cutoff_is']!r}")
+    if ("zt_dbohm" in top) == ("r1_ohm" in network):
+        raise TargetError(f"{where}: give exactly one of [target] zt_dbohm and [network] r1_ohm")
+    if "r1_ohm" in network:
+        low, high = (10 ** (bound / 20) for bound in ZT_DBOHM)
+        _within(where, "network", "r1_ohm", network["r1_ohm"], low, high)
+    if ("c2_f" in network) == ("r2_ohm" in network):
+        raise TargetError(f"{where}: the R2 to C2 split needs exactly one of [network] c2_f and r2_ohm")
+    if not banks["k_min"] < 1 < banks["k_max"]:
+        raise TargetError(f"{where}: [banks] k_min and k_max must bracket 1 "
+                          f"(k_min = {banks['k_min']:g}, k_max = {banks['k_max']:g})")

@@ -33,3 +33,27 @@ def test_a_printed_value_reads_back(tmp_path):
     deck = "divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
     run = spice.run_all([spice.Run("divider", deck)], tmp_path)[0]
     assert spice.measures(run.log)["half"] == pytest.approx(1.5)
+
+
+def test_wrdata_reads_back(tmp_path):
+    deck = ("rc\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1n\n.control\nac dec 5 1k 1meg\n"
+            "let h = v(b)\nwrdata h.txt h\n.endc\n.end\n")
+    run = spice.run_all([spice.Run("rc", deck)], tmp_path)[0]
+    freq, values = spice.read_wrdata(run.folder / "h.txt")
+    assert len(freq) == 16 and freq[0] == pytest.approx(1e3)
+    # one pole at 159 kHz
+    assert values[0] == pytest.approx(1 / (1 + 2j * 3.141592653589793 * 1e3 * 1e-6), rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "1e3 1.0\n", "1e3 1.0 x\n", "1e3 nan 0\n", "1e3 1 0 4\n"],
+                         ids=["empty", "short", "garbled", "nan", "long"])
+def test_wrdata_refuses_bad_files(tmp_path, text):
+    path = tmp_path / "h.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(path)
+
+
+def test_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "none.txt")

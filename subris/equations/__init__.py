@@ -1,0 +1,1 @@
+"""Transfer functions of the front ends, their inversion and their checks."""
