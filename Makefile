@@ -11,7 +11,7 @@ CELL := fb_ota
 # each stage prints its wall time
 STAGE = @start=$$(date +%s); echo "== stage $(1)"; $(2) && echo "== stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all check env tables size netlist check-op layout test signoff pending clean
+.PHONY: all check env tables solve size netlist check-op layout test signoff pending clean
 
 all: layout signoff pending
 
@@ -30,8 +30,13 @@ $(BUILD)/tables/.done: $(VENV)/.installed $(wildcard subris/gmid/*.py subris/gmi
 	$(call STAGE,tables,$(SUBRIS) tables)
 	touch $@
 
+solve: $(BUILD)/solve/.done
+$(BUILD)/solve/.done: $(VENV)/.installed $(TARGET) $(wildcard subris/equations/*.py) subris/target.py subris/sizing/passives.py
+	$(call STAGE,solve,$(SUBRIS) solve --target $(TARGET))
+	mkdir -p $(@D) && touch $@
+
 size: $(BUILD)/design.json
-$(BUILD)/design.json: $(BUILD)/tables/.done $(TARGET) $(wildcard subris/sizing/*.py) subris/target.py
+$(BUILD)/design.json: $(BUILD)/tables/.done $(BUILD)/solve/.done $(wildcard subris/sizing/*.py)
 	$(call STAGE,sizing,$(SUBRIS) size --target $(TARGET))
 
 netlist: $(BUILD)/netlist/$(CELL).spice

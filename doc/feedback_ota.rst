@@ -86,10 +86,10 @@ Sizing
 ------
 
 The gm target at each corner is 1.05 times the least gm of the damped network,
-scaled by 1/R1. The least gm is 13.9 mS where R1 is 8.02 kohm, from the
-architecture's reference design point, until the equation layer solves it. R1's
-spread over the corners comes from ngspice runs of a res_high_po segment, not
-from a typed factor.
+scaled by 1/R1. The least gm R1 (111.2 for the reference target) and R1 itself
+(8.835 kohm at tt) come from the network that ``subris solve`` writes into
+``build/design.json``. R1's spread over the corners comes from ngspice runs of a
+res_high_po segment, not from a typed factor.
 
 For each L of the tables (at least 1 um) and each width up to 3 mm, sizing
 finds by bisection the current per half at which gmn + gmp times the
@@ -110,8 +110,8 @@ tables (go within 5 %) and the replica ratio within 1 %.
 Results
 -------
 
-The figures below were made by ``make size`` (``subris size`` on
-``targets/reference.toml``) and written to ``build/design.json``. The design
+The figures below were made by ``make size`` (``subris solve`` and then
+``subris size`` on ``targets/reference.toml``) and written to ``build/design.json``. The design
 is L = 1 um, 240 fingers of 10 um per device (a mirror ratio of 120 on two
 reference fingers), CLS of 24 units (19.5 pF at tt), RDC of 27 segments and RB
 of 14.
@@ -128,79 +128,79 @@ of 14.
      - C at N (pF)
      - Level-shift loss (%)
    * - tt_m40c
-     - 0.667
-     - 13.55
-     - 7.92
-     - 6.83
+     - 0.669
+     - 13.59
+     - 7.94
+     - 6.85
      - 0.048
      - 9.55
      - 17.5
    * - tt_27c
-     - 0.828
-     - 13.18
-     - 7.59
-     - 6.81
+     - 0.831
+     - 13.22
+     - 7.62
+     - 6.83
      - 0.055
      - 9.53
      - 17.9
    * - tt_125c
-     - 1.034
-     - 12.45
-     - 7.08
-     - 6.56
-     - 0.066
+     - 1.038
+     - 12.49
+     - 7.10
+     - 6.58
+     - 0.067
      - 9.45
      - 18.2
    * - ss_m40c
-     - 0.579
-     - 12.00
-     - 6.92
-     - 6.03
+     - 0.581
+     - 12.04
+     - 6.94
+     - 6.05
      - 0.041
      - 9.50
      - 15.6
    * - ss_27c
-     - 0.718
-     - 11.67
-     - 6.63
-     - 6.01
-     - 0.046
+     - 0.720
+     - 11.71
+     - 6.65
+     - 6.02
+     - 0.047
      - 9.48
      - 16.0
    * - ss_125c
-     - 0.894
-     - 11.03
-     - 6.18
-     - 5.79
+     - 0.897
+     - 11.06
+     - 6.20
+     - 5.80
      - 0.056
      - 9.40
      - 16.2
    * - ff_m40c
-     - 0.797
-     - 15.76
-     - 9.37
-     - 7.96
-     - 0.058
+     - 0.800
+     - 15.80
+     - 9.40
+     - 7.98
+     - 0.059
      - 9.60
-     - 19.7
+     - 19.8
    * - ff_27c
-     - 0.992
-     - 15.33
-     - 8.98
-     - 7.94
+     - 0.996
+     - 15.37
+     - 9.01
+     - 7.96
      - 0.067
      - 9.58
      - 20.1
    * - ff_125c
-     - 1.242
-     - 14.48
-     - 8.37
-     - 7.67
+     - 1.247
+     - 14.52
+     - 8.40
+     - 7.69
      - 0.082
      - 9.51
      - 20.4
 
-The worst corner is ff 125 C at 1.242 mA for both halves, which misses the
+The worst corner is ff 125 C at 1.247 mA for both halves, which misses the
 OTA's 1.10 mA share of the block's budget by 13 %. The miss is listed in
 ``tests/misses.txt`` and in ``signoff/pending`` as
 ``subris:sizing:ota:current_budget``.
@@ -247,8 +247,11 @@ through 1 F, holds out_p at AC ground through 1 F, and reads the output
 current at 800 kHz, so the level-shift loss with the layout's parasitics is
 in the figure. It multiplies gm by R1 at the corner, taken from a res_high_po
 segment in the same deck. The project's own row ``ota_gm_r1`` holds this
-product at or above 111.5, the damped network's least gm times its R1. The
-figures below come from ``signoff sim signoff/filtering_tia.toml ota``.
+product at or above 111.478, the least gm times R1 of the plan's damped
+network (13.9 mS at 8.02 kohm). The solved reference network needs only 111.2,
+so the row is a little tighter than the network asks, and it is kept as it is.
+The figures below were read from the ota bench's logs of the sign-off run that
+``make check`` made (``signoff run signoff/filtering_tia.toml``).
 
 .. list-table:: OTA after extraction
    :header-rows: 1
@@ -256,79 +259,79 @@ figures below come from ``signoff sim signoff/filtering_tia.toml ota``.
    * - Corner
      - gm (mS)
      - gm R1
-     - Margin over 111.5 (%)
+     - Margin over 111.478 (%)
      - Supply current (mA)
    * - tt
-     - 13.10
-     - 116.29
-     - 4.3
-     - 0.839
+     - 13.14
+     - 116.05
+     - 4.1
+     - 0.842
    * - tt_m40c_3v0
-     - 13.62
-     - 117.69
-     - 5.6
-     - 0.685
+     - 13.67
+     - 117.44
+     - 5.4
+     - 0.687
    * - tt_m40c_3v6
-     - 13.31
-     - 114.97
-     - 3.1
-     - 0.667
+     - 13.35
+     - 114.73
+     - 2.9
+     - 0.670
    * - tt_125c_3v0
-     - 12.47
-     - 117.20
-     - 5.1
-     - 1.057
+     - 12.50
+     - 116.96
+     - 4.9
+     - 1.061
    * - tt_125c_3v6
-     - 12.28
-     - 115.42
-     - 3.5
-     - 1.039
+     - 12.31
+     - 115.18
+     - 3.3
+     - 1.042
    * - ss_m40c_3v0
-     - 12.07
-     - 117.72
-     - 5.6
-     - 0.595
+     - 12.11
+     - 117.48
+     - 5.4
+     - 0.597
    * - ss_m40c_3v6
-     - 11.79
-     - 114.97
-     - 3.1
-     - 0.580
+     - 11.82
+     - 114.74
+     - 2.9
+     - 0.582
    * - ss_125c_3v0
-     - 11.04
-     - 117.22
-     - 5.2
-     - 0.914
+     - 11.08
+     - 116.97
+     - 4.9
+     - 0.917
    * - ss_125c_3v6
-     - 10.87
-     - 115.40
-     - 3.5
-     - 0.898
+     - 10.90
+     - 115.16
+     - 3.3
+     - 0.901
    * - ff_m40c_3v0
-     - 15.84
-     - 117.67
-     - 5.6
-     - 0.819
+     - 15.89
+     - 117.42
+     - 5.3
+     - 0.821
    * - ff_m40c_3v6
-     - 15.48
-     - 115.00
-     - 3.2
-     - 0.797
+     - 15.53
+     - 114.76
+     - 2.9
+     - 0.800
    * - ff_125c_3v0
-     - 14.50
-     - 117.19
-     - 5.1
-     - 1.270
+     - 14.54
+     - 116.94
+     - 4.9
+     - 1.275
    * - ff_125c_3v6
-     - 14.28
-     - 115.46
-     - 3.6
-     - 1.248
+     - 14.32
+     - 115.22
+     - 3.4
+     - 1.252
 
 The supply current includes the bias loop. gm falls by about 2 % from 3.0 V to
 3.6 V at a fixed reference current, because MNM's drain follows the supply
 while the replica diode MND sits at its gate voltage, so the loop's NMOS
 mirror gains current with vdd and the halves lose it. A cascode on MNM would
-remove most of it. The least margin is 3.1 %, at -40 C and 3.6 V.
+remove most of it. The least margin is 2.9 %, at -40 C and 3.6 V.
 
 What the tables showed
 ----------------------
@@ -347,7 +350,8 @@ target is therefore highest in the cold, but gm/ID is higher there too, so the
 current is still worst at ff and 125 C.
 
 Three sizings were tried against the 1.10 mA share at ff 125 C, each with the
-same tables and gm targets:
+same tables and the gm targets of the plan's network (R1 = 8.88 kohm and a least
+gm R1 of 111.5, before the equation layer solved it):
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +360,7 @@ same tables and gm targets:
      - Change
      - Both halves at ff 125 C
    * - 1
-     - equal NMOS and PMOS widths, CLS 20 pF (the design above)
+     - equal NMOS and PMOS widths, CLS 20 pF (the design above, which gives 1.247 mA at the solved network)
      - 1.242 mA
    * - 2
      - NMOS and PMOS widths searched apart, CLS 20 pF

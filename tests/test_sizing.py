@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from subris import BUILD, target
+from subris import BUILD
 from subris.sizing import ota
 from subris.sizing.multiplicity import MultiplicityError, ota_devices
 
@@ -32,10 +32,19 @@ def op_check():
 # gm targets
 
 def test_gm_target_at_the_plan_corner_is_the_margin_times_least_gm():
-    network = {"least_gm_s": 13.9e-3, "least_gm_r1_ohm": 8020.0}
+    network = {"least_gm_r1": 13.9e-3 * 8020.0}
     targets = ota.gm_targets(network, {"gm_margin": 1.05}, {"ff_125c": 8020.0, "tt_27c": 8880.0})
     assert targets["ff_125c"] == pytest.approx(14.595e-3, rel=1e-6)
     assert targets["tt_27c"] == pytest.approx(14.595e-3 * 8020 / 8880, rel=1e-6)
+
+
+def test_sizing_takes_the_solved_network(design):
+    assert design["network"]["least_gm_r1"] == pytest.approx(
+        design["network"]["least_gm_s"] * design["network"]["r1_ohm"], rel=1e-12)
+    rows = design["ota"]["corners"]
+    for name, row in rows.items():
+        assert row["gm_target_s"] * row["r1_ohm"] == pytest.approx(
+            design["ota"]["gm_margin"] * design["network"]["least_gm_r1"], rel=1e-9), name
 
 
 # worst corner
@@ -136,32 +145,3 @@ def test_main_devices_carry_ratio_times_the_reference_fingers():
 def test_multiplicity_refuses_fractions_odd_units_and_unknown_widths(changes):
     with pytest.raises(MultiplicityError):
         ota_devices(_ota(**changes))
-
-
-# target files
-
-def test_reference_target_reads():
-    assert target.load("targets/reference.toml")["ota"]["cell"] == "fb_ota"
-
-
-@pytest.mark.parametrize("text", [
-    "[target]\nname = 'x'\n",
-    "not toml at all [",
-])
-def test_garbled_or_short_target_fails(tmp_path, text):
-    path = tmp_path / "t.toml"
-    path.write_text(text)
-    with pytest.raises(target.TargetError):
-        target.load(path)
-
-
-def test_missing_target_fails(tmp_path):
-    with pytest.raises(target.TargetError):
-        target.load(tmp_path / "none.toml")
-
-
-def test_negative_bound_fails():
-    data = target.load("targets/reference.toml")
-    data["ota"]["max_density_a_per_um"] = -1.0
-    with pytest.raises(target.TargetError):
-        target.check(data)

@@ -56,9 +56,24 @@ def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, ratio, row,
             "loop_a": replica + mirrored + iref}
 
 
+def solved_network(design_path, data):
+    """The network that `subris solve` wrote for this target."""
+    design_path = Path(design_path)
+    try:
+        solved = json.loads(design_path.read_text())
+    except (OSError, ValueError) as exc:
+        raise ota_sizing.SizingError(f"no solved network in {design_path}: run `subris solve` first") from exc
+    if solved.get("target") != data["target"] or "network" not in solved:
+        raise ota_sizing.SizingError(f"{design_path} holds another target's network: run `subris solve` "
+                                     f"on {data['target']['name']} first")
+    return solved["network"]
+
+
 def size(target_path, out_path, tables_root, runs_root):
     data = target.load(target_path)
-    network, ota_target = data["network"], data["ota"]
+    if data["target"]["block"] != "filtering_tia":
+        raise ota_sizing.SizingError(f"only the filtering TIA has an OTA to size, not {data['target']['block']}")
+    network, ota_target = solved_network(out_path, data), data["ota"]
     vdd = data["target"]["vdd"]
     runs_root = Path(runs_root)
 
@@ -97,7 +112,7 @@ def size(target_path, out_path, tables_root, runs_root):
         row["cls_f"] = cls_f[name]
 
     design = {
-        "generator": "subris size",
+        "generator": "subris solve, subris size",
         "target": data["target"],
         "network": network,
         "passives": {"res_unit": {"w_um": ota_target["res_w_um"], "l_um": ota_target["res_segment_l_um"]},
@@ -105,6 +120,7 @@ def size(target_path, out_path, tables_root, runs_root):
                      "mim_unit_um": ota_target["mim_unit_um"], "corners": units},
         "ota": {
             "cell": ota_target["cell"],
+            "gm_margin": ota_target["gm_margin"],
             "l_um": l_um,
             "finger_w_um": ota_target["finger_w_um"],
             "unit_fingers": unit,

@@ -11,9 +11,8 @@ class SizingError(RuntimeError):
 
 
 def gm_targets(network, ota, r1_by_corner):
-    """Least gm of the damped network scaled by 1/R1, times the margin."""
-    product = network["least_gm_s"] * network["least_gm_r1_ohm"]
-    return {name: ota["gm_margin"] * product / r1 for name, r1 in r1_by_corner.items()}
+    """The solved network's least gm R1 over R1 at each corner, times the margin."""
+    return {name: ota["gm_margin"] * network["least_gm_r1"] / r1 for name, r1 in r1_by_corner.items()}
 
 
 def worst(per_corner, key):
