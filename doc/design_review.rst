@@ -96,7 +96,10 @@ First review
        below the planned 0.74.
      - minor
      - k from 0.70 to 1.40 with a step of at most 6.7 %.
-     - Not built yet (``subris:sizing:banks``, ``subris:bench:ac``).
+     - Partly. The equation layer sets each bank's fixed part and LSB for k
+       from 0.70 to 1.40 in 6.67 % steps, and ``tests/test_equations.py``
+       refuses a bank one step past 6.7 %. The trim search is not built
+       (``subris:sizing:banks``, ``subris:bench:ac``).
    * - DR10
      - Area was counted at mid-code and without the level-shift capacitors.
      - minor
@@ -144,6 +147,62 @@ each case stays pending until its bench exists.
        pin side of Riso. A common-mode step transient must settle.
      - Not built yet (``subris:bench:loopgain:cm_step``).
 
+Review of the changed plan
+--------------------------
+
+The plan was changed to size the OTA together with the network, and the change
+was reviewed the same way, by one reviewer with only the specification and
+the changed plan. It added four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - With Rd and 2.5 pF at N the numerator has three zeros. At C2 = 28 pF
+       and Rd = 564 ohm the two lowest give wz/wo = 10.00 while a two-zero
+       fit of the same response reads 9.07, and the RDC doublet near 15 kHz
+       puts a zero below all others.
+     - serious
+     - One reading everywhere: fit orders that follow the full model,
+       near-cancelling doublets far below wo left out, wz the geometric mean
+       of the two lowest zeros and wo that of the dominant pair. The model is
+       read through the same routine.
+     - Partly. ``tests/test_fit.py`` recovers a biquad, a three-zero
+       response with a complex zero pair, one with real zeros and a biquad
+       with a doublet, each within 1 %, and ``tests/test_crosscheck.py``
+       drops the RDC doublet of the ideal bench. The full model is not built
+       (``subris:review:dr11``).
+   * - DR12
+     - At the best code C2 scales with 1/R while the capacitance at N does
+       not, so the least gm R1 at ss 125 C exceeds ff 125 C by 2.6 to 17 %.
+     - serious
+     - The least gm R1 is the greatest over every corner at its best code,
+       and the search names the binding corner.
+     - Not built yet (``subris:review:dr12``).
+   * - DR13
+     - The OTA's 1.13 to 1.15 mA with a 5 % margin and DR12's excess is 1.58
+       to 1.60 mA for the block at ff 125 C, and a larger C2 raises the
+       op-amp's output current.
+     - serious
+     - The co-design minimises the block's current per corner with the
+       op-amp's output stages sized for their drive.
+     - Not built yet (``subris:review:dr13``).
+   * - DR14
+     - At code 15 the banks and level-shift capacitors hold at least
+       0.089 mm2 of plate, about 0.2 mm2 at the first cell's density.
+     - minor
+     - Report the full-code area of each candidate with the C2 above which
+       the area row cannot be met.
+     - Partly. ``subris solve`` reports the full-code bank area of the
+       solved network (0.0366 mm2 of MIM units for the reference). The
+       co-design's candidates are not built (``subris:review:dr14``).
+
 Found while building the OTA
 ----------------------------
 
@@ -165,7 +224,8 @@ in the feedback OTA's design note.
        (NMOS) and 1.8 fF/um (PMOS), so the sized 2.4 mm devices put about
        9.5 pF at N where the plan expected 1.4 pF, and a 20 pF level-shift
        capacitor still loses 16 to 20 % of gmp. Both OTA halves then need
-       1.242 mA at ff 125 C against their 1.10 mA share.
+       1.242 mA at ff 125 C against their 1.10 mA share (1.247 mA at the
+       network that the equation layer now solves).
      - serious
      - None yet. Sizing reports the capacitance at N, gp and N's wiring and
        the loss per corner for the full model, and three recorded sizings
@@ -181,3 +241,38 @@ in the feedback OTA's design note.
        corners are held too.
      - ``tests/test_sizing.py`` (every corner meets its gm target) and the
        ``ota_gm_r1`` row of ``signoff/filtering_tia.toml`` after extraction.
+
+Found while building the equation layer
+---------------------------------------
+
+Both come from ``subris solve`` and ``tests/test_crosscheck.py`` and are
+described in the equation layer's design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - A network placed at a fixed 14 mS misses the zero ratio once R1
+       falls. At 74 dBohm R1 is 4.4 kohm, and wz/wo is 7.5.
+     - serious
+     - The network is placed at gm_margin times its own least gm, found by
+       a fixed-point loop, and the OTA is sized for that product.
+     - ``tests/test_equations.py`` (a lower transimpedance needs more gm and
+       keeps wz/wo at 10 or more), and the 74 dBohm case of
+       ``tests/test_crosscheck.py``.
+   * - F4
+     - The closed form leaves RDC out. At its least value (doublet at
+       20 kHz) RDC raises the gain by 0.15 dB at 800 kHz and moves the
+       fitted fo, Q and fz up by 0.25, 1.4 and 0.7 %.
+     - minor
+     - The nodal model carries RDC, and ``subris solve`` reports its effect
+       at 200 kHz and at the IF. The full model will carry it into sizing.
+     - ``tests/test_crosscheck.py`` (the nodal model with RDC equals the
+       ideal bench within 1e-5).
+

@@ -4,13 +4,41 @@ Subris sizes current-input filtering front ends on SKY130 thick-oxide devices
 (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_high_po). A user gives it
 a target (cutoff, Q, transimpedance, IF) and gets back a sized, laid-out and
 extracted block with its hand-over views. The first block is the class-AB
-second-order filtering TIA (`filtering_tia`). Its first cell, the class-AB
+second-order filtering TIA (`filtering_tia`). Its network is solved from the
+target by the equation layer (`subris solve`), and its first cell, the class-AB
 feedback OTA (`fb_ota`), is sized from templated gm/ID tables, written as a
-Jinja2 netlist and laid out by generated Magic Tcl.
+Jinja2 netlist and laid out by generated Magic Tcl. The plain first-order
+active-RC TIA (`first_order_tia`) is solved by the same command.
+
+## Targets
+
+A target file names its block and what the user wants. For example
+`targets/reference.toml` asks for a 1.8 MHz -3 dB corner, Q = 1 and 80 dBohm at
+an 800 kHz IF, and fixes C2 (or R2) to spend the one degree of freedom that is
+left. `subris solve --target FILE` prints the network and writes it into
+`build/design.json`:
+
+    .venv/bin/python -m subris.cli solve --target targets/reference.toml
+
+The equation layer accepts these ranges, and any other value is refused with
+the key named:
+
+| Key | Accepted |
+|---|---|
+| `cutoff_hz` | 0.5 MHz to 5 MHz, and above `if_hz` |
+| `zt_dbohm` (or `r1_ohm`) | 70 to 90 dBohm at the IF (R1 of 3.16 to 31.6 kohm) |
+| `q` | above 0.5 (a complex pair) and at most 3 |
+| `vdd` | 3.0 V to 3.6 V |
+| `cutoff_is` | `f3db` (the block's own -3 dB frequency against 100 kHz, the default) or `fo` |
+
+Only the reference target, the first-order target and the two cross-check
+targets of `tests/test_crosscheck.py` (2.5 MHz, and 74 dBohm) have been solved
+and checked against ngspice. The rest of each range is accepted by the
+equation layer but has not been carried through sizing or layout.
 
 On a fresh machine, from the repository's root:
 
-    make          # the main job: tables, sizing, netlist, layout and sign-off of the reference target
+    make          # the main job: tables, network, sizing, netlist, layout and sign-off of the reference target
     make check    # the test command: the same build, pytest, one sign-off run, and the pending list
 
 Both set up a Python 3.11 virtual environment in `.venv` with numpy, scipy,
@@ -32,11 +60,11 @@ prints at the end.
 
 | Folder | Contents |
 |---|---|
-| `subris/` | the Python package: tables (`gmid/`), sizing, netlists, layout, ngspice runner |
-| `targets/` | target files (`reference.toml`) |
+| `subris/` | the Python package: tables (`gmid/`), equations (`equations/`), sizing, netlists, layout, ngspice runner |
+| `targets/` | target files (`reference.toml`, `first_order.toml`) |
 | `benches/` | benches that sign-off runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest, with cases written here in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
+| `tests/` | pytest, with cases written here in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/` |
 
 Everything that the flow generates lands in `build/` and is never committed.
