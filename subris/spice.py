@@ -122,11 +122,12 @@ def measures(log):
     return found
 
 
-def read_wrdata(path):
-    """Frequency and one complex vector from an ac wrdata file."""
+def read_wrdata(path, complex_values=True):
+    """The scale and one vector from a wrdata file: complex for ac (three columns), real otherwise (two)."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no wrdata file at {path}")
+    width = 3 if complex_values else 2
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -136,10 +137,12 @@ def read_wrdata(path):
             values = [float(word) for word in words]
         except ValueError as exc:
             raise SpiceError(f"{path}:{number}: garbled line {line.strip()!r}") from exc
-        if len(values) != 3 or not all(math.isfinite(v) for v in values):
-            raise SpiceError(f"{path}:{number}: expected frequency, real and imaginary, got {line.strip()!r}")
+        if len(values) != width or not all(math.isfinite(v) for v in values):
+            raise SpiceError(f"{path}:{number}: expected {width} finite columns, got {line.strip()!r}")
         rows.append(values)
     if not rows:
         raise SpiceError(f"{path} holds no data")
-    freq = [row[0] for row in rows]
-    return freq, [complex(row[1], row[2]) for row in rows]
+    scale = [row[0] for row in rows]
+    if complex_values:
+        return scale, [complex(row[1], row[2]) for row in rows]
+    return scale, [row[1] for row in rows]

@@ -145,3 +145,24 @@ def test_pick_limits(zero, pair, dropped):
     else:
         assert reading.dropped == ()
         assert len(reading.poles) == 3
+
+
+def test_two_doublets_side_by_side_are_both_dropped():
+    # RDC near 15 kHz and the level shift's RB near 11.5 kHz
+    doublets = [(-TWO_PI * 11.5e3, -TWO_PI * 11.2e3), (-TWO_PI * 14.98e3, -TWO_PI * 14.85e3)]
+    for order in (doublets, doublets[::-1]):
+        poles = BIQUAD_POLES + [pole for pole, _ in order]
+        zeros = BIQUAD_ZEROS + [zero for _, zero in order]
+        reading = pick(zeros, poles)
+        assert len(reading.dropped) == 2
+        assert reading.wo == pytest.approx(WO, rel=1e-9)
+        assert reading.wz == pytest.approx(WZ, rel=1e-9)
+
+
+def test_a_complex_pair_is_never_taken_for_a_doublet():
+    # zeros only 1.2 times above the dominant pair: a poor design, read as it is
+    zeros = _pair(1.2 * WO, 1.0) + [-TWO_PI * 500e6]
+    poles = BIQUAD_POLES + [-TWO_PI * 300e6]
+    reading = pick(zeros, poles)
+    assert reading.dropped == ()
+    assert reading.ratio == pytest.approx(1.2, rel=1e-9)

@@ -57,3 +57,11 @@ def test_wrdata_refuses_bad_files(tmp_path, text):
 def test_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "none.txt")
+
+
+def test_real_wrdata_reads_two_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0.0 1.0\n 1e-9 0.5\n")
+    assert spice.read_wrdata(path, complex_values=False) == ([0.0, 1e-9], [1.0, 0.5])
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(path)

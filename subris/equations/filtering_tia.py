@@ -88,7 +88,7 @@ def half_circuit(mode="dm", rd=True, rdc=False, values=None, noise_across=None):
         Element("r1", "R", ("out", "x"), value(nodal.R1)),
         Element("c1", "C", ("p", "x"), value(nodal.C1)),
         Element("opamp", "OPAMP", ("out", nodal.GROUND, "x")),
-        Element("mirror", "E", ("opposite", nodal.GROUND, "out", nodal.GROUND), -1 if mode == "dm" else 1),
+        Element("mirror", "MIRROR", ("opposite", "out"), -1 if mode == "dm" else 1),
         Element("c2b", "C", ("n", "b"), value(nodal.C2)),
         Element("r2", "R", ("b", "p"), value(nodal.R2)),
         Element("gm", "G", ("p", nodal.GROUND, "n", nodal.GROUND), value(nodal.GM)),

@@ -176,23 +176,36 @@ def _spread(first, second):
     return high / low if low > 0 else np.inf
 
 
+def _real(root):
+    return abs(root.imag) <= 1e-9 * abs(root)
+
+
 def pick(zeros, poles, *, far=10.0, cancel=1.5):
     zeros = _roots(zeros, "zeros")
     poles = _roots(poles, "poles")
     if not far >= 1 or not cancel >= 1:
         raise FitError(f"far and cancel must be at least 1, got {far!r} and {cancel!r}")
 
-    # drop doublets from the bottom up
-    dropped = []
-    while len(poles) >= 2:
-        low = poles[0]
-        limit = abs(poles[1]) / far
-        near = [index for index, zero in enumerate(zeros)
-                if _spread(zero, low) <= cancel and abs(zero) <= limit]
-        if abs(low) > limit or not near:
+    # Doublets are real pole-zero pairs within cancel of each other, matched
+    # from the bottom up. Only those far below the first pole left without such
+    # a partner are dropped, so two doublets side by side (RDC and the level
+    # shift's RB) both go, and a complex pair is never taken for one.
+    free = list(range(len(zeros)))
+    matches, reference = [], None
+    for pole in poles:
+        near = [index for index in free if _real(pole) and _real(zeros[index])
+                and _spread(zeros[index], pole) <= cancel]
+        if not near:
+            reference = abs(pole)
             break
-        index = min(near, key=lambda index: abs(zeros[index] - low))
-        dropped.append((poles.pop(0), zeros.pop(index)))
+        index = min(near, key=lambda index: abs(zeros[index] - pole))
+        free.remove(index)
+        matches.append((pole, zeros[index]))
+    dropped = [(pole, zero) for pole, zero in matches
+               if reference is not None and max(abs(pole), abs(zero)) <= reference / far]
+    for pole, zero in dropped:
+        poles.remove(pole)
+        zeros.remove(zero)
 
     if len(poles) < 2 or len(zeros) < 2:
         raise FitError(f"{len(poles)} poles and {len(zeros)} zeros remain after dropping doublets, "
