@@ -72,6 +72,14 @@ class Half:
             "cgg_p_f": cgg_p,
             "cap_n_f": cgg_n + (cgg_p if self.cls is None else self.cls * cgg_p / (self.cls + cgg_p)),
             "cap_np_f": (n["cgd_w"] + p["cgd_w"] * share) * self.width,
+            # per device, for the full model
+            "gds_n_s": gmn / n["gm_gds"],
+            "gds_p_s": gmp / p["gm_gds"],
+            "cgg_n_f": cgg_n,
+            "cgd_n_f": n["cgd_w"] * self.width,
+            "cdd_n_f": n["cdd_w"] * self.width,
+            "cgd_p_f": p["cgd_w"] * self.width,
+            "cdd_p_f": p["cdd_w"] * self.width,
         }
 
     def current_for(self, gm, low_density, high_density, steps=24):

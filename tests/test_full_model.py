@@ -1,0 +1,309 @@
+"""Full model: its ideal limit, its loop, and its poles against ngspice on linear and transistor benches."""
+
+import json
+import math
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+import sympy as sp
+
+from subris import BUILD, spice
+from subris.equations import damping_map, fit, nodal
+from subris.equations import filtering_tia as tia
+from subris.equations import full_model as fm
+from subris.waveform import ringdown
+
+CASES = Path(__file__).resolve().parent / "cases" / "full_model"
+BARE = tia.Network(8880.0, 12e3, 12.3e-12, 9.5e-12)
+BENCH = fm.Extras(source=fm.SOURCE_F, load=fm.LOAD_F)
+
+
+@pytest.fixture(scope="module")
+def design():
+    path = BUILD / "design.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make size` first")
+    return json.loads(path.read_text())
+
+
+def _network(design, rd=None):
+    network = design["network"]
+    return tia.Network(network["r1_ohm"], network["r2_ohm"], network["c1_f"], network["c2_f"],
+                       network["rd_ohm"] if rd is None else rd)
+
+
+def _deck(name, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(name).render(**values)
+
+
+def _poly(coefficients):
+    return sp.Poly(sum(c * nodal.s**i for i, c in enumerate(coefficients)), nodal.s)
+
+
+# the ideal limit
+
+@pytest.mark.parametrize("rd", [0, nodal.RD], ids=["bare", "damped"])
+def test_full_model_reduces_to_the_closed_form(rd):
+    network = tia.Network(nodal.R1, nodal.R2, nodal.C1, nodal.C2, rd)
+    elements = fm.elements(network, fm.Ota.ideal(nodal.GM), fm.OpAmp.ideal())
+    numerator, denominator = nodal.transfer_symbolic(elements, "out", source=1)
+    closed = tia.coefficients(nodal.R1, nodal.R2, nodal.C1, nodal.C2, rd, nodal.GM)
+    assert sp.simplify((numerator * _poly(closed[1]) - _poly(closed[0]) * denominator).as_expr()) == 0
+
+
+def test_tiny_extras_approach_the_closed_form():
+    ota = fm.Ota(gmn=8e-3, gmp=6e-3, gds=1e-9, cgg_n=1e-18, cgd_n=1e-19, cdd_n=1e-19, cgg_p=1e-18, cgd_p=1e-19,
+                 cdd_p=1e-19, cls=1e-6, rb=1e12, rdc=1e15)
+    opamp = fm.OpAmp(gbw_hz=1e15, p2_hz=1e16, dc_gain=1e9, cx=1e-18, riso=1e-6)
+    reading = fm.transfer(BARE, ota, opamp)
+    wo, q, wz = tia.wo_q_wz(BARE, 14e-3)
+    assert reading.figures.wo == pytest.approx(wo, rel=1e-4)
+    assert reading.figures.q == pytest.approx(q, rel=1e-4)
+    assert reading.figures.wz == pytest.approx(wz, rel=1e-4)
+
+
+def test_sympy_solve_of_the_full_model_is_the_pencil_response(design):
+    ota = fm.Ota.from_sizing(design["ota"]["corners"]["tt_27c"])
+    opamp = fm.OpAmp(gbw_hz=25e6, p2_hz=150e6, cx=3e-12, riso=100.0)
+    elements = fm.elements(_network(design), ota, opamp, BENCH)
+    numerator, denominator = nodal.transfer_symbolic(elements, "out", source=1)
+    freq = np.array([1e4, 8e5, 1e7, 5e7])
+    derived = np.array([complex(numerator.eval(2j * math.pi * f) / denominator.eval(2j * math.pi * f)) for f in freq])
+    assert np.max(np.abs(derived / nodal.solve_numeric(elements, freq)["out"] - 1)) < 1e-8
+    # the poles and zeros carry it too, a little less closely beside the doublets
+    reading = fm.transfer(_network(design), ota, opamp, BENCH)
+    assert np.max(np.abs(derived / fm.response(reading, freq) - 1)) < 1e-4
+
+
+def test_common_mode_half_keeps_the_opposite_pin_in_phase():
+    opamp = fm.OpAmp(gbw_hz=25e6, p2_hz=150e6, cm_input_gain=1.0)
+    nodes = nodal.solve_numeric(fm.elements(BARE, fm.Ota.ideal(14e-3), opamp, mode="cm"), [1e5])
+    assert nodes["opposite"][0] == pytest.approx(nodes["out"][0], rel=1e-12)
+    nodes = nodal.solve_numeric(fm.elements(BARE, fm.Ota.ideal(14e-3), opamp, mode="dm"), [1e5])
+    assert nodes["opposite"][0] == pytest.approx(-nodes["out"][0], rel=1e-12)
+
+
+# the loop, against the architecture's own nodal model
+
+def test_feedback_factor_of_the_bare_network():
+    # 0.72 at 800 kHz, 6 at 10 MHz and a peak near 50 around 30 MHz, with 3 pF at X
+    opamp = fm.OpAmp(gbw_hz=20e6, p2_hz=100e6, cx=3e-12)
+    beta = np.abs(fm.broken_loop(BARE, fm.Ota.ideal(14e-3), opamp, freq_hz=[0.8e6, 10e6])["x"])
+    assert beta[0] == pytest.approx(0.72, rel=0.03)
+    assert beta[1] == pytest.approx(6.0, rel=0.05)
+    sweep = np.abs(fm.broken_loop(BARE, fm.Ota.ideal(14e-3), opamp, freq_hz=np.linspace(20e6, 40e6, 201))["x"])
+    assert 40 < sweep.max() < 60
+
+
+def test_bare_network_with_a_fast_op_amp_has_right_half_plane_poles():
+    opamp = fm.OpAmp(gbw_hz=20e6, p2_hz=60e6, cx=3e-12)
+    assert max(fm.closed_loop_poles(BARE, fm.Ota.ideal(14e-3), opamp).real) > 0
+
+
+def test_loop_gain_at_dc_is_the_op_amp_gain():
+    opamp = fm.OpAmp(gbw_hz=20e6, p2_hz=100e6, dc_gain=1e3, cx=3e-12, riso=100.0)
+    _, loop = fm.loop_gain(BARE, fm.Ota.ideal(14e-3), opamp, freq_hz=[1.0])
+    assert loop[0] == pytest.approx(1e3, rel=1e-3)
+
+
+# phase margin
+
+def _two_pole(freq, gain, first_hz, second_hz):
+    s = 2j * math.pi * np.asarray(freq)
+    return gain / ((1 + s / (2 * math.pi * first_hz)) * (1 + s / (2 * math.pi * second_hz)))
+
+
+def test_phase_margin_of_a_known_two_pole_loop():
+    freq = np.logspace(2, 10, 4001)
+    loop = _two_pole(freq, 1e3, 1e4, 20e6)
+    # unity gain near 8.84 MHz, where the second pole takes 23.8 degrees
+    crossing = 1e3 * 1e4 / math.sqrt(1 + (8.84e6 / 20e6) ** 2)
+    expected = 180 - 90 - math.degrees(math.atan(crossing / 20e6))
+    assert fm.phase_margin(freq, loop) == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("phases, expected", [((-170, -100, -100), 10), ((-100, -100, -170), 10),
+                                              ((-120, -95, -100), 60)],
+                         ids=["worst_first", "worst_last", "worst_first_of_unequal"])
+def test_phase_margin_takes_the_worst_of_three_crossings(phases, expected):
+    # |T| in dB falls through 0 near 39.8 kHz, rises through it near 316 kHz and
+    # falls again near 2.51 MHz, with the phase set at each crossing
+    log_freq = np.linspace(3, 9, 6001)
+    magnitude_db = np.interp(log_freq, [3, 5, 6, 8, 9], [40, -10, 10, -40, -60])
+    phase = np.interp(log_freq, [3, 4.6, 5.5, 6.4, 9], [0, *phases, phases[-1]])
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    assert fm.phase_margin(10**log_freq, loop) == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("freq, loop", [
+    ([], []),
+    ([1.0, 2.0], [10.0]),
+    ([1.0, 2.0, 3.0], [10.0, np.nan, 0.1]),
+    ([3.0, 2.0, 1.0], [10.0, 1.0, 0.1]),
+    ([1.0, 2.0, 3.0], [-10.0, -1.0, -0.1]),
+    ([1.0, 2.0, 3.0], [10.0, 5.0, 2.0]),
+], ids=["empty", "unequal", "nan", "falling", "positive_feedback", "no_crossing"])
+def test_phase_margin_refuses_bad_loops(freq, loop):
+    with pytest.raises(fm.ModelError):
+        fm.phase_margin(freq, loop)
+
+
+# corners and codes
+
+def test_corner_network_scales_r_and_c_by_their_units():
+    passives = {"tt_27c": {"r1_unit_ohm": 1000.0, "mim_f": 1e-12},
+                "ss_125c": {"r1_unit_ohm": 1200.0, "mim_f": 1.1e-12}}
+    scaled = fm.corner_network(tia.Network(1e4, 2e4, 1e-11, 8e-12, 2e3), passives, "ss_125c", 0.75)
+    assert (scaled.r1, scaled.r2, scaled.rd) == pytest.approx((1.2e4, 2.4e4, 2.4e3))
+    assert (scaled.c1, scaled.c2) == pytest.approx((1e-11 * 1.1 * 0.75, 8e-12 * 1.1 * 0.75))
+
+
+def test_rc_code_undoes_the_rc_product():
+    steps = [0.70 * (1 + code / 15) for code in range(16)]
+    passives = {"tt_27c": {"r1_unit_ohm": 1000.0, "mim_f": 1e-12},
+                "slow": {"r1_unit_ohm": 1200.0, "mim_f": 1.13e-12},
+                "fast": {"r1_unit_ohm": 850.0, "mim_f": 0.885e-12}}
+    assert fm.rc_code(passives, "tt_27c", steps) == 6
+    # 1.356 wants k = 0.737, and 0.752 wants 1.329
+    assert steps[fm.rc_code(passives, "slow", steps)] == pytest.approx(0.7467, rel=1e-3)
+    # 1.3067 and 1.3533 lie 1.72 % and 1.80 % from it
+    assert steps[fm.rc_code(passives, "fast", steps)] == pytest.approx(1.3067, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_map_worst_takes_the_least_in_either_order(order):
+    values = {"a": 7.1, "b": 5.4}
+    rows = [{"corner": name, "ratio": values[name]} for name in order]
+    assert damping_map.worst(rows, "ratio")["corner"] == "b"
+
+
+def test_map_worst_takes_an_unread_margin_as_the_least_and_refuses_nothing():
+    rows = [{"corner": "a", "pm": 40.0}, {"corner": "b", "pm": math.nan}]
+    assert damping_map.worst(rows, "pm")["corner"] == "b"
+    with pytest.raises(ValueError):
+        damping_map.worst([], "pm")
+
+
+# DR3: the transistor OTA in the network, against the model
+
+DR3_CORNERS = {"tt_27c": ("tt", 27, "typical"), "ff_125c": ("ff", 125, "low")}
+
+
+@pytest.fixture(scope="module")
+def dr3(design, tmp_path_factory):
+    networks = {"bare": BARE, "solved": _network(design)}
+    runs = []
+    for corner, (process, temp, rescap) in DR3_CORNERS.items():
+        for name, network in networks.items():
+            deck = _deck("ota_network.spice.j2", models=spice.model_lines(process, rescap, rescap), temp=temp,
+                         netlist=str((BUILD / "netlist" / f"{design['ota']['cell']}.spice").resolve()),
+                         cell=design["ota"]["cell"], vdd=design["ota"]["vdd"],
+                         iref=design["ota"]["corners"][corner]["iref_a"], opamp_gain=1e9, points_per_decade=40,
+                         r1=network.r1, r2=network.r2, c1=network.c1, c2=network.c2, rd=network.rd)
+            runs.append(spice.Run(f"{corner}__{name}", deck))
+    found = {}
+    for run in spice.run_all(runs, tmp_path_factory.mktemp("dr3")):
+        corner, name = run.name.split("__")
+        freq, response = (np.array(v) for v in spice.read_wrdata(run.folder / "zt.txt"))
+        ota = fm.Ota.from_sizing(design["ota"]["corners"][corner])
+        found[(corner, name)] = (freq, response, fm.transfer(networks[name], ota, fm.OpAmp.ideal(), BENCH))
+    return found
+
+
+@pytest.mark.parametrize("corner", DR3_CORNERS)
+@pytest.mark.parametrize("name", ["bare", "solved"])
+def test_model_predicts_the_transistor_otas_response(dr3, corner, name):
+    freq, response, model = dr3[(corner, name)]
+    reading = fit.figures(freq, response, *fm.orders(model), tolerance=1e-2)
+    print(f"{corner} {name}: wz/wo {model.figures.ratio:.3f} by the model and {reading.ratio:.3f} by the fit, "
+          f"fo {reading.wo / model.figures.wo - 1:+.2%}, Q {reading.q / model.figures.q - 1:+.2%}")
+    assert reading.ratio == pytest.approx(model.figures.ratio, rel=0.03)
+    assert reading.wo == pytest.approx(model.figures.wo, rel=0.03)
+    assert reading.q == pytest.approx(model.figures.q, rel=0.03)
+
+
+@pytest.mark.parametrize("corner", DR3_CORNERS)
+@pytest.mark.parametrize("name", ["bare", "solved"])
+def test_fit_of_the_models_own_response_reads_its_roots(dr3, corner, name):
+    # three zeros once Rd and the capacitance at N are in, and two doublets below
+    _, _, model = dr3[(corner, name)]
+    reading = fm.fitted(model)
+    assert reading.ratio == pytest.approx(model.figures.ratio, rel=0.01)
+    assert reading.wo == pytest.approx(model.figures.wo, rel=0.01)
+    assert reading.q == pytest.approx(model.figures.q, rel=0.01)
+
+
+def test_fit_reads_a_full_model_whose_zeros_are_all_real():
+    # the architecture's L = 0.5 um check: go of 0.4 mS at P, 1.2 pF at N and Rd = 2 kohm
+    network = tia.Network(8880.0, 16.8e3, 10.7e-12, 7.9e-12, 2000.0)
+    model = fm.transfer(network, fm.Ota(gmn=7.5e-3, gmp=6.2e-3, gds=0.4e-3, cgg_n=1.2e-12, rdc=1.4e6),
+                        fm.OpAmp.ideal())
+    assert all(abs(zero.imag) < 1e-6 * abs(zero) for zero in model.zeros)
+    assert fm.fitted(model).ratio == pytest.approx(model.figures.ratio, rel=0.01)
+
+
+def test_present_cell_misses_the_zero_ratio_in_the_bare_network(dr3):
+    # the known answer: about 7.3 at tt 27 C, against 10.9 for an ideal cell with the same RDC
+    freq, response, model = dr3[("tt_27c", "bare")]
+    assert fit.figures(freq, response, *fm.orders(model), tolerance=1e-2).ratio == pytest.approx(7.3, rel=0.03)
+    assert model.figures.ratio < tia.LEAST_ZERO_RATIO
+
+
+# DR1: ring-down of the loops, against the model's closed-loop poles
+
+DR1_OPAMP = fm.OpAmp(gbw_hz=25e6, p2_hz=150e6, dc_gain=1e3, cx=3e-12, riso=100.0, cm_input_gain=0.4,
+                     cmfb_gbw_hz=15e6, cmfb_p2_hz=60e6, cmfb_gain=1e2)
+# Rd settings on either side of each loop's stability edge, for the present cell at tt 27 C
+DR1_CASES = [("dm", 2000.0, "unstable"), ("dm", 3000.0, "stable"), ("cm", 3000.0, "unstable"),
+             ("cm", 3600.0, "stable")]
+
+
+@pytest.fixture(scope="module")
+def dr1(design, tmp_path_factory):
+    ota = fm.Ota.from_sizing(design["ota"]["corners"]["tt_27c"])
+    op = DR1_OPAMP
+    runs = []
+    for mode, rd, _ in DR1_CASES:
+        network = _network(design, rd)
+        deck = _deck("ringdown.spice.j2", mode=mode, step_a=1e-6, g1=1e-3, g2=1e-3, pi=math.pi,
+                     dc_gain=op.dc_gain, gbw_hz=op.gbw_hz, p2_hz=op.p2_hz, cm_input_gain=op.cm_input_gain,
+                     cmfb_gain=op.cmfb_gain, cmfb_gbw_hz=op.cmfb_gbw_hz, cmfb_p2_hz=op.cmfb_p2_hz, riso=op.riso,
+                     cx=op.cx + BENCH.source, load=BENCH.load, r1=network.r1, r2=network.r2, c1=network.c1,
+                     c2=network.c2, rd=rd, ota=ota, step_s=0.2e-9, stop_s=3e-6)
+        runs.append(spice.Run(f"{mode}_{rd:.0f}", deck))
+    found = {}
+    for (mode, rd, _), run in zip(DR1_CASES, spice.run_all(runs, tmp_path_factory.mktemp("dr1"))):
+        time, values = spice.read_wrdata(run.folder / "watch.txt", complex_values=False)
+        poles = fm.closed_loop_poles(_network(design, rd), ota, op, BENCH, mode)
+        found[(mode, rd)] = (ringdown(time, values, start_s=0.3e-6), poles)
+    return found
+
+
+@pytest.mark.parametrize("mode, rd, state", DR1_CASES)
+def test_ring_down_follows_the_closed_loop_poles(dr1, mode, rd, state):
+    (sigma, frequency), poles = dr1[(mode, rd)]
+    # the loop's pair is the least damped one above the filter's own band
+    loop = max((p for p in poles if p.imag > 2 * math.pi * 3e6), key=lambda p: p.real)
+    print(f"{mode} Rd = {rd:.0f}: decay rate {sigma:.4g} /s against {loop.real:.4g} /s "
+          f"({sigma / loop.real - 1:+.2%}), {frequency / 1e6:.3f} MHz against {loop.imag / 2 / math.pi / 1e6:.3f} MHz")
+    assert (loop.real > 0) == (state == "unstable")
+    assert sigma == pytest.approx(loop.real, rel=0.10)
+    assert frequency == pytest.approx(loop.imag / (2 * math.pi), rel=0.02)
+
+
+def test_map_point_is_the_worst_of_its_corners(design):
+    from subris import target
+
+    data = target.load("targets/reference.toml")
+    found = damping_map.point(data, design, 2000.0, 0.0, 0.0, 25e6, 150e6)
+    network = _network(design)
+    opamp = damping_map.OPAMP.__class__(**{**damping_map.OPAMP.__dict__, "gbw_hz": 25e6, "p2_hz": 150e6})
+    rows = [damping_map.corner_figures(network, design, corner, opamp, damping_map.EXTRAS)
+            for corner in design["ota"]["corners"]]
+    assert found["ratio"] == pytest.approx(min(row["ratio"] for row in rows), rel=1e-6)
+    assert found["pm_dm_deg"] == pytest.approx(min(row["pm_dm_deg"] for row in rows), rel=1e-6)
+    assert found["stable"] == all(row["stable"] for row in rows)
