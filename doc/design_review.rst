@@ -29,7 +29,12 @@ First review
      - Damping resistor Rd in series with the coupling C2, chosen with the
        op-amp from the closed-loop poles of the full model. C1, C2 and R2 are
        re-solved with Rd.
-     - Not built yet (``subris:review:dr1``, ``filtering_tia:spec:phase_margin_dm``,
+     - Partly. ``tests/test_full_model.py`` holds the full model's
+       closed-loop poles to the ring-down of a linear transient within 1 %,
+       differential and common mode, stable and unstable, and reproduces the
+       failing case's feedback factor. No sized design is stable with 45
+       degrees at every corner yet, and the damping map of the present cell
+       finds none (``subris:review:dr1``, ``filtering_tia:spec:phase_margin_dm``,
        ``filtering_tia:spec:phase_margin_cm``).
    * - DR2
      - R1 is lowest at ff with low R, so the least gm rises to about 13.9 mS
@@ -51,8 +56,9 @@ First review
      - Full model with go, the capacitance at N and X, the level-shift
        divider, Rd, Riso, RDC and a two-pole op-amp. Sizing reports go, the
        capacitance at N and the level-shift loss per corner for it.
-     - Not built yet (``subris:review:dr3``). Sizing already writes the
-       figures the full model needs into ``build/design.json``.
+     - ``tests/test_full_model.py``: the full model and the transistor OTA
+       in the network agree within 0.5 % on wz/wo, fo and Q at tt 27 C and
+       ff 125 C, in the bare and the solved reference network.
    * - DR4
      - At 800 kHz and 125 C the input pair is flicker-limited. A pair sized
        from gm alone reads 53 nV/rtHz per device, about 11.5 pA/rtHz at the
@@ -173,18 +179,20 @@ the changed plan. It added four findings.
        near-cancelling doublets far below wo left out, wz the geometric mean
        of the two lowest zeros and wo that of the dominant pair. The model is
        read through the same routine.
-     - Partly. ``tests/test_fit.py`` recovers a biquad, a three-zero
-       response with a complex zero pair, one with real zeros and a biquad
-       with a doublet, each within 1 %, and ``tests/test_crosscheck.py``
-       drops the RDC doublet of the ideal bench. The full model is not built
-       (``subris:review:dr11``).
+     - ``tests/test_fit.py`` recovers a biquad, a three-zero response with a
+       complex zero pair, one with real zeros and a biquad with a doublet,
+       each within 1 %. ``tests/test_full_model.py`` fits the full model's
+       own responses (a complex zero pair with the RDC and RB doublets, and
+       an all-real case) within 1 % of its roots, and the DR3 agreement.
    * - DR12
      - At the best code C2 scales with 1/R while the capacitance at N does
        not, so the least gm R1 at ss 125 C exceeds ff 125 C by 2.6 to 17 %.
      - serious
      - The least gm R1 is the greatest over every corner at its best code,
        and the search names the binding corner.
-     - Not built yet (``subris:review:dr12``).
+     - Partly. The damping map of the present cell reads its worst zero
+       ratio at ss 125 C in every one of its 225 settings. The co-design's
+       pick is not built (``subris:review:dr12``).
    * - DR13
      - The OTA's 1.13 to 1.15 mA with a 5 % margin and DR12's excess is 1.58
        to 1.60 mA for the block at ff 125 C, and a larger C2 raises the
@@ -275,4 +283,40 @@ described in the equation layer's design note.
        at 200 kHz and at the IF. The full model will carry it into sizing.
      - ``tests/test_crosscheck.py`` (the nodal model with RDC equals the
        ideal bench within 1e-5).
+
+Found while building the full model
+-----------------------------------
+
+Both are described in the full model's design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - A half circuit that drives the cross-coupled Rd and C2 from an ideal
+       copy of the opposite pin misses the current that the other half's
+       branch draws from our pin. With Riso of 100 ohm it put the loop's
+       pole 1.7 % high and its growth rate at twice the transient's.
+     - serious
+     - A mirror element: the opposite pin follows -1 or +1 times ours, and
+       the current drawn from it is drawn, times the same factor, from our
+       own pin.
+     - ``tests/test_full_model.py`` (ring-down of the full differential
+       transient within 1 % of the half circuit's poles).
+   * - F6
+     - With the present cell's 9.5 pF at N, Rd costs zero ratio (7.1 to 3.6
+       from 0 to 5 kohm) and gives little differential margin. Only one
+       setting of the map reaches 45 degrees at every corner, and its loop
+       gain at 800 kHz is 22.5 dB against the op-amp's 25 dB target.
+     - serious
+     - None yet. The co-design sizes the OTA for less capacitance at N and
+       uses a conductance at P and the op-amp's second pole as the margin
+       levers.
+     - The damping map (``subris damping-map``), ``subris:review:dr1``.
 

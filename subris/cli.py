@@ -1,4 +1,4 @@
-"""Command line: subris tables | solve | size | netlist | check-op | layout."""
+"""Command line: subris tables | solve | damping-map | size | netlist | check-op | layout."""
 
 import argparse
 import json
@@ -31,6 +31,12 @@ def _solve(args):
         network = solve.first_order(data)
     print(solve.table(data, network))
     solve.write(Path(args.build) / "design.json", data, args.target, network)
+
+
+def _damping_map(args):
+    from subris.equations import damping_map
+    return damping_map.main(["--target", args.target, "--design", str(Path(args.build) / "design.json"),
+                             "--out", str(Path(args.build) / "damping_map.csv")])
 
 
 def _size(args):
@@ -71,6 +77,8 @@ def main(argv=None):
     sub.add_parser("tables")
     solve = sub.add_parser("solve")
     solve.add_argument("--target", default="targets/reference.toml")
+    damping = sub.add_parser("damping-map")
+    damping.add_argument("--target", default="targets/reference.toml")
     size = sub.add_parser("size")
     size.add_argument("--target", default="targets/reference.toml")
     sub.add_parser("netlist")
@@ -78,7 +86,7 @@ def main(argv=None):
     sub.add_parser("layout")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    handler = {"tables": _tables, "solve": _solve, "size": _size, "netlist": _netlist, "check-op": _check_op,
+    handler = {"tables": _tables, "solve": _solve, "damping-map": _damping_map, "size": _size, "netlist": _netlist, "check-op": _check_op,
                "layout": _layout}[args.command]
     try:
         status = handler(args) or 0

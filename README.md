@@ -36,6 +36,11 @@ targets of `tests/test_crosscheck.py` (2.5 MHz, and 74 dBohm) have been solved
 and checked against ngspice. The rest of each range is accepted by the
 equation layer but has not been carried through sizing or layout.
 
+The full model of the same layer (the sized OTA, a two-pole op-amp, Riso,
+RDC and the loads) reads the zero ratio, the closed-loop poles and the loop's
+margins per corner, and `subris damping-map` sweeps the damping levers for
+the sized OTA (see the full model's design note).
+
 On a fresh machine, from the repository's root:
 
     make          # the main job: tables, network, sizing, netlist, layout and sign-off of the reference target
