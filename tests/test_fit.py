@@ -166,3 +166,13 @@ def test_a_complex_pair_is_never_taken_for_a_doublet():
     reading = pick(zeros, poles)
     assert reading.dropped == ()
     assert reading.ratio == pytest.approx(1.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("skew, dropped", [(0.9e-6, True), (1.1e-6, False)], ids=["just_real", "just_complex"])
+def test_a_doublet_root_with_a_hair_of_imaginary_part(skew, dropped):
+    # fitted real roots can come back with a tiny imaginary part
+    pole = complex(-1.0e5, 1.0e5 * skew)
+    poles = [pole, pole.conjugate()] + _pair(1e7, 1.0)
+    zeros = [complex(-1.01e5, 0.0), complex(-1.02e5, 0.0)] + _pair(1e8, 0.8)
+    reading = pick(zeros, poles)
+    assert (len(reading.dropped) == 2) == dropped

@@ -177,7 +177,7 @@ def _spread(first, second):
 
 
 def _real(root):
-    return abs(root.imag) <= 1e-9 * abs(root)
+    return abs(root.imag) <= 1e-6 * abs(root)
 
 
 def pick(zeros, poles, *, far=10.0, cancel=1.5):
