@@ -53,7 +53,9 @@ every unity crossing of T, with the phase unwrapped from DC.
 
 With the OTA an ideal transconductor, the op-amp a nullor and the extras
 left out, sympy's solve of the same elements equals the closed form
-symbolically, with and without Rd (``tests/test_full_model.py``).
+symbolically, with and without Rd (``tests/test_equations.py``). The closed
+form's own checks (noise, RDC's effect and the ideal ngspice benches) run on
+these elements too, so the model has one half circuit.
 
 The zero ratio is read as the ac bench will read it: the model's response is
 sampled from 1 kHz to 100 MHz, fitted with as many zeros and poles as the model

@@ -20,10 +20,12 @@ def _poly(coefficients):
 
 # derivations
 
-@pytest.mark.parametrize("rd", [False, True], ids=["bare", "damped"])
+@pytest.mark.parametrize("rd", [0, nodal.RD], ids=["bare", "damped"])
 def test_closed_form_agrees_with_the_nodal_derivation(rd):
-    numerator, denominator = nodal.transfer_symbolic(tia.half_circuit("dm", rd=rd), "out")
-    closed = tia.coefficients(nodal.R1, nodal.R2, nodal.C1, nodal.C2, nodal.RD if rd else 0, nodal.GM)
+    # the full model's half circuit with an ideal cell and op-amp
+    network = tia.Network(nodal.R1, nodal.R2, nodal.C1, nodal.C2, rd)
+    numerator, denominator = nodal.transfer_symbolic(tia.ideal_elements(network, nodal.GM), "out", source=1)
+    closed = tia.coefficients(nodal.R1, nodal.R2, nodal.C1, nodal.C2, rd, nodal.GM)
     difference = sp.simplify((numerator * _poly(closed[1]) - _poly(closed[0]) * denominator).as_expr())
     assert difference == 0, f"closed form disagrees with the nodal equations: {difference}"
 

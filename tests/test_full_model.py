@@ -7,7 +7,6 @@ from pathlib import Path
 import jinja2
 import numpy as np
 import pytest
-import sympy as sp
 
 from subris import BUILD, spice
 from subris.equations import damping_map, fit, nodal
@@ -40,20 +39,9 @@ def _deck(name, **values):
     return environment.get_template(name).render(**values)
 
 
-def _poly(coefficients):
-    return sp.Poly(sum(c * nodal.s**i for i, c in enumerate(coefficients)), nodal.s)
-
-
 # the ideal limit
 
-@pytest.mark.parametrize("rd", [0, nodal.RD], ids=["bare", "damped"])
-def test_full_model_reduces_to_the_closed_form(rd):
-    network = tia.Network(nodal.R1, nodal.R2, nodal.C1, nodal.C2, rd)
-    elements = fm.elements(network, fm.Ota.ideal(nodal.GM), fm.OpAmp.ideal())
-    numerator, denominator = nodal.transfer_symbolic(elements, "out", source=1)
-    closed = tia.coefficients(nodal.R1, nodal.R2, nodal.C1, nodal.C2, rd, nodal.GM)
-    assert sp.simplify((numerator * _poly(closed[1]) - _poly(closed[0]) * denominator).as_expr()) == 0
-
+# the closed form's nodal derivation runs on these elements (tests/test_equations.py)
 
 def test_tiny_extras_approach_the_closed_form():
     ota = fm.Ota(gmn=8e-3, gmp=6e-3, gds=1e-9, cgg_n=1e-18, cgd_n=1e-19, cdd_n=1e-19, cgg_p=1e-18, cgd_p=1e-19,

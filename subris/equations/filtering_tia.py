@@ -6,8 +6,7 @@ from dataclasses import asdict, dataclass, replace
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from subris.equations import fit, nodal
-from subris.equations.nodal import Element
+from subris.equations import fit, full_model, nodal
 
 # the specification's zero-ratio row
 LEAST_ZERO_RATIO = 10.0
@@ -67,61 +66,16 @@ def least_gm_closed(network, ratio=LEAST_ZERO_RATIO):
     return (ratio**2 * (r2 + rd) - r2 + r1 - rd) / (r1 * r2)
 
 
-# half circuits
+# the ideal half circuit, as the full model with an ideal cell and op-amp
 
-def half_circuit(mode="dm", rd=True, rdc=False, values=None, noise_across=None):
-    """Elements of one half. The opposite output is -out (dm) or +out (cm).
-
-    values maps the nodal symbols to numbers; without it the elements stay
-    symbolic. noise_across names a resistor that gets a unit current source
-    in parallel, in place of the input current.
-    """
-    if mode not in ("dm", "cm"):
-        raise SolveError(f"unknown half circuit {mode!r}")
-    v = values or {}
-
-    def value(symbol):
-        return v.get(symbol, symbol)
-
-    elements = [
-        Element("iin", "I", (nodal.GROUND, "x"), 0 if noise_across else nodal.IIN),
-        Element("r1", "R", ("out", "x"), value(nodal.R1)),
-        Element("c1", "C", ("p", "x"), value(nodal.C1)),
-        Element("opamp", "OPAMP", ("out", nodal.GROUND, "x")),
-        Element("mirror", "MIRROR", ("opposite", "out"), -1 if mode == "dm" else 1),
-        Element("c2b", "C", ("n", "b"), value(nodal.C2)),
-        Element("r2", "R", ("b", "p"), value(nodal.R2)),
-        Element("gm", "G", ("p", nodal.GROUND, "n", nodal.GROUND), value(nodal.GM)),
-    ]
-    if rd:
-        elements += [Element("rd", "R", ("opposite", "a"), value(nodal.RD)),
-                     Element("c2a", "C", ("a", "n"), value(nodal.C2))]
-    else:
-        elements.append(Element("c2a", "C", ("opposite", "n"), value(nodal.C2)))
-    if rdc:
-        elements.append(Element("rdc", "R", ("p", "n"), value(nodal.RDC)))
-    if noise_across:
-        match = [e for e in elements if e.name == noise_across and e.kind == "R"]
-        if not match:
-            raise SolveError(f"no resistor {noise_across!r} in the half circuit")
-        a, b = match[0].nodes
-        elements.append(Element("inoise", "I", (a, b), 1.0))
-    return elements
-
-
-def symbol_values(network, gm, rdc=None):
-    values = {nodal.R1: network.r1, nodal.R2: network.r2, nodal.C1: network.c1, nodal.C2: network.c2,
-              nodal.RD: network.rd, nodal.GM: gm}
-    if rdc is not None:
-        values[nodal.RDC] = rdc
-    return values
+def ideal_elements(network, gm, rdc=None, mode="dm", noise_across=None):
+    """The closed form's circuit as nodal elements, with RDC when it is given."""
+    ota = full_model.Ota(gmn=gm, gmp=0.0, gds=0.0, rdc=rdc)
+    return full_model.elements(network, ota, full_model.OpAmp.ideal(), mode=mode, noise_across=noise_across)
 
 
 def nodal_response(network, gm, freq_hz, rdc=None, mode="dm"):
-    elements = half_circuit(mode, rd=network.rd > 0, rdc=rdc is not None,
-                            values=symbol_values(network, gm, rdc))
-    elements = [e if e.name != "iin" else replace(e, value=1.0) for e in elements]
-    return nodal.solve_numeric(elements, freq_hz)["out"]
+    return nodal.solve_numeric(ideal_elements(network, gm, rdc, mode), freq_hz)["out"]
 
 
 # figures of a response
@@ -304,14 +258,12 @@ def full_code_capacitance(network, k_max):
 
 def input_noise(network, gm, freq_hz, temp_k=NOISE_TEMP_K, rdc=None):
     """Each resistor's noise at freq_hz referred to Id, in A/rtHz."""
-    values = symbol_values(network, gm, rdc)
     signal = nodal_response(network, gm, freq_hz, rdc=rdc)
     names = ["r1", "r2"] + (["rd"] if network.rd > 0 else []) + (["rdc"] if rdc is not None else [])
     ohms = {"r1": network.r1, "r2": network.r2, "rd": network.rd, "rdc": rdc}
     found = {}
     for name in names:
-        elements = half_circuit("dm", rd=network.rd > 0, rdc=rdc is not None, values=values,
-                                noise_across=name)
+        elements = ideal_elements(network, gm, rdc, noise_across=name)
         out = nodal.solve_numeric(elements, freq_hz)["out"]
         # both halves add in power, and Vod over Id is the half circuit's H
         psd = 2 * np.abs(out) ** 2 * 4 * BOLTZMANN * temp_k / ohms[name] / np.abs(signal) ** 2

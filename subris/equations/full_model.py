@@ -6,7 +6,6 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from subris.equations import fit, nodal
-from subris.equations.filtering_tia import Network
 from subris.equations.nodal import GROUND, Element
 
 # the bench's own source and load on every input and output
@@ -83,13 +82,14 @@ class Extras:
     wiring: dict = field(default_factory=dict)   # extra capacitances, {(node, node): farads}
 
 
-def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False):
-    """One half circuit as nodal elements, every value numeric.
+def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False, noise_across=None):
+    """One half circuit as nodal elements, numeric or sympy symbols.
 
-    The opposite output is -out (dm) or +out (cm). The op-amp acts on its own
-    X in both modes, so the common-mode half is that of two single-ended
-    op-amps. With loop_broken the op-amp's output is a unit source, the
-    input current is off, and X reads the feedback factor beta.
+    The opposite output is -out (dm) or +out (cm), seen through a mirror. With
+    loop_broken the op-amp's output is a unit source, the input current is
+    off, and X reads the feedback factor beta. noise_across names a resistor
+    that gets a unit current source in parallel, in place of the input
+    current.
     """
     if mode not in ("dm", "cm"):
         raise ModelError(f"unknown half circuit {mode!r}")
@@ -105,7 +105,7 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False)
             add(name, "C", (a, b), value)
 
     # input, op-amp and Riso
-    add("iin", "I", (GROUND, "x"), 0 if loop_broken else 1)
+    add("iin", "I", (GROUND, "x"), 0 if loop_broken or noise_across else 1)
     capacitor("cx", "x", GROUND, opamp.cx + extras.source)
     drive = "oi" if opamp.riso > 0 else "out"
     if opamp.riso > 0:
@@ -161,6 +161,11 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False)
         add("rdc", "R", ("p", "n"), ota.rdc)
     for number, ((a, b), value) in enumerate(sorted(extras.wiring.items())):
         capacitor(f"wiring{number}", a, b, value)
+    if noise_across:
+        match = [e for e in found if e.name == noise_across and e.kind == "R"]
+        if not match:
+            raise ModelError(f"no resistor {noise_across!r} in the half circuit")
+        add("inoise", "I", match[0].nodes, 1)
     return found
 
 
@@ -279,8 +284,8 @@ def corner_network(network, passives, corner, k):
     nominal = passives["tt_27c"]
     r_scale = passives[corner]["r1_unit_ohm"] / nominal["r1_unit_ohm"]
     c_scale = passives[corner]["mim_f"] / nominal["mim_f"] * k
-    return Network(network.r1 * r_scale, network.r2 * r_scale, network.c1 * c_scale, network.c2 * c_scale,
-                   network.rd * r_scale)
+    return replace(network, r1=network.r1 * r_scale, r2=network.r2 * r_scale, c1=network.c1 * c_scale,
+                   c2=network.c2 * c_scale, rd=network.rd * r_scale)
 
 
 def rc_code(passives, corner, steps):
