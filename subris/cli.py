@@ -8,6 +8,7 @@ from pathlib import Path
 
 from subris import BUILD
 from subris.equations.filtering_tia import SolveError
+from subris.sizing.ota import SizingError
 from subris.spice import SpiceError
 from subris.target import TargetError
 
@@ -90,7 +91,7 @@ def main(argv=None):
                "layout": _layout}[args.command]
     try:
         status = handler(args) or 0
-    except (TargetError, SolveError, SpiceError) as exc:
+    except (TargetError, SolveError, SizingError, SpiceError) as exc:
         print(f"subris {args.command}: {exc}", file=sys.stderr)
         return 2
     print(f"subris {args.command}: {time.monotonic() - started:.0f} s")

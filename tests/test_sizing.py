@@ -145,3 +145,21 @@ def test_main_devices_carry_ratio_times_the_reference_fingers():
 def test_multiplicity_refuses_fractions_odd_units_and_unknown_widths(changes):
     with pytest.raises(MultiplicityError):
         ota_devices(_ota(**changes))
+
+
+def test_sizing_refuses_a_missing_or_stale_network(tmp_path):
+    from subris import target
+    from subris.sizing import design as sizing_design
+
+    data = target.load("targets/reference.toml")
+    with pytest.raises(ota.SizingError):
+        sizing_design.solved_network(tmp_path / "design.json", data)
+    stale = json.loads(json.dumps(data))
+    stale["network"]["rd_ohm"] = 3000.0
+    (tmp_path / "design.json").write_text(json.dumps({"target": data["target"], "solved_from": stale,
+                                                      "network": {"r1_ohm": 1.0}}))
+    with pytest.raises(ota.SizingError):
+        sizing_design.solved_network(tmp_path / "design.json", data)
+    (tmp_path / "design.json").write_text(json.dumps({"target": data["target"], "solved_from": data,
+                                                      "network": {"r1_ohm": 1.0}}))
+    assert sizing_design.solved_network(tmp_path / "design.json", data) == {"r1_ohm": 1.0}

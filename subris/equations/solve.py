@@ -102,7 +102,8 @@ def write(path, data, source, network):
     """A fresh design.json holding the target and its network, replaced in one step."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    design = {"generator": "subris solve", "source": str(source), "target": data["target"], "network": network}
+    design = {"generator": "subris solve", "source": str(source), "target": data["target"], "solved_from": data,
+              "network": network}
     partial = path.with_name(path.name + ".partial")
     partial.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
     os.replace(partial, path)

@@ -63,7 +63,8 @@ def solved_network(design_path, data):
         solved = json.loads(design_path.read_text())
     except (OSError, ValueError) as exc:
         raise ota_sizing.SizingError(f"no solved network in {design_path}: run `subris solve` first") from exc
-    if solved.get("target") != data["target"] or "network" not in solved:
+    # every section counts, since the split, Rd, banks and gm margin move the network
+    if solved.get("solved_from") != data or "network" not in solved:
         raise ota_sizing.SizingError(f"{design_path} holds another target's network: run `subris solve` "
                                      f"on {data['target']['name']} first")
     return solved["network"]
@@ -114,6 +115,7 @@ def size(target_path, out_path, tables_root, runs_root):
     design = {
         "generator": "subris solve, subris size",
         "target": data["target"],
+        "solved_from": data,
         "network": network,
         "passives": {"res_unit": {"w_um": ota_target["res_w_um"], "l_um": ota_target["res_segment_l_um"]},
                      "r1_unit": passives.R1_UNIT,
