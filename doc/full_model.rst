@@ -58,8 +58,8 @@ form's own checks (noise, RDC's effect and the ideal ngspice benches) run on
 these elements too, so the model has one half circuit.
 
 The zero ratio is read as the ac bench will read it: the model's response is
-sampled from 1 kHz to 100 MHz, fitted with as many zeros and poles as the model
-has below 300 MHz, and picked by the fit routine (DR11). On the present cell
+sampled from 1 kHz to 1 GHz, fitted with as many zeros and poles as the model
+has below 10 GHz, and picked by the fit routine (DR11). On the present cell
 this matches the pick on the model's exact roots within 1 %, and so does a
 case whose zeros are all real (go of 0.4 mS and 1.2 pF at N).
 

@@ -1,4 +1,4 @@
-"""Command line: subris tables | solve | damping-map | size | netlist | check-op | layout."""
+"""Command line: subris tables | solve | damping-map | size | codesign | netlist | check-op | layout."""
 
 import argparse
 import json
@@ -41,10 +41,29 @@ def _damping_map(args):
 
 
 def _size(args):
-    from subris.sizing import design, ota
+    from subris.sizing import codesign, design, ota
     result = design.size(args.target, Path(args.build) / "design.json", Path(args.build) / "tables",
                          Path(args.build) / "runs" / "sizing")
     print(ota.table(result))
+    print(codesign.current_table(result))
+
+
+def _codesign(args):
+    from subris import target
+    from subris.sizing import codesign, passives
+    from subris.sizing.corners import TABLE_CORNERS
+    data = target.load(args.target)
+    for setting in args.set:
+        data = target.override(data, setting)
+    build = Path(args.build)
+    units = passives.units(TABLE_CORNERS, data["ota"]["res_w_um"], data["ota"]["res_segment_l_um"],
+                           data["ota"]["mim_unit_um"], build / "runs" / "codesign")
+    parts = codesign.study(data, build / "tables", units, units["tt_27c"]["mim_f"], args.jobs, args.limit)
+    out = Path(args.out) if args.out else build / "codesign.json"
+    out.write_text(json.dumps(codesign.plain({"generator": "subris codesign", "target": args.target,
+                                              "set": args.set, "parts": parts}), indent=1) + "\n")
+    print(codesign.study_table(parts))
+    print(f"wrote {out}")
 
 
 def _netlist(args):
@@ -82,12 +101,19 @@ def main(argv=None):
     damping.add_argument("--target", default="targets/reference.toml")
     size = sub.add_parser("size")
     size.add_argument("--target", default="targets/reference.toml")
+    study = sub.add_parser("codesign")
+    study.add_argument("--target", default="targets/reference.toml")
+    study.add_argument("--jobs", type=int, default=None)
+    study.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                       help="change one value of the target for this study, as TOML")
+    study.add_argument("--out", default=None)
+    study.add_argument("--limit", type=int, default=400, help="settings checked per C2 and Rd")
     sub.add_parser("netlist")
     sub.add_parser("check-op")
     sub.add_parser("layout")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    handler = {"tables": _tables, "solve": _solve, "damping-map": _damping_map, "size": _size, "netlist": _netlist, "check-op": _check_op,
+    handler = {"tables": _tables, "solve": _solve, "damping-map": _damping_map, "size": _size, "codesign": _codesign, "netlist": _netlist, "check-op": _check_op,
                "layout": _layout}[args.command]
     try:
         status = handler(args) or 0

@@ -16,6 +16,9 @@ POSITIVE = "positive"
 NON_NEGATIVE = "non-negative"
 WHOLE = "whole"
 NAME = "name"
+POSITIVE_LIST = "list of positive numbers"
+NON_NEGATIVE_LIST = "list of non-negative numbers"
+WHOLE_LIST = "list of whole numbers"
 
 COMMON = {"name": NAME, "block": NAME, "if_hz": POSITIVE, "cutoff_hz": POSITIVE, "vdd": POSITIVE}
 SECTIONS = {
@@ -29,10 +32,20 @@ SECTIONS = {
         "banks": ({"bits": WHOLE, "k_min": POSITIVE, "k_max": POSITIVE, "max_step": POSITIVE,
                    "mim_unit_um": POSITIVE}, {}),
         "ota": ({key: POSITIVE for key in (
-            "gm_margin", "max_density_a_per_um", "min_l_um", "max_width_um", "current_tolerance",
-            "max_cls_f", "current_budget_a", "finger_w_um", "unit_fingers", "reference_fingers",
+            "gm_margin", "max_density_a_per_um", "current_budget_a", "finger_w_um", "unit_fingers", "reference_fingers",
             "rdc_doublet_max_hz", "rb_min_omega_rc", "res_w_um", "res_segment_l_um", "mim_unit_um",
-            "cc_units")} | {"cell": NAME}, {}),
+            "cc_units", "gm_r1_floor", "loop_l_um")} | {"floor_allowance": NON_NEGATIVE, "cell": NAME},
+                {"well_drive": NON_NEGATIVE, "well_junction_f_per_um": POSITIVE}),
+        "opamp": ({key: POSITIVE for key in (
+            "input_pair_a", "cmfb_a", "class_a_ratio", "output_gm_id", "output_own_f", "dc_gain_db", "cx_f",
+            "riso_ohm", "cmfb_gain_db", "cmfb_p2_hz", "p3_hz")}, {"output_devices": WHOLE}),
+        "codesign": ({"l_um": POSITIVE_LIST, "fingers": WHOLE_LIST, "cls_units": WHOLE_LIST,
+                      "gp_dm_s": NON_NEGATIVE_LIST, "gbw_hz": POSITIVE_LIST, "p2_hz": POSITIVE_LIST,
+                      "zero_at": NON_NEGATIVE_LIST, "cmfb_gbw_hz": POSITIVE_LIST,
+                      "cm_input_gain": NON_NEGATIVE_LIST, "c2_f": POSITIVE_LIST,
+                      "rd_ohm": NON_NEGATIVE_LIST, "reference_opamp": NON_NEGATIVE_LIST,
+                      "bias_a": POSITIVE, "block_limit_a": POSITIVE, "current_tolerance": NON_NEGATIVE, "least_loop_gain_db": POSITIVE, "vod_pp": POSITIVE,
+                      "noise_limit_a": POSITIVE, "area_limit_um2": POSITIVE}, {}),
     },
 }
 
@@ -55,6 +68,13 @@ def load(path):
 
 def _value(where, section, key, value, kind):
     label = f"{where}: [{section}] {key}"
+    if kind in (POSITIVE_LIST, NON_NEGATIVE_LIST, WHOLE_LIST):
+        if not isinstance(value, list) or not value:
+            raise TargetError(f"{label} must be a non-empty {kind}, not {value!r}")
+        single = {POSITIVE_LIST: POSITIVE, NON_NEGATIVE_LIST: NON_NEGATIVE, WHOLE_LIST: WHOLE}[kind]
+        for item in value:
+            _value(where, section, key, item, single)
+        return
     if kind == NAME:
         if not isinstance(value, str) or not value:
             raise TargetError(f"{label} must be a name, not {value!r}")
@@ -130,3 +150,20 @@ def _check_filtering(data, where):
     if not banks["k_min"] < 1 < banks["k_max"]:
         raise TargetError(f"{where}: [banks] k_min and k_max must bracket 1 "
                           f"(k_min = {banks['k_min']:g}, k_max = {banks['k_max']:g})")
+
+
+def override(data, setting, where="--set"):
+    """A copy of a checked target with one SECTION.KEY=VALUE changed, checked again."""
+    name, separator, text = setting.partition("=")
+    section, dot, key = name.strip().partition(".")
+    if not separator or not dot or not key:
+        raise TargetError(f"{where}: {setting!r} is not SECTION.KEY=VALUE")
+    try:
+        value = tomllib.loads(f"value = {text.strip()}")["value"]
+    except tomllib.TOMLDecodeError as exc:
+        raise TargetError(f"{where}: {setting!r} has no TOML value ({exc})") from exc
+    changed = {name: dict(values) if isinstance(values, dict) else values for name, values in data.items()}
+    if not isinstance(changed.get(section), dict):
+        raise TargetError(f"{where}: no section [{section}]")
+    changed[section][key] = value
+    return check(changed, where)

@@ -2,6 +2,7 @@
 
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import jinja2
@@ -178,47 +179,84 @@ def test_map_worst_takes_an_unread_margin_as_the_least_and_refuses_nothing():
 
 # DR3: the transistor OTA in the network, against the model
 
-DR3_CORNERS = {"tt_27c": ("tt", 27, "typical"), "ff_125c": ("ff", 125, "low")}
+def _dr3_cases(design):
+    """tt 27 C and the binding corner, each at its best code on the low-C2 side, with an ideal op-amp and
+    with the co-design's op-amp, Riso and the resistor between the P nodes."""
+    from subris.sizing import codesign
+    from subris.sizing.corners import TABLE_CORNERS
+
+    corners = {corner.name: corner for corner in TABLE_CORNERS}
+    binding = design["codesign"]["chosen"]["binding_corner"]
+    target_opamp = design["opamp"]
+    opamp = fm.OpAmp(gbw_hz=target_opamp["gbw_hz"], p2_hz=target_opamp["p2_hz"],
+                     dc_gain=10 ** (target_opamp["dc_gain_db"] / 20), cx=target_opamp["cx_f"],
+                     riso=target_opamp["riso_ohm"], zero_hz=target_opamp["zero_hz"] or math.inf,
+                     p3_hz=target_opamp["p3_hz"] or math.inf)
+    gp_dm = design["codesign"]["chosen"]["levers"]["gp_dm_s"]
+    cases = {}
+    for name in dict.fromkeys(["tt_27c", binding]):
+        network = codesign.low_side_network(_network(design), design["passives"]["corners"], name,
+                                            design["network"]["banks"]["k"])
+        cases[(name, "ideal")] = (corners[name], network, fm.OpAmp.ideal(), BENCH, 0.0)
+        cases[(name, "block")] = (corners[name], network, opamp, fm.Extras(source=fm.SOURCE_F, load=fm.LOAD_F,
+                                                                          gp_dm=gp_dm), 2 / gp_dm)
+    return cases
 
 
 @pytest.fixture(scope="module")
 def dr3(design, tmp_path_factory):
-    networks = {"bare": BARE, "solved": _network(design)}
+    cases = _dr3_cases(design)
     runs = []
-    for corner, (process, temp, rescap) in DR3_CORNERS.items():
-        for name, network in networks.items():
-            deck = _deck("ota_network.spice.j2", models=spice.model_lines(process, rescap, rescap), temp=temp,
-                         netlist=str((BUILD / "netlist" / f"{design['ota']['cell']}.spice").resolve()),
-                         cell=design["ota"]["cell"], vdd=design["ota"]["vdd"],
-                         iref=design["ota"]["corners"][corner]["iref_a"], opamp_gain=1e9, points_per_decade=40,
-                         r1=network.r1, r2=network.r2, c1=network.c1, c2=network.c2, rd=network.rd)
-            runs.append(spice.Run(f"{corner}__{name}", deck))
+    for (name, kind), (corner, network, opamp, extras, rp) in cases.items():
+        deck = _deck("ota_network.spice.j2", models=spice.model_lines(corner.process, corner.rescap, corner.rescap),
+                     temp=corner.temp, netlist=str((BUILD / "netlist" / f"{design['ota']['cell']}.spice").resolve()),
+                     cell=design["ota"]["cell"], vdd=design["ota"]["vdd"],
+                     iref=design["ota"]["corners"][name]["iref_a"], points_per_decade=40, pi=math.pi,
+                     opamp=None if opamp.gbw_hz is None else opamp, cx=opamp.cx + extras.source, rp=rp,
+                     r1=network.r1, r2=network.r2, c1=network.c1, c2=network.c2, rd=network.rd)
+        runs.append(spice.Run(f"{name}__{kind}", deck))
     found = {}
     for run in spice.run_all(runs, tmp_path_factory.mktemp("dr3")):
-        corner, name = run.name.split("__")
+        name, kind = run.name.split("__")
+        _, network, opamp, extras, _ = cases[(name, kind)]
         freq, response = (np.array(v) for v in spice.read_wrdata(run.folder / "zt.txt"))
-        ota = fm.Ota.from_sizing(design["ota"]["corners"][corner])
-        found[(corner, name)] = (freq, response, fm.transfer(networks[name], ota, fm.OpAmp.ideal(), BENCH))
+        ota = fm.Ota.from_sizing(design["ota"]["corners"][name])
+        found[(name, kind)] = (freq, response, fm.transfer(network, ota, opamp, extras))
     return found
 
 
-@pytest.mark.parametrize("corner", DR3_CORNERS)
-@pytest.mark.parametrize("name", ["bare", "solved"])
-def test_model_predicts_the_transistor_otas_response(dr3, corner, name):
-    freq, response, model = dr3[(corner, name)]
+DR3_KEYS = [("tt_27c", "ideal"), ("tt_27c", "block"), ("binding", "ideal"), ("binding", "block")]
+
+
+def _dr3_key(design, key):
+    name, kind = key
+    return (design["codesign"]["chosen"]["binding_corner"] if name == "binding" else name), kind
+
+
+@pytest.mark.parametrize("key", DR3_KEYS, ids=["-".join(k) for k in DR3_KEYS])
+def test_model_predicts_the_transistor_otas_response(design, dr3, key):
+    freq, response, model = dr3[_dr3_key(design, key)]
     reading = fit.figures(freq, response, *fm.orders(model), tolerance=1e-2)
-    print(f"{corner} {name}: wz/wo {model.figures.ratio:.3f} by the model and {reading.ratio:.3f} by the fit, "
-          f"fo {reading.wo / model.figures.wo - 1:+.2%}, Q {reading.q / model.figures.q - 1:+.2%}")
-    assert reading.ratio == pytest.approx(model.figures.ratio, rel=0.03)
-    assert reading.wo == pytest.approx(model.figures.wo, rel=0.03)
-    assert reading.q == pytest.approx(model.figures.q, rel=0.03)
+    expected = fm.fitted(model)
+    print(f"{_dr3_key(design, key)}: wz/wo {expected.ratio:.3f} by the model and {reading.ratio:.3f} on the "
+          f"transistors, fo {reading.wo / expected.wo - 1:+.2%}, Q {reading.q / expected.q - 1:+.2%}")
+    assert reading.ratio == pytest.approx(expected.ratio, rel=0.03)
+    assert reading.wo == pytest.approx(expected.wo, rel=0.03)
+    assert reading.q == pytest.approx(expected.q, rel=0.03)
 
 
-@pytest.mark.parametrize("corner", DR3_CORNERS)
-@pytest.mark.parametrize("name", ["bare", "solved"])
-def test_fit_of_the_models_own_response_reads_its_roots(dr3, corner, name):
-    # three zeros once Rd and the capacitance at N are in, and two doublets below
-    _, _, model = dr3[(corner, name)]
+BLOCK_KEYS = [key for key in DR3_KEYS if key[1] == "block"]
+
+
+@pytest.mark.parametrize("key", BLOCK_KEYS, ids=["-".join(k) for k in BLOCK_KEYS])
+def test_transistor_ota_holds_the_zero_ratio_in_the_block(design, dr3, key):
+    freq, response, model = dr3[_dr3_key(design, key)]
+    assert fit.figures(freq, response, *fm.orders(model), tolerance=1e-2).ratio >= tia.LEAST_ZERO_RATIO
+
+
+@pytest.mark.parametrize("key", DR3_KEYS, ids=["-".join(k) for k in DR3_KEYS])
+def test_fit_of_the_models_own_response_reads_its_roots(design, dr3, key):
+    _, _, model = dr3[_dr3_key(design, key)]
     reading = fm.fitted(model)
     assert reading.ratio == pytest.approx(model.figures.ratio, rel=0.01)
     assert reading.wo == pytest.approx(model.figures.wo, rel=0.01)
@@ -234,28 +272,24 @@ def test_fit_reads_a_full_model_whose_zeros_are_all_real():
     assert fm.fitted(model).ratio == pytest.approx(model.figures.ratio, rel=0.01)
 
 
-def test_present_cell_misses_the_zero_ratio_in_the_bare_network(dr3):
-    # the known answer: about 7.3 at tt 27 C, against 10.9 for an ideal cell with the same RDC
-    freq, response, model = dr3[("tt_27c", "bare")]
-    assert fit.figures(freq, response, *fm.orders(model), tolerance=1e-2).ratio == pytest.approx(7.3, rel=0.03)
-    assert model.figures.ratio < tia.LEAST_ZERO_RATIO
-
-
 # DR1: ring-down of the loops, against the model's closed-loop poles
 
 DR1_OPAMP = fm.OpAmp(gbw_hz=25e6, p2_hz=150e6, dc_gain=1e3, cx=3e-12, riso=100.0, cm_input_gain=0.4,
                      cmfb_gbw_hz=15e6, cmfb_p2_hz=60e6, cmfb_gain=1e2)
-# Rd settings on either side of each loop's stability edge, for the present cell at tt 27 C
-DR1_CASES = [("dm", 2000.0, "unstable"), ("dm", 3000.0, "stable"), ("cm", 3000.0, "unstable"),
-             ("cm", 3600.0, "stable")]
+# Rd settings on either side of each loop's stability edge, for the present cell at tt 27 C in the
+# co-design's network (its own op-amp holds both loops; this one is set to ring). The differential
+# cases take a small input common-mode gain, so that the common-mode loop stays put while they ring.
+DR1_CASES = [("dm", 200.0, "unstable"), ("dm", 250.0, "stable"), ("cm", 1300.0, "unstable"),
+             ("cm", 1400.0, "stable")]
+DR1_CM_INPUT_GAIN = {"dm": 0.05, "cm": 0.4}
 
 
 @pytest.fixture(scope="module")
 def dr1(design, tmp_path_factory):
     ota = fm.Ota.from_sizing(design["ota"]["corners"]["tt_27c"])
-    op = DR1_OPAMP
     runs = []
     for mode, rd, _ in DR1_CASES:
+        op = replace(DR1_OPAMP, cm_input_gain=DR1_CM_INPUT_GAIN[mode])
         network = _network(design, rd)
         deck = _deck("ringdown.spice.j2", mode=mode, step_a=1e-6, g1=1e-3, g2=1e-3, pi=math.pi,
                      dc_gain=op.dc_gain, gbw_hz=op.gbw_hz, p2_hz=op.p2_hz, cm_input_gain=op.cm_input_gain,
@@ -266,6 +300,7 @@ def dr1(design, tmp_path_factory):
     found = {}
     for (mode, rd, _), run in zip(DR1_CASES, spice.run_all(runs, tmp_path_factory.mktemp("dr1"))):
         time, values = spice.read_wrdata(run.folder / "watch.txt", complex_values=False)
+        op = replace(DR1_OPAMP, cm_input_gain=DR1_CM_INPUT_GAIN[mode])
         poles = fm.closed_loop_poles(_network(design, rd), ota, op, BENCH, mode)
         found[(mode, rd)] = (ringdown(time, values, start_s=0.3e-6), poles)
     return found
@@ -287,7 +322,7 @@ def test_map_point_is_the_worst_of_its_corners(design):
     from subris import target
 
     data = target.load("targets/reference.toml")
-    found = damping_map.point(data, design, 2000.0, 0.0, 0.0, 25e6, 150e6)
+    found = damping_map.point(data, design, design["network"]["rd_ohm"], 0.0, 0.0, 25e6, 150e6)
     network = _network(design)
     opamp = damping_map.OPAMP.__class__(**{**damping_map.OPAMP.__dict__, "gbw_hz": 25e6, "p2_hz": 150e6})
     rows = [damping_map.corner_figures(network, design, corner, opamp, damping_map.EXTRAS)

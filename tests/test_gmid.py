@@ -255,3 +255,22 @@ def test_each_range_limit_from_both_sides(tables, device):
     for gm_id in (low * (1 - STEP), high * (1 + STEP)):
         with pytest.raises(TableError):
             table.at_gm_id(l, gm_id, vds)
+
+
+# cut-off dither in the raw values
+
+def _raw(gmbs):
+    shape = (1, 1, 1, 1)
+    raw = np.ones((len(sweep.PARAMS),) + shape) * 1e-6
+    raw[sweep.PARAMS.index("gmbs")] = gmbs
+    return raw
+
+
+def test_dither_inside_the_floor_is_set_to_the_floor():
+    arrays = sweep.quantities(_raw(-0.99 * sweep.NOISE_FLOOR * sweep.FINGER_W_UM), "nfet_tt", -40)
+    assert arrays["gmbs_w"].item() == sweep.NOISE_FLOOR
+
+
+def test_a_negative_value_just_past_the_floor_fails():
+    with pytest.raises(sweep.SweepError, match="gmbs_w is not positive"):
+        sweep.quantities(_raw(-1.01 * sweep.NOISE_FLOOR * sweep.FINGER_W_UM), "nfet_tt", -40)

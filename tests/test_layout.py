@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from subris.layout import __main__ as cli
-from subris.layout import mos
+from subris.layout import fb_ota, mos, passives
 from subris.layout.fb_ota import Builder, DUMMY_FINGERS
-from subris.layout.magic import LayoutError
+from subris.layout.magic import LayoutError, Rect
 from subris.sizing.multiplicity import MultiplicityError, ota_devices
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,3 +157,36 @@ def test_magic_writes_the_gds_and_the_manifest(tmp_path):
     assert gds.stat().st_size > 100_000
     manifest = json.loads((tmp_path / "build" / "layout" / "fb_ota.guard.json").read_text())
     assert len(manifest["pairs"]) == 2
+
+
+# bank rows against the spines
+
+GROUPS = [passives.Group("CLS_p", "gp_p", "in_p", 24, "left"), passives.Group("CC", "iref", "vdd", 2, "left"),
+          passives.Group("CLS_n", "gp_n", "in_n", 24, "right")]
+BELOW = Rect(-70000, 0, 70000, 180000)
+
+
+def test_bank_rows_pass_over_a_count_whose_exit_meets_another_spine():
+    free = fb_ota.bank_rows(GROUPS, 20000, BELOW)
+    net, x0, x1 = fb_ota.bank_exits(GROUPS, 20000, free)[-1]
+    spines = [("out_n", (x0 + x1) // 2)]
+    rows = fb_ota.bank_rows(GROUPS, 20000, BELOW, spines)
+    assert rows != free
+    assert not fb_ota.clashes(fb_ota.bank_exits(GROUPS, 20000, rows), spines)
+
+
+@pytest.mark.parametrize("spine, clash", [
+    (("in_n", 1000), False),                               # its own net
+    (("gp_n", -fb_ota.SPINE_CLEAR + 1), True),             # just inside the clearance, either side
+    (("gp_n", 2000 + fb_ota.SPINE_CLEAR - 1), True),
+    (("gp_n", -fb_ota.SPINE_CLEAR), False),                # just past it
+    (("gp_n", 2000 + fb_ota.SPINE_CLEAR), False),
+])
+def test_a_spine_clashes_only_with_another_nets_exit_inside_the_clearance(spine, clash):
+    assert bool(fb_ota.clashes([("in_n", 0, 2000)], [spine])) == clash
+
+
+def test_bank_rows_fail_when_every_count_meets_a_spine():
+    spines = [("out_n", x) for x in range(-400000, 400000, 1000)]
+    with pytest.raises(LayoutError):
+        fb_ota.bank_rows(GROUPS, 20000, BELOW, spines)

@@ -31,20 +31,25 @@ def op_check():
 
 # gm targets
 
-def test_gm_target_at_the_plan_corner_is_the_margin_times_least_gm():
-    network = {"least_gm_r1": 13.9e-3 * 8020.0}
-    targets = ota.gm_targets(network, {"gm_margin": 1.05}, {"ff_125c": 8020.0, "tt_27c": 8880.0})
-    assert targets["ff_125c"] == pytest.approx(14.595e-3, rel=1e-6)
-    assert targets["tt_27c"] == pytest.approx(14.595e-3 * 8020 / 8880, rel=1e-6)
+class _Context:
+    margin = 1.05
+    floor = 111.478
+    floor_allowance = 0.01
 
 
-def test_sizing_takes_the_solved_network(design):
+@pytest.mark.parametrize("least, expected", [(100.0, 111.478 * 1.01), (110.0, 115.5)],
+                         ids=["floor_binds", "margin_binds"])
+def test_operating_gm_r1_is_the_greater_of_margin_and_floor(least, expected):
+    from subris.sizing import codesign
+    assert codesign.operating_gm_r1(_Context, least) == pytest.approx(expected)
+
+
+def test_sizing_takes_its_gm_r1_from_the_co_design(design):
+    chosen = design["codesign"]["chosen"]
     assert design["network"]["least_gm_r1"] == pytest.approx(
         design["network"]["least_gm_s"] * design["network"]["r1_ohm"], rel=1e-12)
-    rows = design["ota"]["corners"]
-    for name, row in rows.items():
-        assert row["gm_target_s"] * row["r1_ohm"] == pytest.approx(
-            design["ota"]["gm_margin"] * design["network"]["least_gm_r1"], rel=1e-9), name
+    for name, row in design["ota"]["corners"].items():
+        assert row["gm_target_s"] * row["r1_ohm"] == pytest.approx(chosen["gm_r1"], rel=1e-9), name
 
 
 # worst corner
@@ -91,12 +96,13 @@ def test_ota_current_for_both_halves_within_budget_at_every_corner(design):
 # sized design
 
 def test_every_corner_meets_its_gm_target_within_density_and_length(design):
+    # the co-design's bounds: L from 0.5 um and density inside the tables' grid
     sized = design["ota"]
-    assert sized["l_um"] >= 1.0
+    assert sized["l_um"] >= 0.5
     assert len(sized["corners"]) == 9
     for name, row in sized["corners"].items():
         assert row["gm_s"] >= row["gm_target_s"] * (1 - 1e-6), name
-        assert row["density_a_per_um"] <= 0.3e-6 * (1 + 1e-9), name
+        assert row["density_a_per_um"] <= 4e-6 * (1 + 1e-9), name
 
 
 def test_rdc_doublet_below_20_khz_at_every_corner(design):
@@ -121,7 +127,7 @@ def test_simulated_operating_point_matches_the_tables(op_check, figure, toleranc
 def _ota(**changes):
     base = {"finger_w_um": 10.0, "l_um": 1.0, "unit_fingers": 10,
             "mirror": {"ratio": 120, "reference_fingers": 2},
-            "loop": {"n_ratio": 1, "p_fingers": 2, "p_ratio": 1},
+            "loop": {"n_ratio": 1, "p_fingers": 2, "p_ratio": 1, "l_um": 2.0},
             "rdc": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 27},
             "rb": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 14},
             "cls": {"unit_um": 20.0, "units": 24}, "cc": {"unit_um": 20.0, "units": 2}}

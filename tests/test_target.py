@@ -148,3 +148,19 @@ def test_solve_writes_the_first_order_network(tmp_path):
     assert design["target"]["block"] == "first_order_tia"
     assert design["network"]["f3db_hz"] == pytest.approx(1.8e6)
     assert "R1" in result.stdout
+
+
+# one value changed for a study
+
+def test_override_changes_one_value_and_checks_it():
+    data = target.load("targets/reference.toml")
+    changed = target.override(data, "opamp.class_a_ratio=0.5")
+    assert changed["opamp"]["class_a_ratio"] == 0.5 and data["opamp"]["class_a_ratio"] == 2.0
+
+
+@pytest.mark.parametrize("setting", ["opamp.class_a_ratio", "class_a_ratio=0.5", "opamp.class_a_ratio=half",
+                                     "nosection.key=1", "opamp.class_a_ratio=-1", "opamp.unknown=1"])
+def test_override_refuses_a_garbled_or_bad_setting(setting):
+    data = target.load("targets/reference.toml")
+    with pytest.raises(target.TargetError):
+        target.override(data, setting)

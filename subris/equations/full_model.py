@@ -33,6 +33,10 @@ class Ota:
     cls: float | None = None     # None: the PMOS gate is N itself
     rb: float | None = None
     rdc: float | None = None
+    # the PMOS n-well driven from N through its own capacitor, held at DC through rb
+    gmbs: float = 0.0
+    cwell: float = 0.0
+    cw: float | None = None
 
     @classmethod
     def ideal(cls, gm):
@@ -53,7 +57,8 @@ class OpAmp:
     In the common-mode half the main path sees X through cm_input_gain (0 for
     an input pair that rejects its common mode, 1 for two single-ended
     op-amps), and the CMFB senses the output pin with its own two poles.
-    Without a CMFB the output common mode is held ideally.
+    Without a CMFB the output common mode is held ideally. A compensation
+    zero comes with a third pole p3 above it, as a nulling resistor's does.
     """
 
     gbw_hz: float | None = None
@@ -65,6 +70,9 @@ class OpAmp:
     cmfb_gbw_hz: float | None = None
     cmfb_p2_hz: float = math.inf
     cmfb_gain: float = 1e2
+    # a Miller nulling resistor's left-half-plane zero, and the pole it brings
+    zero_hz: float = math.inf
+    p3_hz: float = math.inf
 
     @classmethod
     def ideal(cls):
@@ -77,12 +85,14 @@ class Extras:
 
     cp: float = 0.0           # capacitance from P to ground
     gp: float = 0.0           # conductance from P to ground
+    gp_dm: float = 0.0        # conductance at P in the differential half only (a resistor between the P nodes)
     source: float = 0.0       # capacitance at each input (the bench's 2 pF)
     load: float = 0.0         # capacitance at each output pin
     wiring: dict = field(default_factory=dict)   # extra capacitances, {(node, node): farads}
 
 
-def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False, noise_across=None):
+def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False, noise_across=None,
+             opamp_noise=False):
     """One half circuit as nodal elements, numeric or sympy symbols.
 
     The opposite output is -out (dm) or +out (cm), seen through a mirror. With
@@ -105,8 +115,12 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False,
             add(name, "C", (a, b), value)
 
     # input, op-amp and Riso
-    add("iin", "I", (GROUND, "x"), 0 if loop_broken or noise_across else 1)
+    add("iin", "I", (GROUND, "x"), 0 if loop_broken or noise_across or opamp_noise else 1)
     capacitor("cx", "x", GROUND, opamp.cx + extras.source)
+    sense = "x"
+    if opamp_noise:
+        sense = "xs"
+        add("ven", "V", ("xs", "x"), 1.0)
     drive = "oi" if opamp.riso > 0 else "out"
     if opamp.riso > 0:
         add("riso", "R", ("oi", "out"), opamp.riso)
@@ -115,16 +129,17 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False,
     elif opamp.gbw_hz is None:
         if mode == "cm":
             raise ModelError("an ideal op-amp has no common-mode half; give it a gbw_hz")
-        add("opamp", "OPAMP", (drive, GROUND, "x"))
+        add("opamp", "OPAMP", (drive, GROUND, sense))
     else:
         input_gain = 1.0 if mode == "dm" else opamp.cm_input_gain
-        stages = _two_poles("", "x", input_gain, opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz)
+        stages, last = _two_poles("", sense, input_gain, opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz,
+                                  opamp.zero_hz, opamp.p3_hz)
         cmfb = mode == "cm" and opamp.cmfb_gbw_hz is not None
         if cmfb:
-            stages += _two_poles("c", "out", 1.0, opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz)
+            stages += _two_poles("c", "out", 1.0, opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz)[0]
         found.extend(stages)
         # the output stage adds the CMFB's correction to the main path
-        add("buffer", "E", ("sum" if cmfb else drive, GROUND, "m2", GROUND), 1.0)
+        add("buffer", "E", ("sum" if cmfb else drive, GROUND, last, GROUND), 1.0)
         if cmfb:
             add("cmfb", "E", (drive, "sum", "cm2", GROUND), 1.0)
     capacitor("load", "out", GROUND, extras.load)
@@ -146,8 +161,9 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False,
     add("gmn", "G", ("p", GROUND, "n", GROUND), ota.gmn)
     if ota.gmp:
         add("gmp", "G", ("p", GROUND, gate, GROUND), ota.gmp)
-    if ota.gds + extras.gp > 0:
-        add("go", "R", ("p", GROUND), 1 / (ota.gds + extras.gp))
+    at_p = ota.gds + extras.gp + (extras.gp_dm if mode == "dm" else 0.0)
+    if at_p > 0:
+        add("go", "R", ("p", GROUND), 1 / at_p)
     capacitor("cgs_n", "n", GROUND, ota.cgg_n - ota.cgd_n)
     capacitor("cgd_n", "n", "p", ota.cgd_n)
     capacitor("cgs_p", gate, GROUND, ota.cgg_p - ota.cgd_p)
@@ -157,11 +173,18 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False,
         capacitor("cls", "n", "gp", ota.cls)
         if ota.rb:
             add("rb", "R", ("gp", GROUND), ota.rb)
+    if ota.cw is not None:
+        add("gmbs", "G", ("p", GROUND, "wl", GROUND), ota.gmbs)
+        capacitor("cw", "n", "wl", ota.cw)
+        capacitor("cwell", "wl", GROUND, ota.cwell)
+        add("rw", "R", ("wl", GROUND), ota.rb or 1e9)
     if ota.rdc:
         add("rdc", "R", ("p", "n"), ota.rdc)
     for number, ((a, b), value) in enumerate(sorted(extras.wiring.items())):
         capacitor(f"wiring{number}", a, b, value)
-    if noise_across:
+    if noise_across == "p":
+        add("inoise", "I", ("p", GROUND), 1)
+    elif noise_across:
         match = [e for e in found if e.name == noise_across and e.kind == "R"]
         if not match:
             raise ModelError(f"no resistor {noise_across!r} in the half circuit")
@@ -169,8 +192,12 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False,
     return found
 
 
-def _two_poles(prefix, sense, input_gain, dc_gain, gbw_hz, p2_hz):
-    """An inverting first stage for the GBW and a second stage for p2, at unit transconductances."""
+def _two_poles(prefix, sense, input_gain, dc_gain, gbw_hz, p2_hz, zero_hz=math.inf, p3_hz=math.inf):
+    """An inverting first stage for the GBW, a second stage for p2 and an optional lead for the zero.
+
+    Stages run at unit transconductances. Returns the elements and the node
+    that carries the path's output.
+    """
     g1, g2 = 1e-3, 1e-3
     first, second = f"{prefix}m1", f"{prefix}m2"
     stages = []
@@ -182,15 +209,29 @@ def _two_poles(prefix, sense, input_gain, dc_gain, gbw_hz, p2_hz):
                Element(f"{prefix}r2o", "R", (second, GROUND), 1 / g2)]
     if math.isfinite(p2_hz):
         stages.append(Element(f"{prefix}c2o", "C", (second, GROUND), g2 / (2 * math.pi * p2_hz)))
-    return stages
+    if not math.isfinite(zero_hz):
+        return stages, second
+    if not p3_hz > zero_hz:
+        raise ModelError(f"the compensation zero at {zero_hz:g} Hz needs its third pole above it, not at {p3_hz:g} Hz")
+
+    # lead: series R with C across it into a shunt R, then the lost DC gain made up
+    copy, lead = f"{prefix}m2b", f"{prefix}m3"
+    series = 1e3
+    stages += [Element(f"{prefix}copy", "E", (copy, GROUND, second, GROUND), p3_hz / zero_hz),
+               Element(f"{prefix}rz", "R", (copy, lead), series),
+               Element(f"{prefix}cz", "C", (copy, lead), 1 / (2 * math.pi * zero_hz * series)),
+               Element(f"{prefix}rs", "R", (lead, GROUND), series / (p3_hz / zero_hz - 1))]
+    return stages, lead
 
 
-def amplifier(dc_gain, gbw_hz, p2_hz, freq_hz):
-    """A(jw) of one two-pole path."""
+def amplifier(dc_gain, gbw_hz, p2_hz, freq_hz, zero_hz=math.inf, p3_hz=math.inf):
+    """A(jw) of one path."""
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
     gain = dc_gain / (1 + s * dc_gain / (2 * math.pi * gbw_hz))
     if math.isfinite(p2_hz):
         gain = gain / (1 + s / (2 * math.pi * p2_hz))
+    if math.isfinite(zero_hz):
+        gain = gain * (1 + s / (2 * math.pi * zero_hz)) / (1 + s / (2 * math.pi * p3_hz))
     return gain
 
 
@@ -214,9 +255,13 @@ def response(reading, freq_hz):
         np.prod(s[:, None] - reading.poles[None, :], axis=1)
 
 
-# the ac bench's band, and the model's roots up to a few times its top
-FIT_HZ = np.logspace(3, 8, 201)
-ORDER_TOP_HZ = 300e6
+# The ac bench's band, and the model's roots up to a decade above its top. A
+# root pair near 300 MHz outside the orders of a fit to 100 MHz made it read
+# the zero ratio at ss corners as 15 to 19 where the roots give 10, and inside
+# them a 1e-4 ripple on the response moved the reading by 3 %, so the band
+# runs to 1 GHz.
+FIT_HZ = np.logspace(3, 9, 241)
+ORDER_TOP_HZ = 1e10
 
 
 def orders(reading, top_hz=ORDER_TOP_HZ):
@@ -247,7 +292,8 @@ def loop_gain(network, ota, opamp, extras=Extras(), mode="dm", freq_hz=None):
     freq_hz = np.logspace(3, 10, 1401) if freq_hz is None else np.asarray(freq_hz, dtype=float)
     nodes = broken_loop(network, ota, opamp, extras, mode, freq_hz)
     input_gain = 1.0 if mode == "dm" else opamp.cm_input_gain
-    loop = input_gain * amplifier(opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz, freq_hz) * nodes["x"]
+    loop = input_gain * amplifier(opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz, freq_hz, opamp.zero_hz,
+                                  opamp.p3_hz) * nodes["x"]
     if mode == "cm" and opamp.cmfb_gbw_hz is not None:
         loop = loop + amplifier(opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz, freq_hz) * nodes["out"]
     return freq_hz, loop
@@ -294,3 +340,47 @@ def rc_code(passives, corner, steps):
     product = (passives[corner]["r1_unit_ohm"] / nominal["r1_unit_ohm"]) * \
         (passives[corner]["mim_f"] / nominal["mim_f"])
     return min(range(len(steps)), key=lambda code: abs(math.log(steps[code] * product)))
+
+
+# noise at the input
+
+BOLTZMANN = 1.380649e-23
+
+
+def input_noise(network, ota, opamp, extras, freq_hz, temp_k, gamma=1.0):
+    """Each source's noise at freq_hz referred to Id, in A/rtHz, both halves.
+
+    Resistors give 4kT/R. The OTA's two channels give 4kT gamma (gmn + gmp)
+    at P, and a conductance at P gives 4kT gp. The op-amp is left out.
+    """
+    signal = nodal.solve_numeric(elements(network, ota, opamp, extras), [freq_hz])["out"][0]
+    sources = {"r1": 1 / network.r1, "r2": 1 / network.r2}
+    if network.rd > 0:
+        sources["rd"] = 1 / network.rd
+    if ota.rdc:
+        sources["rdc"] = 1 / ota.rdc
+    if ota.rb and ota.cls is not None:
+        sources["rb"] = 1 / ota.rb
+    found = {}
+    for name, conductance in sources.items():
+        found[name] = _referred(network, ota, opamp, extras, freq_hz, name, 4 * BOLTZMANN * temp_k * conductance, signal)
+    at_p = {"ota": gamma * (ota.gmn + ota.gmp), "gp": extras.gp + extras.gp_dm}
+    for name, conductance in at_p.items():
+        if conductance > 0:
+            found[name] = _referred(network, ota, opamp, extras, freq_hz, "p", 4 * BOLTZMANN * temp_k * conductance,
+                                    signal)
+    return found
+
+
+def _referred(network, ota, opamp, extras, freq_hz, resistor, psd, signal):
+    out = nodal.solve_numeric(elements(network, ota, opamp, extras, noise_across=resistor), [freq_hz])["out"][0]
+    # both halves add in power, and Vod over Id is the half circuit's H
+    return float(math.sqrt(2 * abs(out) ** 2 * psd / abs(signal) ** 2))
+
+
+def opamp_noise_gain(network, ota, opamp, extras, freq_hz):
+    """Id-referred current per volt of the op-amp's input noise, both halves, in A/V."""
+    signal = nodal.solve_numeric(elements(network, ota, opamp, extras), [freq_hz])["out"][0]
+    out = nodal.solve_numeric(elements(network, ota, opamp, extras, opamp_noise=True), [freq_hz])["out"][0]
+    # en/2 on each half with opposite signs puts en times out across the outputs, and Vod/Id is H
+    return float(abs(out) / abs(signal))

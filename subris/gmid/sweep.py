@@ -20,10 +20,12 @@ TEMPS = (-40, 27, 125)
 
 # sweep grid
 FINGER_W_UM = 10.0
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0)
 VGS_STEP, VGS_STOP = 0.02, 3.3
 VDS_START, VDS_STEP, VDS_STOP = 0.05, 0.05, 3.3
 VSB_VALUES = (0.0, 0.5, 1.0, 1.5)
+# per um of width, far below any bias the tables serve
+NOISE_FLOOR = 1e-21
 
 # BSIM4 operating-point values read for every point
 PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat",
@@ -171,10 +173,14 @@ def quantities(raw, run_name, temp):
     }
 
     # BSIM4 reports a pfet in n-type sense, so currents and conductances come
-    # out positive; a wrong sign is a sweep fault rather than something to fold away
+    # out positive; a wrong sign is a sweep fault rather than something to fold away.
+    # Deep in cut-off (about 1e-21 A) the model's gmbs dithers around zero, so
+    # values inside the floor are set to it, and only those.
     for name in LOGARITHMIC:
-        if np.any(arrays[name] <= 0.0):
+        array = arrays[name]
+        if np.any(array <= -NOISE_FLOOR):
             raise SweepError(f"{run_name} at {temp} C: {name} is not positive everywhere")
+        arrays[name] = np.where(array < NOISE_FLOOR, NOISE_FLOOR, array)
     return arrays
 
 

@@ -15,6 +15,7 @@ LINE = 600  # metal2 runs between blocks
 CLEAR = 2500  # between blocks
 BAND = 6000  # between the n-pair's ring and the p-pair's well; the bias links cross here
 LEVEL = 2500  # between runs of one channel
+SPINE_CLEAR = 2000  # from a bank exit's edge to another net's spine, past its via stack
 
 
 @dataclasses.dataclass
@@ -78,14 +79,36 @@ def bias_array(name, fets, supply, side):
     return mos.MosArray(name, first["model"], nm(first["w"]), nm(first["l"]), [slots], supply, dict.fromkeys(nets, side))
 
 
-def bank_rows(groups, unit, below):
-    """Rows of the bank's inner part that give the smallest cell with the bank on top of `below`; then the fewest slots."""
+def bank_exits(groups, unit, rows):
+    """The bank's exits with the bank centred on x = 0, from a throwaway drawing."""
+    bank = passives.MimBank("probe", MIM, unit, groups, rows).build(Script())
+    shift = -(bank.outline.x0 + bank.outline.x1) // 2
+    return [(net, rect.x0 + shift, rect.x1 + shift) for net, _, rect in bank.exits]
+
+
+def clashes(exits, spines):
+    """Exits that come within SPINE_CLEAR of another net's spine, as (net, spine net)."""
+    return [(net, other) for net, x0, x1 in exits for other, x in spines
+            if other != net and x0 - SPINE_CLEAR < x < x1 + SPINE_CLEAR]
+
+
+def bank_rows(groups, unit, below, spines=()):
+    """Rows of the bank's inner part that give the smallest cell with the bank on top of `below`; then the fewest slots.
+
+    An exit runs straight down past the via stacks that join the spines at the
+    levels above its own, so a row count that puts an exit within SPINE_CLEAR
+    of another net's spine is passed over.
+    """
     best = None
     for rows in range(1, 13):
+        if clashes(bank_exits(groups, unit, rows), spines):
+            continue
         width, height = passives.MimBank.size(groups, rows, unit)
         key = (max(width, below.width) * (height + below.height), passives.MimBank.slot_count(groups, rows))
         if best is None or key < best[0]:
             best = (key, rows)
+    if best is None:
+        raise LayoutError("every row count of the bank puts an exit on another net's spine")
     return best[1]
 
 
@@ -186,7 +209,7 @@ class Builder:
 
         # the bank: as many rows as give the smallest cell
         lower = Rect(left_link - 500, vss_level - 500, right_link + 500, gp_level + 2000)
-        rows = bank_rows(groups, unit_cap, lower)
+        rows = bank_rows(groups, unit_cap, lower, [(net, x) for (_, net), x in spines.items()])
         bank = passives.MimBank(f"{cell}_mim_bank", MIM, unit_cap, groups, rows).build(script)
         bank_place = Place(-(bank.outline.x0 + bank.outline.x1) // 2, gp_level + 2000 - bank.outline.y0)
         bk = Placed(bank, bank_place)

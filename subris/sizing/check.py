@@ -43,7 +43,7 @@ def compare(design, simulated):
         row = design["ota"]["corners"][name]
         predicted = {"i_half": row["i_half_a"], "gmn": row["gmn_s"], "gmp": row["gmp_s"],
                      "go": row["go_s"], "vgs_n": row["vgs_n"], "mirror_ratio": row["mirror_ratio"],
-                     "replica_ratio": design["ota"]["mirror"]["ratio"]}
+                     "replica_ratio": row["replica_ratio"]}
         measured = {"i_half": sim["i_half_p"], "gmn": sim["gmn_p"], "gmp": sim["gmp_p"], "go": sim["go_p"],
                     "vgs_n": sim["vgs_n_p"], "mirror_ratio": sim["i_half_p"] / row["iref_a"],
                     "replica_ratio": abs(sim["i_mp_p"] / sim["i_replica"])}

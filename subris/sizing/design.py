@@ -7,24 +7,12 @@ from pathlib import Path
 from subris import spice, target
 from subris.netlist import writer
 from subris.sizing import ota as ota_sizing
-from subris.sizing import passives
+from subris.sizing import codesign, passives
 from subris.sizing.corners import TABLE_CORNERS
 
 NOMINAL = "tt_27c"
 # lowest density the current bisection starts from
 DENSITY_FLOOR = 1e-9
-
-
-def _level_shift(ota_target, mim):
-    """The largest level-shift capacitor that the area allows: gm only grows with it."""
-    units = math.floor(ota_target["max_cls_f"] / mim[NOMINAL])
-    if units < 1:
-        raise ota_sizing.SizingError("the level-shift bound is below one MIM unit")
-
-    def cls_of(width, l_um, tabs):
-        return units, {name: units * value for name, value in mim.items()}
-
-    return cls_of
 
 
 def _pfet_diode(table, l_um, current_density, vdd):
@@ -40,20 +28,31 @@ def _pfet_diode(table, l_um, current_density, vdd):
 
 
 def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, ratio, row, vdd):
-    """Reference current that sets the halves' current, through the replica loop."""
+    """Reference current that sets the halves' current, through the replica loop.
+
+    The replica PMOS (MPD) is the OTA's own device at its gate voltage. The
+    replica NMOS diode (MND) and its mirror (MNM) are longer, at loop l_um,
+    so that MNM's drain, which sits near vdd, moves its current little with
+    the supply. MPD's drain then sits at MND's VGS rather than at P, and the
+    replica carries what the tables give there.
+    """
     nfet, pfet = tabs[("nfet", corner)], tabs[("pfet", corner)]
+    loop_l = loop["l_um"]
     width_ref = reference_fingers * finger_w
     width_mirror = loop["n_ratio"] * width_ref
     width_diode = loop["p_fingers"] * finger_w
     width_out = loop["p_ratio"] * width_diode
-    replica = row["i_half_a"] / ratio
+    dref = row["vgs_n"]
+    for _ in range(8):
+        replica = width_ref * pfet.at_vgs(l_um, row["vsg_p"], vds=vdd - dref)["id_w"]
+        dref = nfet.at_density(loop_l, replica / width_ref, vds=dref)["vgs"]
     vsg = 1.0
     for _ in range(8):
-        mirrored = width_mirror * nfet.at_vgs(l_um, row["vgs_n"], vds=vdd - vsg)["id_w"]
+        mirrored = width_mirror * nfet.at_vgs(loop_l, dref, vds=vdd - vsg)["id_w"]
         vsg = _pfet_diode(pfet, l_um, mirrored / width_diode, vdd)
     iref = width_out * pfet.at_vgs(l_um, vsg, vds=row["vsg_p"])["id_w"]
     return {"replica_a": replica, "iref_a": iref, "mirror_ratio": row["i_half_a"] / iref,
-            "loop_a": replica + mirrored + iref}
+            "replica_ratio": row["i_half_a"] / replica, "v_dref": dref, "loop_a": replica + mirrored + iref}
 
 
 def solved_network(design_path, data):
@@ -70,6 +69,21 @@ def solved_network(design_path, data):
     return solved["network"]
 
 
+def block_current(rows, chosen, data):
+    """The block's current at 3.3 V per corner: the OTA from the tables with its replica loop, the op-amp's
+    estimate and the bias share."""
+    opamp_a = chosen["opamp"]["total_a"]
+    other_a = data["codesign"]["bias_a"]
+    table = {}
+    for name, row in rows.items():
+        ota_a = row["i_total_a"] + row["loop_a"]
+        table[name] = {"ota_a": ota_a, "opamp_a": opamp_a, "bias_a": other_a, "total_a": ota_a + opamp_a + other_a}
+    corner, total = codesign.pick({name: row["total_a"] for name, row in table.items()})
+    limit = data["codesign"]["block_limit_a"]
+    return codesign.plain({"corners": table, "worst_corner": corner, "worst_a": total, "limit_a": limit,
+                           "meets": total <= limit})
+
+
 def size(target_path, out_path, tables_root, runs_root):
     data = target.load(target_path)
     if data["target"]["block"] != "filtering_tia":
@@ -83,25 +97,39 @@ def size(target_path, out_path, tables_root, runs_root):
     r1 = {name: network["r1_ohm"] * u["r1_unit_ohm"] / units[NOMINAL]["r1_unit_ohm"] for name, u in units.items()}
     mim = {name: u["mim_f"] for name, u in units.items()}
     res = {name: u["res_ohm"] for name, u in units.items()}
-    targets = ota_sizing.gm_targets(network, ota_target, r1)
-
     tabs = ota_sizing.tables(tables_root)
-    lengths = [l for l in tabs[("nfet", NOMINAL)].lengths if l >= ota_target["min_l_um"]]
+    found = codesign.search(codesign.Context(data, tabs, units, mim[NOMINAL]),
+                            codesign.grid_of(data, network["c2_f"], network["rd_ohm"]),
+                            data["codesign"]["reference_opamp"])
+    chosen, evaluated = found[0], found[1]
+    levers = chosen["levers"]
+    targets = {name: chosen["gm_r1"] / value for name, value in r1.items()}
     unit = ota_target["unit_fingers"]
     reference = ota_target["reference_fingers"]
-    most = int(ota_target["max_width_um"] // ota_target["finger_w_um"])
-    fingers_choices = [f for f in range(unit, most + 1, unit) if f % reference == 0]
-    chosen, rows, tried = ota_sizing.solve(targets, ota_target, vdd, tabs, lengths, fingers_choices,
-                                           DENSITY_FLOOR, _level_shift(ota_target, mim))
+    rows = {}
+    for corner in TABLE_CORNERS:
+        half = ota_sizing.Half(tabs[("nfet", corner.name)], tabs[("pfet", corner.name)], levers["l_um"],
+                               levers["fingers"] * ota_target["finger_w_um"], vdd, levers["cls_units"] * mim[corner.name])
+        current = half.current_for(targets[corner.name], DENSITY_FLOOR, ota_target["max_density_a_per_um"])
+        if current is None:
+            raise ota_sizing.SizingError(f"{corner.name}: the chosen size does not reach its gm below "
+                                         f"{ota_target['max_density_a_per_um']} A/um")
+        row = half.point(current)
+        row["i_total_a"] = 2 * current
+        row["gm_target_s"] = targets[corner.name]
+        rows[corner.name] = row
+    chosen_entry = {"l_um": levers["l_um"], "fingers": levers["fingers"], "cls_units": levers["cls_units"]}
 
-    l_um, fingers = chosen["l_um"], chosen["fingers"]
-    loop = {"n_ratio": 1, "p_fingers": reference, "p_ratio": 1}
+    l_um, fingers = chosen_entry["l_um"], chosen_entry["fingers"]
+    if fingers % unit or fingers % reference:
+        raise ota_sizing.SizingError(f"{fingers} fingers do not split into units of {unit} and {reference}")
+    loop = {"n_ratio": 1, "p_fingers": reference, "p_ratio": 1, "l_um": ota_target["loop_l_um"]}
     for name, row in rows.items():
         row["r1_ohm"] = r1[name]
         row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference,
                              fingers / reference, row, vdd))
 
-    cls_f = {name: chosen["cls_units"] * value for name, value in mim.items()}
+    cls_f = {name: chosen_entry["cls_units"] * value for name, value in mim.items()}
     c2 = {name: network["c2_f"] * value / mim[NOMINAL] for name, value in mim.items()}
     rdc_segments = math.ceil(max(1 / (2 * math.pi * ota_target["rdc_doublet_max_hz"] * res[n] * c2[n]) for n in res))
     rb_segments = math.ceil(max(ota_target["rb_min_omega_rc"] / (2 * math.pi * data["target"]["if_hz"] * res[n] * cls_f[n])
@@ -132,13 +160,15 @@ def size(target_path, out_path, tables_root, runs_root):
                     "segments": rdc_segments},
             "rb": {"w_um": ota_target["res_w_um"], "segment_l_um": ota_target["res_segment_l_um"],
                    "segments": rb_segments},
-            "cls": {"unit_um": ota_target["mim_unit_um"], "units": chosen["cls_units"]},
+            "cls": {"unit_um": ota_target["mim_unit_um"], "units": chosen_entry["cls_units"]},
             "cc": {"unit_um": ota_target["mim_unit_um"], "units": ota_target["cc_units"]},
             "vdd": vdd,
             "corners": rows,
             "budget": ota_sizing.budget_check(rows, ota_target["current_budget_a"]),
-            "candidates": tried,
         },
+        "codesign": codesign.summary(chosen, evaluated),
+        "opamp": codesign.opamp_targets(chosen, data),
+        "block_current": block_current(rows, chosen, data),
     }
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

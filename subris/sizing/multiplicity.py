@@ -40,9 +40,9 @@ def ota_devices(ota):
     diode_p = _whole(loop["p_fingers"], "loop diode fingers")
     output_p = _whole(loop["p_ratio"] * diode_p, "loop output fingers")
 
-    def fet(name, model, d, g, s, b, fingers):
+    def fet(name, model, d, g, s, b, fingers, l_um=length):
         return {"name": name, "kind": "fet", "model": model, "d": d, "g": g, "s": s, "b": b,
-                "w": finger_w, "l": length, "m": fingers}
+                "w": finger_w, "l": l_um, "m": fingers}
 
     devices = []
     for half in ("p", "n"):
@@ -50,8 +50,8 @@ def ota_devices(ota):
         devices.append(fet(f"MP_{half}", PFET, f"out_{half}", f"gp_{half}", "vdd", "vdd", main))
     devices += [
         fet("MPD", PFET, "dref", "iref", "vdd", "vdd", reference),
-        fet("MND", NFET, "dref", "dref", "vss", "vss", reference),
-        fet("MNM", NFET, "gl", "dref", "vss", "vss", mirror_n),
+        fet("MND", NFET, "dref", "dref", "vss", "vss", reference, loop["l_um"]),
+        fet("MNM", NFET, "gl", "dref", "vss", "vss", mirror_n, loop["l_um"]),
         fet("MPM", PFET, "gl", "gl", "vdd", "vdd", diode_p),
         fet("MPO", PFET, "iref", "gl", "vdd", "vdd", output_p),
     ]

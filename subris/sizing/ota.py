@@ -10,11 +10,6 @@ class SizingError(RuntimeError):
     pass
 
 
-def gm_targets(network, ota, r1_by_corner):
-    """The solved network's least gm R1 over R1 at each corner, times the margin."""
-    return {name: ota["gm_margin"] * network["least_gm_r1"] / r1 for name, r1 in r1_by_corner.items()}
-
-
 def worst(per_corner, key):
     """Corner name and value of the greatest figure; ties go to the first listed."""
     if not per_corner:
@@ -102,56 +97,6 @@ def tables(root):
         for device in ("nfet", "pfet"):
             found[(device, corner.name)] = Table.load(device, corner.process, corner.temp, root=root)
     return found
-
-
-def solve(targets, ota, vdd, tabs, lengths, fingers_choices, density_floor, cls_of):
-    """Least worst-corner current over L and width, within the target's bounds.
-
-    cls_of(width, l, tabs) gives the level-shift capacitor's unit count and
-    its capacitance at each corner, so the loss is held at every corner. Returns the best candidate and every
-    candidate tried, with the reason each one was refused.
-    """
-    tried = []
-    feasible = []
-    for l_um in lengths:
-        for fingers in fingers_choices:
-            width = fingers * ota["finger_w_um"]
-            units, cls = cls_of(width, l_um, tabs)
-            rows = {}
-            refusal = None
-            for corner in TABLE_CORNERS:
-                half = Half(tabs[("nfet", corner.name)], tabs[("pfet", corner.name)], l_um, width, vdd,
-                            cls[corner.name])
-                try:
-                    current = half.current_for(targets[corner.name], density_floor, ota["max_density_a_per_um"])
-                except TableError as exc:
-                    refusal = f"{corner.name}: {exc}"
-                    break
-                if current is None:
-                    refusal = f"{corner.name}: gm target not reached at {ota['max_density_a_per_um']} A/um"
-                    break
-                row = half.point(current)
-                row["i_total_a"] = 2 * current
-                row["gm_target_s"] = targets[corner.name]
-                rows[corner.name] = row
-            entry = {"l_um": l_um, "fingers": fingers, "cls_units": units}
-            if refusal:
-                entry["refused"] = refusal
-            else:
-                entry["worst_corner"], entry["worst_i_total_a"] = worst(rows, "i_total_a")
-                feasible.append((entry, rows))
-            tried.append(entry)
-    if not feasible:
-        raise SizingError("no OTA size meets the bounds: " + "; ".join(t["refused"] for t in tried))
-
-    # Past the density bound the current falls only slowly with area while the
-    # capacitance at N grows with it, so the smallest gate within the
-    # tolerance of the least current is taken.
-    least = min(entry["worst_i_total_a"] for entry, _ in feasible)
-    close = [(e, r) for e, r in feasible if e["worst_i_total_a"] <= least * (1 + ota["current_tolerance"])]
-    entry, rows = min(close, key=lambda item: (item[0]["fingers"] * item[0]["l_um"], item[0]["worst_i_total_a"]))
-    entry["chosen"] = True
-    return entry, rows, tried
 
 
 def table(design):
