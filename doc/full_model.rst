@@ -63,65 +63,88 @@ has below 10 GHz, and picked by the fit routine (DR11). On the present cell
 this matches the pick on the model's exact roots within 1 %, and so does a
 case whose zeros are all real (go of 0.4 mS and 1.2 pF at N).
 
+The band used to stop at 100 MHz with orders up to 300 MHz, and the co-design
+showed that this is not enough (F7 of the review table). The present cell's
+network has a right-half-plane zero pair near 300 MHz. Where it fell just
+outside the orders, the fit read the ss corners' ratio as 15 to 19 where the
+roots give 10.0. Where it fell inside, a ripple of 1e-4 on the response (about
+what a transistor bench adds) moved the reading by up to 3 %, because a band
+that ends at 100 MHz barely sees a pair at 300 MHz. With the band to 1 GHz the
+same ripple moves it by 0.4 % at most. The co-design also takes the greater of
+the fit's and the roots' least gm R1 at every corner, so a misread fit can only
+cost current.
+
 Against the transistors (DR3)
 -----------------------------
 
 The sized OTA netlist (``build/netlist/fb_ota.spice``) was placed in the
-network with ideal op-amps and ideal R and C, and its ngspice response was read
-by the fit. The model took the OTA's elements from ``build/design.json`` at the
-same corner. Both runs are in ``tests/test_full_model.py``, and the figures
-below were printed by
-``.venv/bin/python -m pytest -s -q tests/test_full_model.py``.
+network with ideal R and C, and its ngspice response was read by the fit. The
+model took the OTA's elements from ``build/design.json`` at the same corner.
+Each corner's network is the co-design's at its best code with the code's
+residual on the low-C2 side (see the design-point note). The op-amp is either
+ideal or the co-design's macromodel (two stages, the lead of its compensation
+zero, Riso, 3 pF at X) with the resistor between the P nodes. Both runs are in
+``tests/test_full_model.py``, and the figures below were printed by
+``.venv/bin/python -m pytest -s -q tests/test_full_model.py -k transistor_otas``
+on the present cell (L = 0.5 um, 1000 um per device).
 
 .. list-table::
    :header-rows: 1
 
-   * - Network
-     - Corner
+   * - Corner
+     - Op-amp
      - wz/wo, model
      - wz/wo, transistors
      - fo
      - Q
-   * - bare (R1 8.88 kohm, R2 12 kohm, C1 12.3 pF, C2 9.5 pF)
-     - tt 27 C
-     - 7.306
-     - 7.329
-     - -0.05 %
-     - +0.27 %
-   * - bare
-     - ff 125 C
-     - 7.651
-     - 7.684
-     - -0.06 %
-     - +0.05 %
-   * - solved reference (Rd 2 kohm)
-     - tt 27 C
-     - 5.424
-     - 5.429
-     - -0.03 %
-     - +0.29 %
-   * - solved reference
-     - ff 125 C
-     - 5.411
-     - 5.419
-     - -0.03 %
-     - +0.30 %
+   * - tt 27 C
+     - ideal
+     - 9.648
+     - 9.644
+     - -0.00 %
+     - -0.01 %
+   * - tt 27 C
+     - co-design's
+     - 10.357
+     - 10.353
+     - +0.02 %
+     - -0.02 %
+   * - ss 125 C (binding)
+     - ideal
+     - 9.522
+     - 9.519
+     - -0.00 %
+     - -0.00 %
+   * - ss 125 C (binding)
+     - co-design's
+     - 10.209
+     - 10.205
+     - +0.02 %
+     - -0.02 %
 
-The present cell fails the zero ratio badly. In the bare network it reads
-7.3 where an ideal cell with the same RDC reads 10.9, and in the solved
-reference network, whose C2 is smaller, it reads 5.4. The 9.5 pF at N is the
-reason, as the architecture's study of the OTA says.
+The model holds the transistors within 0.05 % on the zero ratio. Note that
+the ratio with an ideal op-amp is below 10. The op-amp's finite gain above
+its GBW raises the ratio by about 7 %, and the co-design counts on it, so the
+op-amp's GBW of 20 MHz is a target that the zero ratio needs as well as the
+loop gain.
+
+The first cell (L = 1 um, 2.4 mm per device, 9.5 pF at N) read 7.3 in the
+architecture's bare network and 5.4 in the network that was then solved
+(Rd = 2 kohm, C2 = 7.9 pF), within 0.5 % of its model. That cell is replaced.
 
 Ring-down (DR1)
 ---------------
 
 A transient bench of linear elements (``tests/cases/full_model/ringdown.spice.j2``)
-holds the present cell's small-signal half at tt 27 C, the reference network
-and a fully differential op-amp of controlled sources (25 MHz GBW, second pole
-150 MHz, 60 dB, 3 pF input, Riso 100 ohm, cm_input_gain 0.4, CMFB of 15 MHz
-and 60 MHz). A 1 uA input current step, differential or common mode, sets the
-loop ringing, and ``subris.waveform.ringdown`` reads the growth rate from the
-logarithm of the swings between neighbouring extrema after 0.3 us.
+holds the present cell's small-signal half at tt 27 C, the co-design's network
+with Rd set on either side of each loop's stability edge, and a fully
+differential op-amp of controlled sources (25 MHz GBW, second pole 150 MHz,
+60 dB, 3 pF input, Riso 100 ohm, CMFB of 15 MHz and 60 MHz). Its input
+common-mode gain is 0.05 for the differential cases, so that the common-mode
+loop stays quiet while they ring, and 0.4 for the common-mode ones. A 1 uA input
+current step, differential or common mode, sets the loop ringing, and
+``subris.waveform.ringdown`` reads the growth rate from the logarithm of the
+swings between neighbouring extrema after 0.3 us.
 
 .. list-table::
    :header-rows: 1
@@ -132,31 +155,37 @@ logarithm of the swings between neighbouring extrema after 0.3 us.
      - Transient
      - Error in the rate
    * - differential
-     - 2 kohm
-     - +0.651/us at 27.59 MHz
-     - +0.651/us at 27.59 MHz
-     - -0.05 %
+     - 200 ohm
+     - +1.237/us at 65.41 MHz
+     - +1.234/us at 65.37 MHz
+     - -0.17 %
    * - differential
-     - 3 kohm
-     - -3.758/us at 23.98 MHz
-     - -3.758/us at 23.98 MHz
-     - -0.01 %
+     - 250 ohm
+     - -3.793/us at 63.80 MHz
+     - -3.787/us at 63.77 MHz
+     - -0.17 %
    * - common mode
-     - 3 kohm
-     - +0.958/us at 5.38 MHz
-     - +0.959/us at 5.38 MHz
-     - +0.05 %
+     - 1300 ohm
+     - +0.723/us at 6.78 MHz
+     - +0.723/us at 6.78 MHz
+     - +0.01 %
    * - common mode
-     - 3.6 kohm
-     - -1.117/us at 5.14 MHz
-     - -1.110/us at 5.13 MHz
-     - -0.60 %
+     - 1400 ohm
+     - -1.424/us at 6.66 MHz
+     - -1.452/us at 6.68 MHz
+     - +1.95 %
+
+At 1500 ohm the common-mode case read 20 % off, because two slow real poles
+(-0.09 and -0.49/us) then decay more slowly than the ringing and tilt the
+swings, so the stable case sits nearer the edge.
 
 Damping map
 -----------
 
-``.venv/bin/python -m subris.cli damping-map`` (95 s on one core) sweeps the
-levers for the present cell at the nine table corners. For every Rd the
+The map below was made on the first cell (L = 1 um, 9.5 pF at N) at commit
+67476ca, and it is what sent the co-design to a cell with less capacitance at
+N. ``.venv/bin/python -m subris.cli damping-map`` (95 s on one core) sweeps the
+levers for the cell at the nine table corners. For every Rd the
 network is re-solved with the closed form, so fo and Q stay on target, and at
 each corner R and C are scaled by their units' spread and the bank code whose
 k best undoes the RC product is taken. The op-amp has a DC gain of 60 dB, 3 pF

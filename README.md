@@ -38,8 +38,14 @@ equation layer but has not been carried through sizing or layout.
 
 The full model of the same layer (the sized OTA, a two-pole op-amp, Riso,
 RDC and the loads) reads the zero ratio, the closed-loop poles and the loop's
-margins per corner, and `subris damping-map` sweeps the damping levers for
-the sized OTA (see the full model's design note).
+margins per corner. `subris size` sizes the OTA together with the network: it
+searches the OTA's length, width and level-shift capacitor, the damping and
+the op-amp's targets given in the target's `[codesign]` section, for the least
+block current at the worst corner that holds the zero ratio and 45 degrees of
+margin at every corner. `subris codesign` runs the same search over C2 and Rd
+too, one process per pair, and `--set SECTION.KEY=VALUE` changes one value of
+the target for a study. The chosen point and its alternatives are in the
+design-point note.
 
 On a fresh machine, from the repository's root:
 
