@@ -1,4 +1,4 @@
-"""Readings of simulated waveforms: the growth rate and frequency of a ringing."""
+"""Readings of simulated waveforms: the growth rate and frequency of a ringing, and harmonics."""
 
 import math
 
@@ -23,12 +23,7 @@ def _extrema(time_s, values):
     return found
 
 
-def ringdown(time_s, values, start_s=0.0, least_swings=8):
-    """Growth rate sigma (1/s, negative while it decays) and frequency (Hz) of the ringing after start_s.
-
-    Each swing is the difference between neighbouring extrema, which takes out
-    a slow settling tail, and sigma is the slope of its logarithm over time.
-    """
+def _waveform(time_s, values):
     try:
         time_s = np.asarray(time_s, dtype=float)
         values = np.asarray(values, dtype=float)
@@ -40,6 +35,16 @@ def ringdown(time_s, values, start_s=0.0, least_swings=8):
         raise WaveformError("the waveform holds non-finite samples")
     if np.any(np.diff(time_s) <= 0):
         raise WaveformError("the waveform's time does not rise")
+    return time_s, values
+
+
+def ringdown(time_s, values, start_s=0.0, least_swings=8):
+    """Growth rate sigma (1/s, negative while it decays) and frequency (Hz) of the ringing after start_s.
+
+    Each swing is the difference between neighbouring extrema, which takes out
+    a slow settling tail, and sigma is the slope of its logarithm over time.
+    """
+    time_s, values = _waveform(time_s, values)
     keep = time_s >= start_s
     extrema = _extrema(time_s[keep], values[keep])
     if len(extrema) < least_swings + 1:
@@ -53,3 +58,20 @@ def ringdown(time_s, values, start_s=0.0, least_swings=8):
     sigma = np.polyfit(middles, np.log(swings), 1)[0]
     frequency = 1 / (2 * np.mean(np.diff(times)))
     return float(sigma), float(frequency)
+
+
+def harmonics(time_s, values, freq_hz, count=3):
+    """Amplitudes of the first count harmonics of freq_hz, projected over the whole periods of a uniform waveform."""
+    time, wave = _waveform(time_s, values)
+    step = np.diff(time)
+    if not np.allclose(step, step[0], rtol=1e-6, atol=0):
+        raise WaveformError("the waveform's time step is not uniform")
+    periods = (time[-1] - time[0] + step[0]) * freq_hz
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > 1e-3:
+        raise WaveformError(f"the waveform holds {periods:.4f} periods of {freq_hz:g} Hz, not a whole number")
+    found = []
+    for order in range(1, count + 1):
+        phase = 2 * np.pi * order * freq_hz * (time - time[0])
+        found.append(2 * abs(np.mean(wave * np.exp(-1j * phase))))
+    return np.array(found)

@@ -110,16 +110,19 @@ def test_least_gm_r1_takes_the_bracket_floor_when_the_ratio_already_holds():
 # constraints
 
 def _rows(**changes):
-    row = {"stable_dm": True, "stable_cm": True, "pm_dm_deg": 50.0, "pm_cm_deg": 50.0, "loop_if_db": 26.0}
+    row = {"stable_dm": True, "stable_cm": True, "pm_dm_deg": 50.0, "pm_cm_deg": 50.0, "loop_if_db": 26.0,
+           "n_swing_v": 0.020}
     return {"tt_27c": dict(row), "ff_m40c": dict(row, **changes)}
 
 
 class _Limits:
     least_loop_db = 25.0
+    n_swing_limit = 0.032
 
 
 def test_a_setting_just_inside_every_constraint_is_kept():
-    assert codesign.refusal(_Limits, _rows(pm_dm_deg=45.0, pm_cm_deg=45.0, loop_if_db=25.0)) is None
+    assert codesign.refusal(_Limits, _rows(pm_dm_deg=45.0, pm_cm_deg=45.0, loop_if_db=25.0,
+                                           n_swing_v=0.032)) is None
 
 
 @pytest.mark.parametrize("changes, says", [
@@ -129,6 +132,7 @@ def test_a_setting_just_inside_every_constraint_is_kept():
     ({"stable_dm": False}, "right half plane"),
     ({"stable_cm": False}, "right half plane"),
     ({"pm_dm_deg": -math.inf}, "differential margin"),
+    ({"n_swing_v": 0.0321}, "N swings"),
 ])
 def test_a_setting_just_past_a_constraint_is_refused_at_its_corner(changes, says):
     reason = codesign.refusal(_Limits, _rows(**changes))

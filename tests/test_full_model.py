@@ -13,7 +13,7 @@ from subris import BUILD, spice
 from subris.equations import damping_map, fit, nodal
 from subris.equations import filtering_tia as tia
 from subris.equations import full_model as fm
-from subris.waveform import ringdown
+from subris.waveform import harmonics, ringdown
 
 CASES = Path(__file__).resolve().parent / "cases" / "full_model"
 BARE = tia.Network(8880.0, 12e3, 12.3e-12, 9.5e-12)
@@ -330,3 +330,58 @@ def test_map_point_is_the_worst_of_its_corners(design):
     assert found["ratio"] == pytest.approx(min(row["ratio"] for row in rows), rel=1e-6)
     assert found["pm_dm_deg"] == pytest.approx(min(row["pm_dm_deg"] for row in rows), rel=1e-6)
     assert found["stable"] == all(row["stable"] for row in rows)
+
+
+# HD3 of the transistor OTA at 1 Vpp, against the swing at N that the co-design limits
+
+HD3_PERIODS = 8
+
+
+@pytest.fixture(scope="module")
+def hd3(design, tmp_path_factory):
+    from subris.sizing import codesign
+    from subris.sizing.corners import TABLE_CORNERS
+
+    _, _, opamp, extras, rp = _dr3_cases(design)[("tt_27c", "block")]
+    runs, cases = [], {}
+    for corner in TABLE_CORNERS:
+        network = codesign.low_side_network(_network(design), design["passives"]["corners"], corner.name,
+                                            design["network"]["banks"]["k"])
+        ota = fm.Ota.from_sizing(design["ota"]["corners"][corner.name])
+        nodes = nodal.solve_numeric(fm.elements(network, ota, opamp, extras), [800e3])
+        period = 1 / 800e3
+        deck = _deck("ota_hd3.spice.j2", models=spice.model_lines(corner.process, corner.rescap, corner.rescap),
+                     temp=corner.temp, netlist=str((BUILD / "netlist" / f"{design['ota']['cell']}.spice").resolve()),
+                     cell=design["ota"]["cell"], vdd=design["ota"]["vdd"],
+                     iref=design["ota"]["corners"][corner.name]["iref_a"], pi=math.pi, opamp=opamp,
+                     cx=opamp.cx + extras.source, rp=rp, r1=network.r1, r2=network.r2, c1=network.c1,
+                     c2=network.c2, rd=network.rd, id_peak=0.5 / abs(nodes["out"][0]), freq=800e3,
+                     step_s=period / 400, stop_s=160 * period, start_s=(160 - HD3_PERIODS) * period)
+        runs.append(spice.Run(f"hd3_{corner.name}", deck))
+        cases[corner.name] = abs(nodes["n"][0] / nodes["out"][0]) * 0.25
+    found = {}
+    for run, corner in zip(spice.run_all(runs, tmp_path_factory.mktemp("hd3")), cases):
+        data = np.loadtxt(run.folder / "hd3.txt")
+        # wrdata writes each vector beside its own time; the last sample closes the window
+        time, vod, vnd = data[:-1, 0], data[:-1, 1], data[:-1, 3]
+        found[corner] = (time, vod, harmonics(time, vod, 800e3), harmonics(time, vnd, 800e3), cases[corner])
+    return found
+
+
+@pytest.mark.parametrize("corner", ["tt_m40c", "tt_27c", "tt_125c", "ss_m40c", "ss_27c", "ss_125c", "ff_m40c",
+                                    "ff_27c", "ff_125c"])
+def test_transistor_ota_keeps_hd3_under_the_row_at_1_vpp(hd3, corner):
+    _, _, out, at_n, model_swing = hd3[corner]
+    hd3_dbc = 20 * math.log10(out[2] / out[0])
+    print(f"{corner}: Vod {out[0]:.3f} V, HD3 {hd3_dbc:.1f} dBc, N {at_n[0] / 2 * 1e3:.1f} mV "
+          f"(model {model_swing * 1e3:.1f} mV)")
+    assert out[0] == pytest.approx(0.5, rel=0.02)
+    assert at_n[0] / 2 == pytest.approx(model_swing, rel=0.03)
+    assert hd3_dbc <= -60.0
+
+
+def test_fourier_hd3_equals_an_fft_of_the_same_waveform(hd3):
+    time, vod, out, _, _ = hd3["tt_27c"]
+    spectrum = np.abs(np.fft.rfft(vod))
+    fft_hd3 = 20 * math.log10(spectrum[3 * HD3_PERIODS] / spectrum[HD3_PERIODS])
+    assert 20 * math.log10(out[2] / out[0]) == pytest.approx(fft_hd3, abs=0.5)

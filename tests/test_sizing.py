@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -44,10 +45,12 @@ def test_operating_gm_r1_is_the_greater_of_margin_and_floor(least, expected):
     assert codesign.operating_gm_r1(_Context, least) == pytest.approx(expected)
 
 
-def test_sizing_takes_its_gm_r1_from_the_co_design(design):
+def test_sizing_takes_its_network_and_gm_r1_from_the_co_design(design):
     chosen = design["codesign"]["chosen"]
-    assert design["network"]["least_gm_r1"] == pytest.approx(
-        design["network"]["least_gm_s"] * design["network"]["r1_ohm"], rel=1e-12)
+    for key in ("r1_ohm", "r2_ohm", "c1_f", "c2_f", "rd_ohm"):
+        assert design["network"][key] == chosen["network"][key], key
+    closed = design["network"]["closed_form"]
+    assert closed["least_gm_r1"] == pytest.approx(closed["least_gm_s"] * closed["r1_ohm"], rel=1e-12)
     for name, row in design["ota"]["corners"].items():
         assert row["gm_target_s"] * row["r1_ohm"] == pytest.approx(chosen["gm_r1"], rel=1e-9), name
 
@@ -169,3 +172,28 @@ def test_sizing_refuses_a_missing_or_stale_network(tmp_path):
     (tmp_path / "design.json").write_text(json.dumps({"target": data["target"], "solved_from": data,
                                                       "network": {"r1_ohm": 1.0}}))
     assert sizing_design.solved_network(tmp_path / "design.json", data) == {"r1_ohm": 1.0}
+
+
+# the replica loop with its long NMOS mirror (second review, R3.3)
+
+@pytest.mark.parametrize("corner", [("tt_27c", "tt", 27), ("ff_m40c", "ff", -40), ("ss_125c", "ss", 125)],
+                         ids=lambda c: c[0])
+def test_replica_loop_rises_without_ringing_after_a_reference_step(design, corner, tmp_path):
+    import jinja2
+
+    from subris import spice
+    from subris.sizing.corners import RESCAP
+
+    name, process, temp = corner
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "cases" / "sizing"),
+                                     undefined=jinja2.StrictUndefined)
+    deck = environment.get_template("replica_step.spice.j2").render(
+        corner=name, models=spice.model_lines(process, RESCAP[process], RESCAP[process]), temp=temp,
+        netlist=(BUILD / "netlist" / f"{design['ota']['cell']}.spice").resolve(), vdd=design["ota"]["vdd"],
+        iref=design["ota"]["corners"][name]["iref_a"], cell=design["ota"]["cell"])
+    run, = spice.run_all([spice.Run(f"replica_{name}", deck)], tmp_path)
+    found = spice.measures(run.log)
+    # CC holds the loop's pole at iref, so the current creeps up for tens of microseconds
+    assert found["i_end"] > found["i_before"]
+    assert found["i_most"] <= found["i_end"] * (1 + 1e-4)
+    assert found["i_least"] >= found["i_before"] * (1 - 1e-4)

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from subris import waveform
 from subris.waveform import WaveformError, ringdown
 
 TIME = np.linspace(0, 2e-6, 20001)
@@ -45,3 +46,47 @@ def test_start_leaves_out_the_early_samples():
 def test_bad_waveforms_fail(time, values):
     with pytest.raises(WaveformError):
         ringdown(time, values)
+
+
+# harmonics over whole periods
+
+def _tone(periods=8, points=400, third=1e-3, phase=0.3, offset=0.0):
+    time = np.arange(periods * points) / points / 800e3
+    wave = offset + 0.5 * np.sin(2 * np.pi * 800e3 * time) + third * np.sin(3 * 2 * np.pi * 800e3 * time + phase)
+    return time, wave
+
+
+@pytest.mark.parametrize("third", [1e-3, 1e-5])
+def test_harmonics_recover_a_known_third(third):
+    time, wave = _tone(third=third, offset=0.2)
+    first, second, found = waveform.harmonics(time, wave, 800e3)
+    assert first == pytest.approx(0.5, rel=1e-9)
+    assert found == pytest.approx(third, rel=1e-6)
+    assert second < 1e-12
+
+
+def test_harmonics_equal_an_fft_of_the_same_samples():
+    time, wave = _tone(third=3e-4)
+    spectrum = np.abs(np.fft.rfft(wave)) * 2 / len(wave)
+    fft_hd3 = 20 * np.log10(spectrum[3 * 8] / spectrum[8])
+    found = waveform.harmonics(time, wave, 800e3)
+    assert 20 * np.log10(found[2] / found[0]) == pytest.approx(fft_hd3, abs=0.01)
+
+
+@pytest.mark.parametrize("cut", [1, 37])
+def test_harmonics_refuse_a_window_of_broken_periods(cut):
+    time, wave = _tone()
+    with pytest.raises(waveform.WaveformError, match="whole number"):
+        waveform.harmonics(time[:-cut], wave[:-cut], 800e3)
+
+
+def test_harmonics_refuse_an_uneven_step_and_garbled_samples():
+    time, wave = _tone()
+    uneven = time.copy()
+    uneven[5] += 1e-11
+    with pytest.raises(waveform.WaveformError, match="not uniform"):
+        waveform.harmonics(uneven, wave, 800e3)
+    with pytest.raises(waveform.WaveformError):
+        waveform.harmonics(time, np.where(time > 5e-6, np.nan, wave), 800e3)
+    with pytest.raises(waveform.WaveformError):
+        waveform.harmonics(time, ["a"] * len(time), 800e3)

@@ -14,7 +14,7 @@ import math
 from dataclasses import asdict, dataclass, replace
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from subris.equations import filtering_tia as tia
 from subris.equations import fit
@@ -26,6 +26,8 @@ from subris.sizing.ota import SizingError
 
 NOMINAL = "tt_27c"
 LEAST_MARGIN_DEG = 45.0
+# the full model's network and the OTA's gm are solved in turn this many times
+NETWORK_ITERATIONS = 2
 # the fit's least gm R1 is searched within this factor of the roots' one
 FIT_BRACKET = 1.3
 # density grid of the per-width tables, A/um
@@ -263,13 +265,15 @@ class Context:
         self.extras = fm.Extras(source=fm.SOURCE_F, load=fm.LOAD_F)
         self.other_a = codesign["bias_a"]
         self.current_tolerance = codesign["current_tolerance"]
-        self.least_loop_db = codesign["least_loop_gain_db"]
+        # a Miller stage loads its own output, which the ideal source behind Riso does not
+        self.least_loop_db = codesign["least_loop_gain_db"] + codesign["loop_gain_allowance_db"]
+        self.n_swing_limit = codesign["n_swing_limit_v"]
         self.vod_peak = codesign["vod_pp"] / 2
         self.noise_limit = codesign["noise_limit_a"]
         self.area_limit_um2 = codesign["area_limit_um2"]
-        self.steps = None
         self._grids = {}
         self._networks = {}
+        self._solved = {}
 
     def grid(self, l_um, corner):
         key = (l_um, corner)
@@ -277,16 +281,25 @@ class Context:
             self._grids[key] = half_grid(self.tables[("nfet", corner)], self.tables[("pfet", corner)], l_um, self.vdd)
         return self._grids[key]
 
+    def request(self, c2_f, rd_ohm):
+        data = dict(self.data, network={**self.data["network"], "c2_f": c2_f, "rd_ohm": rd_ohm})
+        data["network"].pop("r2_ohm", None)
+        return solve.request(data)
+
     def network(self, c2_f, rd_ohm):
+        """The closed form's network for C2 and Rd, and the bank factors."""
         key = (c2_f, rd_ohm)
         if key not in self._networks:
-            data = dict(self.data, network={**self.data["network"], "c2_f": c2_f, "rd_ohm": rd_ohm})
-            data["network"].pop("r2_ohm", None)
-            network, _ = tia.place(solve.request(data), self.margin)
+            network, _ = tia.place(self.request(c2_f, rd_ohm), self.margin)
             banks = self.data["banks"]
             steps = tia.banks(network, banks["k_min"], banks["k_max"], banks["bits"], banks["max_step"])["k"]
             self._networks[key] = (network, steps)
         return self._networks[key]
+
+    def network_of(self, levers):
+        """The setting's own network once the full model has solved it, else the closed form's."""
+        closed, steps = self.network(levers.c2_f, levers.rd_ohm)
+        return self._solved.get(levers, closed), steps
 
     def opamp(self, levers):
         zero = levers.zero_at * levers.p2_hz if levers.zero_at else math.inf
@@ -307,7 +320,7 @@ class Context:
 
     def at_corner(self, levers, corner, gm_r1, opamp=None):
         """Scaled network, the OTA at gm R1 and its current, at one corner."""
-        network, steps = self.network(levers.c2_f, levers.rd_ohm)
+        network, steps = self.network_of(levers)
         scaled = low_side_network(network, self.passives, corner, steps)
         rb, rdc = self.resistors(network, levers, corner)
         ota, current = ota_at(self.grid(levers.l_um, corner), levers.fingers * self.finger_w,
@@ -319,7 +332,7 @@ class Context:
 
     def bracket(self, levers, corner):
         """The gm R1 that this size reaches inside the tables at a corner."""
-        network, steps = self.network(levers.c2_f, levers.rd_ohm)
+        network, steps = self.network_of(levers)
         scaled = low_side_network(network, self.passives, corner, steps)
         curve = half_gm(self.grid(levers.l_um, corner), levers.fingers * self.finger_w, self.cls_f(levers, corner),
                         self.well)
@@ -378,6 +391,8 @@ def margins(context, levers, gm_r1, opamp):
                 row[f"pm_{mode}_deg"] = -math.inf
         _, loop = fm.loop_gain(scaled, ota, opamp, extras, "dm", [context.if_hz])
         row["loop_if_db"] = 20 * math.log10(abs(loop[0]))
+        nodes = nodal.solve_numeric(fm.elements(scaled, ota, opamp, extras), [context.if_hz])
+        row["n_swing_v"] = abs(nodes["n"][0] / nodes["out"][0]) * context.vod_peak / 2
         rows[corner] = row
     return rows
 
@@ -393,6 +408,9 @@ def refusal(context, rows):
         corner, value = pick({c: r[key] if math.isfinite(r[key]) else -1e9 for c, r in rows.items()}, greatest=False)
         if value < least:
             return f"{corner}: {what} {value:.1f} below {least:g}"
+    corner, value = pick({c: r["n_swing_v"] for c, r in rows.items()})
+    if value > context.n_swing_limit:
+        return f"{corner}: N swings {value * 1e3:.1f} mV at 1 Vpp, above {context.n_swing_limit * 1e3:g} mV"
     return None
 
 
@@ -442,7 +460,7 @@ def noise_figures(context, levers, gm_r1, opamp, corner="ff_125c"):
 
 def area(context, levers):
     """MIM plate at full code, banks and level-shift capacitors, in um2 (spacing not counted)."""
-    network, _ = context.network(levers.c2_f, levers.rd_ohm)
+    network, _ = context.network_of(levers)
     banks = tia.full_code_capacitance(network, context.data["banks"]["k_max"])
     unit_um2 = context.data["banks"]["mim_unit_um"] ** 2
     return (banks / context.mim_unit_f + 2 * levers.cls_units) * unit_um2
@@ -450,7 +468,7 @@ def area(context, levers):
 
 def area_c2_limit(context, levers):
     """The C2 above which the plate alone passes the area limit, with C1 of this setting's network."""
-    network, _ = context.network(levers.c2_f, levers.rd_ohm)
+    network, _ = context.network_of(levers)
     unit_um2 = context.data["banks"]["mim_unit_um"] ** 2
     plate_f = context.area_limit_um2 / unit_um2 * context.mim_unit_f - 2 * levers.cls_units * context.mim_unit_f
     return (plate_f / (2 * context.data["banks"]["k_max"]) - network.c1) / 2
@@ -476,6 +494,66 @@ def estimate(context, ota_levers, reference_opamp):
     return least, corner, currents
 
 
+def response_figures(reading, request):
+    """The cutoff as the target names it, Q and the transimpedance at the IF, of one full-model reading."""
+    def gain(freq):
+        return abs(fm.response(reading, [freq])[0])
+
+    if request.cutoff_is == "fo":
+        cutoff = reading.figures.wo / (2 * math.pi)
+    else:
+        target = gain(tia.REFERENCE_HZ) / math.sqrt(2)
+        grid = tia.REFERENCE_HZ * np.logspace(0, 3, 121)
+        below = np.nonzero(np.abs(fm.response(reading, grid)) < target)[0]
+        if len(below) == 0 or below[0] == 0:
+            raise SizingError("the full model's response has no -3 dB corner within three decades")
+        i = below[0]
+        cutoff = brentq(lambda freq: gain(freq) - target, grid[i - 1], grid[i], xtol=1e-6, rtol=1e-12)
+    return cutoff, reading.figures.q, 20 * math.log10(gain(request.if_hz))
+
+
+def solve_network(request, network, ota, opamp, extras):
+    """R1 (unless given), C1 and R2 for the cutoff, Q and transimpedance of the full model, C2 and Rd held."""
+    free = ["c1", "r2"] + (["r1"] if request.r1_ohm is None else [])
+
+    def network_of(x):
+        return replace(network, **{name: math.exp(value) for name, value in zip(free, x)})
+
+    def residuals(x):
+        cutoff, q, zt = response_figures(fm.transfer(network_of(x), ota, opamp, extras), request)
+        errors = [math.log(cutoff / request.cutoff_hz), math.log(q / request.q)]
+        if request.r1_ohm is None:
+            errors.append((zt - request.zt_dbohm) / 20 * math.log(10))
+        return errors
+
+    x0 = [math.log(getattr(network, name)) for name in free]
+    try:
+        result = least_squares(residuals, x0, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+    except (fit.FitError, fm.ModelError, ValueError) as exc:
+        raise SizingError(f"the full model's network could not be solved: {exc}") from exc
+    if max(abs(e) for e in result.fun) > 1e-6:
+        raise SizingError(f"the full model's network could not be solved (residuals {list(result.fun)})")
+    return network_of(result.x)
+
+
+def settle_network(context, levers, opamp, iterations=NETWORK_ITERATIONS):
+    """The setting's network solved by the full model at tt 27 C, at the OTA's own operating gm R1.
+
+    The OTA's gm depends on the least gm R1, which depends on the network, so
+    the two are solved in turn a fixed number of times.
+    """
+    request = context.request(levers.c2_f, levers.rd_ohm)
+    context._solved.pop(levers, None)
+    for _ in range(iterations):
+        least, _, _ = context.least(levers, opamp)
+        scaled, ota, _ = context.at_corner(levers, NOMINAL, operating_gm_r1(context, least))
+        if ota is None:
+            raise SizingError("the OTA leaves the tables while its network is solved")
+        network, _ = context.network_of(levers)
+        context._solved[levers] = solve_network(request, network, ota, opamp, context.extras_for(levers))
+    return context._solved[levers]
+
+
 def screen(context, levers, estimate_least):
     """The constraints at the estimate's operating point, which is cheaper than the exact evaluation."""
     try:
@@ -495,6 +573,7 @@ def evaluate(context, levers):
 
 def _evaluate(context, levers):
     opamp = context.opamp(levers)
+    network = settle_network(context, levers, opamp)
     # the ac bench's reading decides, so the exact least gm R1 comes from the fit
     least, corner, per_corner = context.least(levers, opamp, every=True, fitted=True)
     gm_r1 = operating_gm_r1(context, least)
@@ -507,7 +586,7 @@ def _evaluate(context, levers):
     fitted = {c: context.ratio(levers, c, least, opamp, fitted=True) for c in context.corners}
     roots = {c: context.ratio(levers, c, least, opamp) for c in context.corners}
     result = {
-        "levers": asdict(levers), "least_gm_r1": least, "binding_corner": corner, "least_gm_r1_corners": per_corner,
+        "levers": asdict(levers), "network": tia.as_dict(network), "least_gm_r1": least, "binding_corner": corner, "least_gm_r1_corners": per_corner,
         "gm_r1": gm_r1, "floor_binds": gm_r1 > context.margin * least,
         "ota_a": currents, "ota_worst_corner": worst_corner, "opamp": op,
         "block_a": {c: currents[c] + op["total_a"] + context.other_a for c in currents},
@@ -584,7 +663,9 @@ def search(context, grid, reference, limit=400):
             best = result
     if best is None:
         reasons = "; ".join(f"{r['levers']}: {r['refused']}" for r in evaluated[:5])
-        raise SizingError(f"none of the {len(evaluated)} cheapest settings holds every constraint: {reasons}")
+        error = SizingError(f"none of the {len(evaluated)} cheapest settings holds every constraint: {reasons}")
+        error.evaluated = evaluated
+        raise error
 
     # within the tolerance of the least current the least MIM area wins
     close = [r for r in evaluated if r["refused"] is None
@@ -614,7 +695,7 @@ def _study_part(arguments):
         best, evaluated, ranked = search(context, grid_of(data, c2_f, rd_ohm), data["codesign"]["reference_opamp"],
                                          limit)
     except SizingError as exc:
-        return {"c2_f": c2_f, "rd_ohm": rd_ohm, "refused": str(exc), "evaluated": []}
+        return {"c2_f": c2_f, "rd_ohm": rd_ohm, "refused": str(exc), "evaluated": getattr(exc, "evaluated", [])}
     return {"c2_f": c2_f, "rd_ohm": rd_ohm, "best": best, "evaluated": evaluated, "ranked": len(ranked)}
 
 

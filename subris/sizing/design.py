@@ -7,6 +7,7 @@ from pathlib import Path
 from subris import spice, target
 from subris.netlist import writer
 from subris.sizing import ota as ota_sizing
+from subris.equations import filtering_tia as tia
 from subris.sizing import codesign, passives
 from subris.sizing.corners import TABLE_CORNERS
 
@@ -84,6 +85,26 @@ def block_current(rows, chosen, data):
                            "meets": total <= limit})
 
 
+def block_network(closed, chosen, data):
+    """The network that the full model solved at tt 27 C for the chosen setting, with its banks and RP.
+
+    The closed form's solve from `subris solve` is kept beside it, because it
+    is what the equation layer's own checks hold.
+    """
+    solved = chosen["network"]
+    banks = data["banks"]
+    network = tia.Network(solved["r1_ohm"], solved["r2_ohm"], solved["c1_f"], solved["c2_f"], solved["rd_ohm"])
+    gp_dm = chosen["levers"]["gp_dm_s"]
+    return codesign.plain({
+        **solved,
+        "rp_ohm": 2 / gp_dm if gp_dm else None,
+        "solved_by": "the full model at tt_27c with the chosen OTA and op-amp",
+        "banks": tia.banks(network, banks["k_min"], banks["k_max"], banks["bits"], banks["max_step"]),
+        "full_code_f": tia.full_code_capacitance(network, banks["k_max"]),
+        "closed_form": closed,
+    })
+
+
 def size(target_path, out_path, tables_root, runs_root):
     data = target.load(target_path)
     if data["target"]["block"] != "filtering_tia":
@@ -103,6 +124,8 @@ def size(target_path, out_path, tables_root, runs_root):
                             data["codesign"]["reference_opamp"])
     chosen, evaluated = found[0], found[1]
     levers = chosen["levers"]
+    network = block_network(network, chosen, data)
+    r1 = {name: network["r1_ohm"] * u["r1_unit_ohm"] / units[NOMINAL]["r1_unit_ohm"] for name, u in units.items()}
     targets = {name: chosen["gm_r1"] / value for name, value in r1.items()}
     unit = ota_target["unit_fingers"]
     reference = ota_target["reference_fingers"]

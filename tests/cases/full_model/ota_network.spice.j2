@@ -17,10 +17,11 @@ Rp pp pn {{ rp }}
 {% for half, other in (("p", "n"), ("n", "p")) %}
 Cs{{ half }} x{{ half }} 0 {{ cx }}
 {% if opamp is none %}
-Eop{{ half }} out{{ half }} 0 0 x{{ half }} 1e9
+Eop{{ half }} out{{ half }} 0 x{{ other }} x{{ half }} 0.5e9
 {% else %}
-* two stages at unit transconductances, then the lead of the compensation zero
-G1{{ half }} m1{{ half }} 0 x{{ half }} 0 1m
+* two stages at unit transconductances, then the lead of the compensation zero; the first stage
+* senses the inputs' difference only, so the outputs' common mode stays at zero
+G1{{ half }} m1{{ half }} 0 x{{ half }} x{{ other }} 0.5m
 R1o{{ half }} m1{{ half }} 0 {{ opamp.dc_gain / 1e-3 }}
 C1o{{ half }} m1{{ half }} 0 {{ 1e-3 / (2 * pi * opamp.gbw_hz) }}
 G2{{ half }} 0 m2{{ half }} m1{{ half }} 0 1m
