@@ -32,9 +32,12 @@ First review
      - Partly. ``tests/test_full_model.py`` holds the full model's
        closed-loop poles to the ring-down of a linear transient within 1 %,
        differential and common mode, stable and unstable, and reproduces the
-       failing case's feedback factor. No sized design is stable with 45
-       degrees at every corner yet, and the damping map of the present cell
-       finds none (``subris:review:dr1``, ``filtering_tia:spec:phase_margin_dm``,
+       failing case's feedback factor. The co-design's point keeps every
+       closed-loop pole in the left half plane with at least 45.3 degrees
+       differential and 58.5 common mode at every corner, on the op-amp's
+       targets (``tests/test_codesign.py``). No transistor op-amp and no
+       loop-gain bench confirm it yet (``subris:review:dr1``,
+       ``filtering_tia:spec:phase_margin_dm``,
        ``filtering_tia:spec:phase_margin_cm``).
    * - DR2
      - R1 is lowest at ff with low R, so the least gm rises to about 13.9 mS
@@ -44,10 +47,12 @@ First review
      - serious
      - OTA at or below 0.3 uA/um with L of at least 1 um, a replica reference
        for the PMOS mirror, a 5 % gm margin and a per-corner current table.
-     - Partly. ``tests/test_sizing.py`` holds the OTA's per-corner current for
-       both halves at or below its 1.10 mA share, with a case just past it
-       that must fail. The block's 1.5 mA total is not tested, because the
-       op-amp and bias are not sized (``subris:review:dr2``).
+     - Partly. ``tests/test_codesign.py`` holds the block's current per
+       corner at or below 1.5 mA, with a case just past it that must fail,
+       and the sized point misses it at 1.800 mA at ff 125 C (a listed miss,
+       three attempts in the design-point note). The OTA at 0.5 um with a 5 %
+       margin and a replica reference replaced the plan's 1 um at 0.3 uA/um.
+       The op bench is not built (``subris:review:dr2``).
    * - DR3
      - An OTA half at 0.5 uA/um and L = 0.5 um has go = 0.4 mS at P and
        1.2 pF at N, which gives a zero ratio of 9.72 where an ideal cell
@@ -57,8 +62,9 @@ First review
        divider, Rd, Riso, RDC and a two-pole op-amp. Sizing reports go, the
        capacitance at N and the level-shift loss per corner for it.
      - ``tests/test_full_model.py``: the full model and the transistor OTA
-       in the network agree within 0.5 % on wz/wo, fo and Q at tt 27 C and
-       ff 125 C, in the bare and the solved reference network.
+       in the network agree within 0.1 % on wz/wo, fo and Q at tt 27 C and at
+       the binding corner, with an ideal op-amp and with the co-design's, and
+       the transistors read wz/wo of 10.32 and 10.24 in the block.
    * - DR4
      - At 800 kHz and 125 C the input pair is flicker-limited. A pair sized
        from gm alone reads 53 nV/rtHz per device, about 11.5 pA/rtHz at the
@@ -190,9 +196,10 @@ the changed plan. It added four findings.
      - serious
      - The least gm R1 is the greatest over every corner at its best code,
        and the search names the binding corner.
-     - Partly. The damping map of the present cell reads its worst zero
-       ratio at ss 125 C in every one of its 225 settings. The co-design's
-       pick is not built (``subris:review:dr12``).
+     - ``tests/test_codesign.py``: the worst-corner pick with unequal values
+       in both orders, and the sized point names ss 125 C (106.55 against
+       104.02 at ff 125 C). The ac bench at ss 125 C on the schematic is not
+       run yet (``subris:review:dr12``).
    * - DR13
      - The OTA's 1.13 to 1.15 mA with a 5 % margin and DR12's excess is 1.58
        to 1.60 mA for the block at ff 125 C, and a larger C2 raises the
@@ -200,16 +207,147 @@ the changed plan. It added four findings.
      - serious
      - The co-design minimises the block's current per corner with the
        op-amp's output stages sized for their drive.
-     - Not built yet (``subris:review:dr13``).
+     - ``subris size`` prints the block's current per corner and the
+       design-point note gives it with the alternatives. The op-amp's share is
+       an estimate until it is sized (``subris:review:dr13``).
    * - DR14
      - At code 15 the banks and level-shift capacitors hold at least
        0.089 mm2 of plate, about 0.2 mm2 at the first cell's density.
      - minor
      - Report the full-code area of each candidate with the C2 above which
        the area row cannot be met.
-     - Partly. ``subris solve`` reports the full-code bank area of the
-       solved network (0.0366 mm2 of MIM units for the reference). The
-       co-design's candidates are not built (``subris:review:dr14``).
+     - Partly. The co-design reports every candidate's full-code MIM plate
+       and the C2 above which the plate alone passes the row (30.5 pF with
+       24 units of CLS, against 40 pF chosen). ``filtering_tia.area_um2`` is
+       not read from a top layout yet (``subris:review:dr14``).
+
+Third review: the co-design's point
+-----------------------------------
+
+The co-design changed the circuit (a resistor RP between the P nodes, a
+compensation zero in the op-amp with limits on its common-mode gain and CMFB,
+and a longer replica mirror), so one reviewer with only the specification and
+a description of the changed plan worked cases through it with its own
+nodal model and ngspice decks on the kit. It reviewed the previous round's
+point (C2 = 28 pF, Rd = 100 ohm, RP = 667 ohm) and reproduced its loop gain,
+margins and noise first. The fixes below moved the point to the one in the
+design-point note. The fixed point itself has not been through a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - RP loads P in the differential half, which the closed form that set
+       the network leaves out. The -3 dB corner reads 2.21 MHz (+23 %) and Q
+       0.964, so the bank centres at k = 1.23 and cannot reach the
+       low-RC corners.
+     - serious
+     - The full model solves R1, C1 and R2 at tt 27 C with RP, the OTA and
+       the op-amp in, in turn with the OTA's gm.
+     - ``tests/test_codesign.py`` (the sized network's -3 dB corner, Q and
+       transimpedance in the full model).
+   * - R3.2
+     - At 1 Vpp each OTA half drives 0.53 mA into RP of 667 ohm, N swings
+       51 mV, and the transistor OTA reads HD3 of -50 dBc at tt 27 C and -46
+       to -48 dBc at -40 C.
+     - serious
+     - The search limits N's swing to 32 mV, where our own transistor
+       transients held -67 dBc at every corner run, and RP became 2 kohm.
+     - ``tests/test_full_model.py``: HD3 of the transistor OTA at 1 Vpp at
+       nine corners, -69.5 dBc at worst, with the op-amp left linear. The
+       block's HD3 bench is not built (``subris:bench:hd3``).
+   * - R3.3
+     - The replica loop, simulated with 35 fF at iref, has no phase margin
+       and rings near 200 MHz.
+     - serious
+     - None needed in the cell: CC (2 MIM units, about 1.6 pF) sits at iref,
+       which the reviewed description did not state.
+     - ``tests/test_sizing.py``: a 10 % reference step rises without
+       overshoot at tt 27 C, ff -40 C and ss 125 C.
+   * - R3.4
+     - The op-amp in the model is an ideal source behind Riso. A Miller stage
+       with the targeted GBW and gm2 into the real load reads 23.5 dB of loop
+       gain at 800 kHz where the model reads 25.1 dB.
+     - serious
+     - None yet. The op-amp must meet 25 dB in the circuit with its own gm2
+       and output conductance, which may need more GBW or current.
+     - ``subris:review:r3_4``.
+   * - R3.5
+     - The block draws 1.62 to 1.66 mA at ff 125 C, and the plan shows no
+       path to 1.5 mA.
+     - serious
+     - None. Three attempts of different kinds are recorded in the
+       design-point note.
+     - ``filtering_tia:spec:quiescent_current`` (listed with 1.800 mA).
+   * - R3.6
+     - gmn over gmp spreads 1.08 to 1.21 over the corners, so a bias that
+       holds one device's gm moves gm R1 by 2.6 %. The drain junctions add
+       0.32 pF at P and 3 % to the least gm R1. Operating-point capacitances
+       without overlap would give 91.7 where 111.4 is needed.
+     - minor
+     - Our tables already add the overlap capacitances, and the model holds
+       the transistor OTA within 0.1 % (DR3). The junctions and the bias's
+       tracking are not in the co-design yet.
+     - ``subris:review:r3_6``.
+   * - R3.7
+     - The 0.113 mm2 of plate grows to at least 0.122 mm2 with the MIM
+       spacing rule, over the 0.12 mm2 stretch row.
+     - minor
+     - Recorded as out of reach with DR14.
+     - ``subris:review:dr14``.
+   * - R3.8
+     - With a fixed output-stage current and Rz of res_high_po, p2 runs from
+       27 to 37 MHz and the zero from 22 to 68 MHz, which costs 14 degrees at
+       ff 125 C.
+     - minor
+     - None yet. The op-amp must keep its zero on p2 over the corners.
+     - ``subris:review:r3_8``.
+
+Found while sizing the OTA with the network
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - The fit's band stopped at 100 MHz with orders up to 300 MHz. A zero
+       pair near 300 MHz just outside the orders made it read the ss corners'
+       zero ratio as 15 to 19 where the roots give 10.0, and inside them a
+       1e-4 ripple moved the reading by 3 %.
+     - serious
+     - The band runs to 1 GHz with orders to 10 GHz, and the co-design takes
+       the greater of the fit's and the roots' least gm R1.
+     - ``tests/test_full_model.py`` (the fit reads the model's roots within
+       1 %, and the transistors within 0.1 %).
+   * - F8
+     - With the whole replica loop at L = 0.5 um, the mirror's drain near
+       vdd moved the OTA's gm by +11 % and -9 % from 3.0 to 3.6 V, and
+       ``ota_gm_r1`` read 99.7 at ff -40 C and 3.6 V.
+     - serious
+     - The replica's NMOS diode and mirror are 2 um long, and sizing computes
+       the replica's ratio from the tables. gm moves 0.1 %.
+     - ``signoff run``: ``ota_gm_r1`` 111.97 to 112.21 over the thirteen
+       corners. ``subris check-op`` holds the replica ratio within 0.02 %.
+   * - F9
+     - With 12 rows the MIM bank's in_n exit ran down within 45 nm of the
+       via stack that joins gp_n to its spine, shorting gp_n to in_n. DRC was
+       clean and LVS caught it.
+     - serious
+     - The bank's row count passes over any count that puts an exit within
+       2 um of another net's spine.
+     - ``tests/test_layout.py`` and LVS in ``signoff run``.
 
 Found while building the OTA
 ----------------------------
@@ -235,11 +373,12 @@ in the feedback OTA's design note.
        1.242 mA at ff 125 C against their 1.10 mA share (1.247 mA at the
        network that the equation layer now solves).
      - serious
-     - None yet. Sizing reports the capacitance at N, gp and N's wiring and
-       the loss per corner for the full model, and three recorded sizings
-       show the share out of reach at the plan's least gm.
+     - The OTA is sized with the network (the design-point note): at
+       L = 0.5 um and 600 um per device N carries 1.45 to 1.50 pF and the
+       level shift loses 3 to 4 %. Both halves still need 1.233 mA at ff
+       125 C against the 1.10 mA share.
      - ``tests/test_sizing.py`` (listed miss),
-       ``subris:sizing:ota:current_budget``, ``subris:review:dr3``.
+       ``subris:sizing:ota:current_budget``.
    * - F2
      - R1 is lowest at ff and -40 C (7.43 kohm), not at ff and 125 C
        (8.08 kohm), because res_high_po's temperature coefficient is
@@ -315,8 +454,9 @@ Both are described in the full model's design note.
        setting of the map reaches 45 degrees at every corner, and its loop
        gain at 800 kHz is 22.5 dB against the op-amp's 25 dB target.
      - serious
-     - None yet. The co-design sizes the OTA for less capacitance at N and
-       uses a conductance at P and the op-amp's second pole as the margin
-       levers.
-     - The damping map (``subris damping-map``), ``subris:review:dr1``.
+     - The co-design sized the OTA for less capacitance at N and damps the
+       loop with RP between the P nodes, Rd of 200 ohm and a compensation
+       zero on the op-amp's p2.
+     - The damping map (``subris damping-map``) on the first cell, and
+       ``tests/test_codesign.py`` on the present one.
 

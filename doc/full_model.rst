@@ -86,7 +86,7 @@ ideal or the co-design's macromodel (two stages, the lead of its compensation
 zero, Riso, 3 pF at X) with the resistor between the P nodes. Both runs are in
 ``tests/test_full_model.py``, and the figures below were printed by
 ``.venv/bin/python -m pytest -s -q tests/test_full_model.py -k transistor_otas``
-on the present cell (L = 0.5 um, 1000 um per device).
+on the present cell (L = 0.5 um, 600 um per device).
 
 .. list-table::
    :header-rows: 1
@@ -99,33 +99,33 @@ on the present cell (L = 0.5 um, 1000 um per device).
      - Q
    * - tt 27 C
      - ideal
-     - 9.648
-     - 9.644
-     - -0.00 %
-     - -0.01 %
+     - 9.760
+     - 9.753
+     - +0.00 %
+     - -0.02 %
    * - tt 27 C
      - co-design's
-     - 10.357
-     - 10.353
-     - +0.02 %
-     - -0.02 %
+     - 10.329
+     - 10.324
+     - +0.01 %
+     - -0.01 %
    * - ss 125 C (binding)
      - ideal
-     - 9.522
-     - 9.519
-     - -0.00 %
-     - -0.00 %
+     - 9.680
+     - 9.675
+     - +0.00 %
+     - -0.02 %
    * - ss 125 C (binding)
      - co-design's
-     - 10.209
-     - 10.205
-     - +0.02 %
-     - -0.02 %
+     - 10.244
+     - 10.240
+     - +0.01 %
+     - -0.01 %
 
 The model holds the transistors within 0.05 % on the zero ratio. Note that
 the ratio with an ideal op-amp is below 10. The op-amp's finite gain above
-its GBW raises the ratio by about 7 %, and the co-design counts on it, so the
-op-amp's GBW of 20 MHz is a target that the zero ratio needs as well as the
+its GBW raises the ratio by about 6 %, and the co-design counts on it, so the
+op-amp's GBW of 22 MHz is a target that the zero ratio needs as well as the
 loop gain.
 
 The first cell (L = 1 um, 2.4 mm per device, 9.5 pF at N) read 7.3 in the
@@ -155,28 +155,28 @@ swings between neighbouring extrema after 0.3 us.
      - Transient
      - Error in the rate
    * - differential
-     - 200 ohm
-     - +1.237/us at 65.41 MHz
-     - +1.234/us at 65.37 MHz
-     - -0.17 %
+     - 110 ohm
+     - +2.673/us at 74.33 MHz
+     - +2.668/us at 74.28 MHz
+     - -0.22 %
    * - differential
-     - 250 ohm
-     - -3.793/us at 63.80 MHz
-     - -3.787/us at 63.77 MHz
-     - -0.17 %
+     - 140 ohm
+     - -3.088/us at 73.31 MHz
+     - -3.082/us at 73.26 MHz
+     - -0.21 %
    * - common mode
-     - 1300 ohm
-     - +0.723/us at 6.78 MHz
-     - +0.723/us at 6.78 MHz
-     - +0.01 %
+     - 1150 ohm
+     - +0.707/us at 6.66 MHz
+     - +0.707/us at 6.66 MHz
+     - -0.00 %
    * - common mode
-     - 1400 ohm
-     - -1.424/us at 6.66 MHz
-     - -1.452/us at 6.68 MHz
-     - +1.95 %
+     - 1200 ohm
+     - -0.697/us at 6.60 MHz
+     - -0.698/us at 6.60 MHz
+     - +0.22 %
 
-At 1500 ohm the common-mode case read 20 % off, because two slow real poles
-(-0.09 and -0.49/us) then decay more slowly than the ringing and tilt the
+At 1250 ohm the common-mode case read 20 % off, because two slow real poles
+(-0.08 and -0.49/us) then decay more slowly than the ringing and tilt the
 swings, so the stable case sits nearer the edge.
 
 Damping map

@@ -244,6 +244,14 @@ def _block(total_a):
     return block_current(rows, chosen, data)
 
 
+def test_least_half_current_takes_the_best_gm_per_amp_by_hand():
+    density = np.array([0.1e-6, 1e-6, 4e-6])
+    # (gmn + gmp) / I per um: 25, 20 and 12 per volt
+    grid = codesign.HalfGrid(density, {"gmn": density * np.array([15.0, 12.0, 7.0]),
+                                       "gmp": density * np.array([10.0, 8.0, 5.0])})
+    assert codesign.least_half_current(grid, 5e-3) == pytest.approx(5e-3 / 25.0)
+
+
 def test_block_current_just_under_the_limit_meets_and_just_past_fails():
     assert _block(1.4999e-3)["meets"]
     missed = _block(1.5001e-3)
@@ -296,7 +304,7 @@ def test_binding_corner_holds_the_greatest_least_gm_r1(design):
 
 def test_ota_runs_at_the_margin_or_its_floor(design):
     chosen = design["codesign"]["chosen"]
-    assert chosen["gm_r1"] == pytest.approx(max(1.05 * chosen["least_gm_r1"], 111.478))
+    assert chosen["gm_r1"] == pytest.approx(max(1.05 * chosen["least_gm_r1"], 111.478 * 1.01))
     for corner, row in design["ota"]["corners"].items():
         assert row["gm_s"] * row["r1_ohm"] >= chosen["gm_r1"] * (1 - 1e-6), corner
 
@@ -304,3 +312,46 @@ def test_ota_runs_at_the_margin_or_its_floor(design):
 def test_block_current_within_the_limit_at_its_worst_corner(design):
     block = design["block_current"]
     assert block["worst_a"] <= 1.5e-3, f"{block['worst_corner']}: {block['worst_a'] * 1e3:.3f} mA"
+
+
+def test_sized_network_meets_its_cutoff_q_and_transimpedance_in_the_full_model(design):
+    # review case R3.1: the closed form leaves RP and the real cell out
+    chosen = design["codesign"]["chosen"]
+    target_opamp = design["opamp"]
+    network = Network(*(design["network"][key] for key in ("r1_ohm", "r2_ohm", "c1_f", "c2_f", "rd_ohm")))
+    opamp = fm.OpAmp(gbw_hz=target_opamp["gbw_hz"], p2_hz=target_opamp["p2_hz"],
+                     dc_gain=10 ** (target_opamp["dc_gain_db"] / 20), cx=target_opamp["cx_f"],
+                     riso=target_opamp["riso_ohm"], zero_hz=target_opamp["zero_hz"] or math.inf,
+                     p3_hz=target_opamp["p3_hz"] or math.inf)
+    extras = fm.Extras(source=fm.SOURCE_F, load=fm.LOAD_F, gp_dm=chosen["levers"]["gp_dm_s"])
+    reading = fm.transfer(network, fm.Ota.from_sizing(design["ota"]["corners"]["tt_27c"]), opamp, extras)
+    request = codesign_request(design)
+    cutoff, q, zt = codesign.response_figures(reading, request)
+    assert cutoff == pytest.approx(design["target"]["cutoff_hz"], rel=0.01)
+    assert q == pytest.approx(design["target"]["q"], rel=0.01)
+    assert zt == pytest.approx(design["target"]["zt_dbohm"], abs=0.05)
+    assert design["network"]["rp_ohm"] == pytest.approx(2 / chosen["levers"]["gp_dm_s"])
+
+
+def codesign_request(design):
+    from subris.equations import solve
+    return solve.request(design["solved_from"])
+
+
+def test_the_well_adds_gmbs_through_its_own_divider_and_its_capacitance_at_n():
+    from subris.sizing import ota as ota_sizing
+
+    tables = ota_sizing.tables(BUILD / "tables")
+    grid = codesign.half_grid(tables[("nfet", "tt_27c")], tables[("pfet", "tt_27c")], 0.5, 3.3)
+    well = codesign.Well(0.15e-15)
+    plain_ota, _ = codesign.ota_at(grid, 600.0, 19.5e-12, 12e-3)
+    ota, current = codesign.ota_at(grid, 600.0, 19.5e-12, 12e-3, well=well)
+    # by hand: the junction per um of width, and the channel's share of Cgg as gmbs over gm
+    assert ota.cwell == pytest.approx(600.0 * 0.15e-15 + ota.gmbs / ota.gmp * ota.cgg_p, rel=1e-9)
+    assert 0.1e-12 < ota.cwell < 1e-12
+    share_gate = 19.5e-12 / (19.5e-12 + ota.cgg_p)
+    share_well = 19.5e-12 / (19.5e-12 + ota.cwell)
+    assert ota.gmn + ota.gmp * share_gate + ota.gmbs * share_well == pytest.approx(12e-3, rel=0.01)
+    # the well's gm lets the same gm come from less current
+    assert current < codesign.ota_at(grid, 600.0, 19.5e-12, 12e-3)[1]
+    assert plain_ota.cw is None and ota.cw == 19.5e-12

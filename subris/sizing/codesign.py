@@ -107,10 +107,19 @@ def ota_at(grid, width_um, cls_f, gm, rb=None, rdc=None, well=None):
     ota = fm.Ota(gmn=v["gmn"], gmp=v["gmp"], gds=v["gds_n"] + v["gds_p"], cgg_n=v["cgg_n"], cgd_n=v["cgd_n"],
                  cdd_n=v["cdd_n"], cgg_p=v["cgg_p"], cgd_p=v["cgd_p"], cdd_p=v["cdd_p"], cls=cls_f, rb=rb, rdc=rdc)
     if well is not None:
-        cwell = width_um * (well.junction_f_per_um + v["gmbs_p"] / v["gmp"] * v["cgg_p"])
+        cwell = width_um * well.junction_f_per_um + v["gmbs_p"] / v["gmp"] * v["cgg_p"]
         # the well takes its own coupling capacitor, as large as the gate's
         ota = replace(ota, gmbs=v["gmbs_p"], cwell=cwell, cw=cls_f)
     return ota, math.exp(position) * width_um
+
+
+def least_half_current(grid, gm):
+    """The least current of one half for gm at the grid's best (gmn + gmp)/I, with no level-shift loss.
+
+    This is the bound that no width or capacitor can beat at this L and corner.
+    """
+    per_amp = (grid.values["gmn"] + grid.values["gmp"]) / grid.density
+    return gm / float(np.max(per_amp))
 
 
 # corners, codes and picks
@@ -796,4 +805,7 @@ def current_table(design):
     lines.append(f"worst {block['worst_corner']}: {block['worst_a'] * 1e3:.3f} mA, {verdict} the "
                  f"{block['limit_a'] * 1e3:.2f} mA limit; least gm R1 {chosen['least_gm_r1']:.2f} binds at "
                  f"{chosen['binding_corner']}, the OTA runs at gm R1 {chosen['gm_r1']:.2f}")
+    bound = block["ota_bound_a"]
+    lines.append(f"the OTA's halves need at least {bound['i_total_a'] * 1e3:.3f} mA at {bound['corner']} for that gm "
+                 f"at the tables' best gm/ID, with no capacitance")
     return "\n".join(lines)

@@ -70,9 +70,9 @@ def solved_network(design_path, data):
     return solved["network"]
 
 
-def block_current(rows, chosen, data):
+def block_current(rows, chosen, data, ota_bound=None):
     """The block's current at 3.3 V per corner: the OTA from the tables with its replica loop, the op-amp's
-    estimate and the bias share."""
+    estimate and the bias share. ota_bound is the halves' least current at the worst corner, for the record."""
     opamp_a = chosen["opamp"]["total_a"]
     other_a = data["codesign"]["bias_a"]
     table = {}
@@ -82,7 +82,14 @@ def block_current(rows, chosen, data):
     corner, total = codesign.pick({name: row["total_a"] for name, row in table.items()})
     limit = data["codesign"]["block_limit_a"]
     return codesign.plain({"corners": table, "worst_corner": corner, "worst_a": total, "limit_a": limit,
-                           "meets": total <= limit})
+                           "meets": total <= limit, "ota_bound_a": ota_bound})
+
+
+def ota_bound(tabs, rows, levers, vdd):
+    """Both halves' least current at the worst corner's gm, at the chosen L with no capacitance."""
+    corner, _ = codesign.pick({name: row["i_total_a"] for name, row in rows.items()})
+    grid = codesign.half_grid(tabs[("nfet", corner)], tabs[("pfet", corner)], levers["l_um"], vdd)
+    return {"corner": corner, "i_total_a": 2 * codesign.least_half_current(grid, rows[corner]["gm_target_s"])}
 
 
 def block_network(closed, chosen, data):
@@ -191,7 +198,7 @@ def size(target_path, out_path, tables_root, runs_root):
         },
         "codesign": codesign.summary(chosen, evaluated),
         "opamp": codesign.opamp_targets(chosen, data),
-        "block_current": block_current(rows, chosen, data),
+        "block_current": block_current(rows, chosen, data, ota_bound(tabs, rows, levers, vdd)),
     }
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,472 @@
+Design point
+============
+
+The filtering TIA's feedback OTA is sized together with its network, because
+the OTA's gate capacitance at N costs zero ratio, the network's damping costs
+zero ratio too, and the zero ratio sets the OTA's current. This note gives the
+point that ``subris size`` picks for the reference target, how it was found,
+the alternatives it was picked against, and what the block's current comes to.
+Every figure below comes from ``make size`` (``subris size --target
+targets/reference.toml``) unless another command is named with it.
+
+The point
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Note
+   * - R1, R2, C1
+     - 8.708 kohm, 3.556 kohm, 12.04 pF
+     - solved by the full model at tt 27 C (see below)
+   * - C2 (each of two per half)
+     - 40 pF
+     - the R2 to C2 split
+   * - Rd
+     - 200 ohm
+     - in series with the coupling C2
+   * - RP
+     - 2 kohm between the two P nodes
+     - 1 mS to ground in the differential half, nothing in the common mode
+   * - OTA devices
+     - NMOS and PMOS of 600 um each (60 fingers of 10 um), L = 0.5 um
+     - one per half
+   * - CLS
+     - 24 MIM units of 20 um (19.5 pF at tt)
+     - level shift of the PMOS gate, 3 % of gmp lost
+   * - RDC, RB
+     - 6 and 14 segments of res_high_po 0.35 x 50 um
+     - RDC's doublet stays under 20 kHz at every corner
+   * - replica loop
+     - 2 fingers per device, NMOS diode and mirror at L = 2 um
+     - see the replica below
+   * - op-amp targets
+     - GBW 22 MHz, p2 60 MHz with a compensation zero on it, p3 500 MHz,
+       60 dB, input common-mode gain at most 0.05 of the differential,
+       CMFB of 20 MHz
+     - written into ``build/design.json`` for the op-amp
+   * - op-amp noise share
+     - 3.15 pA/rtHz at ff 125 C, which is 20.3 nV/rtHz differential through
+       155 uS at X
+     - what is left of 4 pA/rtHz after the network and the OTA
+
+The OTA runs at gm R1 = 112.59 at every corner, which the constant-gm bias
+must hold. The least gm R1 that keeps wz/wo at 10 is 106.55 and binds at ss
+125 C, so the margin times it (111.88) sits just under the OTA cell's own
+sign-off floor of 111.478 plus the 1 % that we carry over it for extraction,
+and the floor sets the current.
+
+How the point is found
+----------------------
+
+For one setting of the levers (the OTA's L, width and level-shift capacitor,
+C2, Rd, the conductance between the P nodes, and the op-amp's GBW, second
+pole, compensation zero, CMFB bandwidth and input common-mode gain) the search
+in ``subris/sizing/codesign.py`` does the following.
+
+1. The network comes from the closed form for C2 and Rd, and the full model
+   then solves R1, C1 and R2 again at tt 27 C with the OTA at its own gm, the
+   op-amp, Riso, RP and the bench's 2 pF, so that the -3 dB corner, Q and the
+   transimpedance are on target with every real element in. The OTA's gm and
+   the network depend on each other, and two rounds settle them. At this
+   point the closed form's network would read 1.918 MHz and Q = 0.975 at tt
+   27 C, and with RP of 667 ohm (the previous round) 2.18 MHz.
+2. At each of the nine table corners R and C take their units' spread, and
+   the bank sits at its best code with the code's half step taken on the
+   low-C2 side (the RC product left 3.3 % short).
+3. The least gm R1 at each corner is where wz/wo reaches 10, read by the same
+   fit as the ac bench and by the model's exact roots, taking the greater. The
+   greatest over the corners binds, and the search names its corner (DR12).
+4. The bias holds gm R1 at 1.05 times that, or at the cell's floor plus 1 %,
+   at every corner. The OTA's current then comes from the tables at each
+   corner, both halves and the replica loop.
+5. At that gm, every corner must have all closed-loop poles in the left half
+   plane and 45 degrees of margin in the differential and the common-mode
+   loop (broken at Riso, worst over every unity crossing), 25 dB of loop gain
+   at 800 kHz, and a swing at N of at most 32 mV at 1 Vpp differential (the
+   HD3 stand-in below).
+6. The block's current at 3.3 V at the worst corner is the objective: the
+   OTA, the op-amp's estimate, and 0.06 mA for bias, divider and trim
+   inverters.
+
+Settings are first estimated on the closed form's network with a reference
+op-amp, ranked by their estimated current, screened on their margins, and the
+cheapest are evaluated exactly. Within 2 % of the least current the least MIM
+area wins, because the op-amp's share is an estimate good to a few percent.
+``subris size`` searches the neighbourhood that the target's ``[codesign]``
+section gives, at the target's C2 and Rd, in about two minutes. ``subris
+codesign`` runs the same search at every C2 and Rd of the section, one process
+per pair.
+
+The op-amp's current is an estimate until the op-amp is sized: its input pair
+takes the architecture's 150 uA noise point, its CMFB 20 uA, and each class-A
+output stage the greater of twice its peak drive at 1 Vpp (69.5 uA at ff
+-40 C) and the current whose gm at 8 /V puts p2 on its load through Riso
+(2.4 pF at 60 MHz). That gives 0.448 mA.
+
+Figures per corner
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - least gm R1
+     - wz/wo at 106.55
+     - PM dm
+     - PM cm
+     - T at 800 kHz
+     - N at 1 Vpp
+   * - tt -40 C
+     - 104.59
+     - 10.09
+     - 45.8
+     - 59.7
+     - 25.75 dB
+     - 27.5 mV
+   * - tt 27 C
+     - 104.85
+     - 10.08
+     - 46.7
+     - 60.5
+     - 25.74 dB
+     - 28.4 mV
+   * - tt 125 C
+     - 105.41
+     - 10.05
+     - 48.2
+     - 61.8
+     - 25.71 dB
+     - 30.0 mV
+   * - ss -40 C
+     - 105.71
+     - 10.04
+     - 46.6
+     - 60.7
+     - 25.66 dB
+     - 28.8 mV
+   * - ss 27 C
+     - 105.92
+     - 10.03
+     - 47.6
+     - 61.4
+     - 25.64 dB
+     - 29.7 mV
+   * - ss 125 C
+     - 106.55 (binds)
+     - 10.00
+     - 49.2
+     - 62.7
+     - 25.60 dB
+     - 31.3 mV
+   * - ff -40 C
+     - 103.16
+     - 10.16
+     - 45.3
+     - 58.5
+     - 25.85 dB
+     - 25.9 mV
+   * - ff 27 C
+     - 103.42
+     - 10.15
+     - 46.2
+     - 59.3
+     - 25.84 dB
+     - 26.9 mV
+   * - ff 125 C
+     - 104.02
+     - 10.12
+     - 47.6
+     - 60.7
+     - 25.82 dB
+     - 28.5 mV
+
+The margins, the loop gain and the swing are read at the operating gm R1 of
+112.59, the zero ratio at the binding least gm R1. The differential margin
+binds at ff -40 C with 0.3 degrees to spare, and the least gm R1 of ss 125 C
+exceeds ff 125 C's by 2.4 %, in the direction that DR12 found.
+
+The block's current
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA and replica
+     - op-amp (estimate)
+     - bias
+     - block
+   * - tt -40 C
+     - 0.730 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.238 mA
+   * - tt 27 C
+     - 0.889 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.397 mA
+   * - tt 125 C
+     - 1.088 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.596 mA
+   * - ss -40 C
+     - 0.638 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.146 mA
+   * - ss 27 C
+     - 0.776 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.284 mA
+   * - ss 125 C
+     - 0.950 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.458 mA
+   * - ff -40 C
+     - 0.865 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.373 mA
+   * - ff 27 C
+     - 1.055 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.563 mA
+   * - ff 125 C
+     - 1.292 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.800 mA
+
+The worst corner is ff 125 C with 1.800 mA, 20 % over the specification's
+1.5 mA. The OTA's halves alone take 1.233 mA there against their 1.10 mA
+share. Both stay listed as unmet (``filtering_tia:spec:quiescent_current``
+and ``subris:sizing:ota:current_budget``). The reasons and the attempts are
+below.
+
+On the transistors
+------------------
+
+The cell went through the flow at this size: netlist, the operating-point
+check at nine corners (every figure within 0.02 % of the tables), the
+generated layout, and ``signoff run signoff/filtering_tia.toml``, whose DRC,
+LVS and extraction are clean. Its area is 79 900 um2, and ``ota_gm_r1`` on the
+extracted cell reads 111.97 to 112.21 over the thirteen corners against its
+floor of 111.478.
+
+In the network with the co-design's op-amp as controlled sources, the
+transistor OTA's fitted zero ratio is 10.32 at tt 27 C and 10.24 at ss 125 C,
+the binding corner, within 0.05 % of the model
+(``pytest -s tests/test_full_model.py -k transistor_otas``; the full model's
+note has the table). With an ideal op-amp it is 9.75 and 9.68, so the ratio
+relies on the op-amp's own finite gain above its GBW.
+
+HD3 has no bench of its own yet, so the search limits the swing at N, which
+is the OTA's input. A transient of the transistor OTA in the network at 1 Vpp
+and 800 kHz (``tests/cases/full_model/ota_hd3.spice.j2``, with the op-amp as
+linear controlled sources, so its own distortion is left out) read these
+figures at the point of the previous round (C2 = 28 pF, Rd = 100 ohm), by RP,
+at tt 27 C and at tt, ss and ff at -40 C and ss and ff at 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RP
+     - N at 1 Vpp
+     - HD3, worst of six corners
+   * - none
+     - 10 to 14 mV
+     - -69.9 dBc
+   * - 3 kohm
+     - 22 to 26 mV
+     - -69.6 dBc
+   * - 2 kohm
+     - 26 to 32 mV
+     - -67.0 dBc
+   * - 1.33 kohm
+     - 33 to 40 mV
+     - -57.9 dBc
+   * - 667 ohm (tt 27 C only)
+     - 53 mV
+     - -51.7 dBc
+
+HD3 is not monotonic in the swing, because the NMOS and PMOS curvatures
+partly cancel, so the limit sits at 32 mV where every run held -67 dBc. At
+the chosen point the same transient gives -69.5 dBc at ss -40 C and -70.2 to
+-80.8 dBc elsewhere (``pytest -s tests/test_full_model.py -k hd3``). The
+Fourier projection equals an FFT of the same waveform within 0.01 dB.
+
+The replica loop
+----------------
+
+At L = 0.5 um the replica's NMOS mirror sits with its drain near vdd while its
+diode sits at VGS, so the OTA's gm moved by +11 % and -9 % between 3.0 V
+and 3.6 V at a fixed reference, and ``ota_gm_r1`` read 99.7 at ff -40 C and
+3.6 V in the first sign-off run of the new size. The NMOS diode and mirror are
+now 2 um long and the halves and the replica PMOS stay at 0.5 um. The replica
+PMOS then sits at the long diode's VGS rather than at P's voltage, a fixed
+ratio error that sizing takes from the tables per corner. gm now moves 0.1 %
+from 3.0 to 3.6 V. CC (2 MIM units at iref) holds the loop, and a 10 %
+reference step rises without overshoot at tt 27 C, ff -40 C and ss 125 C
+(``tests/test_sizing.py``).
+
+Area and noise
+--------------
+
+At full code the banks hold 258 pF and the two level-shift capacitors 39 pF,
+which is 0.146 mm2 of MIM plate before spacing. With CLS at 24 units the plate
+alone passes the 0.12 mm2 stretch row once C2 is above 30.5 pF, so the row
+cannot be met at this point, and the second review measured that the MIM
+spacing rule alone adds at least 8 %.
+
+Noise at 800 kHz at ff 125 C, referred to Id, without the op-amp, is
+2.47 pA/rtHz: R1 2.35, R2 0.61, RB 0.26, the OTA 0.20 (thermal, gamma = 1),
+Rd 0.17, RDC 0.14 and RP 0.05. The op-amp is left 3.15 pA/rtHz.
+
+The alternatives
+----------------
+
+The search over C2 and Rd was run by
+
+.. code-block:: text
+
+   .venv/bin/python -m subris.cli codesign --jobs 6 --limit 200 --out build/codesign_wide.json \
+       --set 'codesign.fingers=[60,70,80,100]' --set 'codesign.gp_dm_s=[0.0,0.5e-3,1e-3,3e-3]' \
+       --set 'codesign.zero_at=[0.0,1.0]' --set 'codesign.cmfb_gbw_hz=[20e6,40e6]'
+
+on the reference target's other lists (L 0.5 and 0.6 um, CLS 24 and 32 units,
+GBW 20 and 22 MHz, p2 30 and 60 MHz), in 247 s on six cores. For each C2 and
+Rd it evaluated the 200 cheapest settings by their estimate, so a pair marked
+"none" means that none of those 200 held every constraint, not that none
+exists. The constraint that refused most of them is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C2
+     - Rd 0
+     - Rd 100 ohm
+     - Rd 200 ohm
+     - Rd 300 ohm
+   * - 20 pF
+     - none (margin)
+     - none (margin)
+     - none (margin)
+     - none (margin)
+   * - 28 pF
+     - none (margin)
+     - none (margin)
+     - none (margin)
+     - none (margin)
+   * - 36 pF
+     - none (margin)
+     - none (margin)
+     - none (margin)
+     - 1.853 mA, 0.135 mm2
+   * - 40 pF
+     - none (margin)
+     - none (margin)
+     - 1.797 mA, 0.153 mm2
+     - 1.875 mA, 0.146 mm2
+   * - 48 pF
+     - none (margin)
+     - none (margin)
+     - 1.822 mA, 0.168 mm2
+     - 1.919 mA, 0.167 mm2
+
+Every feasible setting has RP of 2 kohm (1 mS), the compensation zero, GBW of
+22 MHz, the 20 MHz CMFB and L = 0.5 um. The differential margin is what
+refuses most settings, then N's swing (RP of 333 ohm) and the right half
+plane. Larger C2 buys margin and lowers the OTA's current, and costs op-amp
+drive and MIM. 40 pF with Rd = 200 ohm is the least current of the grid, and
+``subris size`` takes 24 CLS units there (1.800 mA) over 32 (1.797 mA) for the
+area. The noise without the op-amp stays between 2.45 and 2.48 pA/rtHz over
+the feasible settings.
+
+Two points of the previous rounds were rejected on figures that the search
+now checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Block at ff 125 C
+     - Why it was rejected
+   * - C2 28 pF, Rd 100 ohm, RP 667 ohm, network by the closed form
+     - 1.642 mA
+     - its -3 dB corner read 2.18 MHz at tt 27 C in the full model, 21 % high
+       (R3.1)
+   * - the same with its network solved by the full model
+     - 1.694 mA
+     - N swings 53 mV at 1 Vpp, and the transistor OTA read HD3 of -51.7 dBc
+       at tt 27 C (R3.2)
+
+The current miss
+----------------
+
+At gm R1 = 112.59 and R1 of 7.93 kohm, ff 125 C needs 14.2 mS per half. The
+tables' best gm per ampere for both devices together (weak inversion, no gate
+capacitance, no level-shift loss) gives at least 0.990 mA for the two halves
+(``subris size`` prints it). With the op-amp's input pair at its 150 uA
+noise point, its 20 uA CMFB and the 60 uA of bias, 0.28 mA are left at 1.5 mA
+for the replica loop and both output stages. The point spends 0.24 mA more
+than that bound in the OTA's halves, because the
+gate capacitance at N pushes the halves into moderate inversion (1.03 uA/um),
+and 0.28 mA in the op-amp's two class-A output stages. The gm R1 itself is
+pinned by the cell's own floor: the least gm R1 times the margin is 111.88,
+just under it.
+
+We made three attempts that differ in kind, each a run of ``subris codesign``
+on the reference target with
+
+.. code-block:: text
+
+   --jobs 7 --limit 200 --set codesign.c2_f=[28e-12,40e-12,48e-12] --set codesign.rd_ohm=[100.0,200.0]
+   --set codesign.fingers=[50,60,70,80,100] --set codesign.zero_at=[0.0,1.0]
+
+and the changes named below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Block at ff 125 C (C2 40 / 48 pF, Rd 200 ohm)
+     - What it costs
+   * - 1. damping and the op-amp's poles
+     - the search itself: Rd, RP, the compensation zero, GBW, p2, CMFB and
+       the OTA's size, at every C2 of the study above
+     - 1.797 / 1.822 mA
+     - nothing more; this is the point
+   * - 2. push-pull output stages in the op-amp
+     - ``--set opamp.output_devices=2 --set opamp.class_a_ratio=0.5``: each
+       output stage idles at half its peak drive, and both devices give gm
+       for p2
+     - 1.611 / 1.605 mA
+     - an output stage with its own quiescent control, which the
+       architecture's class-A second stages do not have
+   * - 3. the PMOS n-well driven from N
+     - ``--set ota.well_drive=1 --set ota.well_junction_f_per_um=0.15e-15``:
+       the well takes its own 19.5 pF coupling capacitor and adds gmbs (about
+       0.25 of gmp) for its junction and its channel's share of Cgg
+     - 1.690 / 1.663 mA
+     - two wells, which splits the PMOS pair's common centroid, a second
+       bank of coupling capacitors, and a junction estimate (the kit's
+       ps2nw diode at 3.3 V for 1.8 um2 of well per um of width and its edge)
+       that no layout has checked
+
+No attempt alone fits 1.5 mA. Attempts 2 and 3 together read 1.494 mA at
+40 pF and 1.437 mA at 48 pF (``--out build/codesign_well_class_ab.json``, the
+two sets of changes at once), the only settings of any run that fit. They rest
+on two estimates that nothing has checked on transistors, and both change the
+architecture, so the point stays the plain one and the combination is the
+path that the op-amp and a revision of the OTA cell must try
+(``subris:sizing:current_path``). Until then the quiescent-current row stays
+unmet at 1.800 mA. The zero ratio was held in every run.
