@@ -41,7 +41,7 @@ run is not part of the flow.
      - node P of each half
    * - iref
      - bias
-     - the bias cell sinks the reference current here, about 2 to 6 uA
+     - the bias cell sinks the reference current here, about 10 to 20 uA
    * - vdd, vss
      - supply
      - 3.3 V nominal; vss is the substrate
@@ -76,31 +76,36 @@ run is not part of the flow.
    * - MPD, MND
      - replica
      - dref
-     - reference fingers
+     - reference fingers; MND at L = 2 um
    * - MNM, MPM, MPO, CC
      - loop
      - dref, gl, iref
-     - 2 fingers each, CC of 2 units
+     - 2 fingers each, MNM at L = 2 um, CC of 2 units
 
 Sizing
 ------
 
-The gm target at each corner is 1.05 times the least gm of the damped network,
-scaled by 1/R1. The least gm R1 (111.2 for the reference target) and R1 itself
-(8.835 kohm at tt) come from the network that ``subris solve`` writes into
-``build/design.json``. R1's spread over the corners comes from ngspice runs of a
-res_high_po segment, not from a typed factor.
+The OTA is sized together with its network by the co-design, which the
+design-point note describes: the search picks L, the width and CLS with the
+network's damping and the op-amp's targets, and it sets the gm R1 that the
+bias must hold at every corner (112.59 for the reference target, the cell's
+own floor of 111.478 plus 1 %). The gm target at each corner is that product
+over R1 at the corner, and R1's spread over the corners comes from ngspice
+runs of a res_high_po segment, not from a typed factor.
 
-For each L of the tables (at least 1 um) and each width up to 3 mm, sizing
-finds by bisection the current per half at which gmn + gmp times the
-level-shift share CLS/(CLS + Cgg,p) equals the target at each of the nine
-table corners, at or below 0.3 uA/um. CLS is the largest that its 20 pF bound
-allows, because gm only grows with it. Among the candidates whose worst-corner
-current lies within 1 % of the least, the one with the smallest gate area is
-taken, because beyond that point the current falls slowly while the
-capacitance at N keeps growing. RDC is long enough to put its doublet with C2
-below 20 kHz at every corner, and RB makes RB CLS at least 50 times the IF
-period over 2 pi.
+For the chosen L and width, sizing finds by bisection the current per half at
+which gmn + gmp times the level-shift share CLS/(CLS + Cgg,p) equals the
+target at each of the nine table corners. RDC is long enough to put its
+doublet with C2 below 20 kHz at every corner, and RB makes RB CLS at least 50
+times the IF period over 2 pi.
+
+The replica's NMOS diode MND and its mirror MNM are 2 um long, while the
+halves and the replica PMOS MPD keep the OTA's L. At 0.5 um MNM's drain, which
+sits near vdd, made the halves' current move by +11 % and -9 % between 3.0 V
+and 3.6 V at a fixed reference, and at 2 um it moves by 0.1 %. MPD's drain
+then sits at the long diode's VGS rather than at P, so the replica carries a
+little more than the halves' share, and sizing takes that ratio from the
+tables at each corner.
 
 ``make check-op`` then runs the sized netlist at all nine corners with the
 reference current that the tables predict, and ``tests/test_sizing.py``
@@ -111,10 +116,10 @@ Results
 -------
 
 The figures below were made by ``make size`` (``subris solve`` and then
-``subris size`` on ``targets/reference.toml``) and written to ``build/design.json``. The design
-is L = 1 um, 240 fingers of 10 um per device (a mirror ratio of 120 on two
-reference fingers), CLS of 24 units (19.5 pF at tt), RDC of 27 segments and RB
-of 14.
+``subris size`` on ``targets/reference.toml``) and written to
+``build/design.json``. The design is L = 0.5 um, 60 fingers of 10 um per
+device (a mirror ratio of 30 on two reference fingers), CLS of 24 units
+(19.5 pF at tt), RDC of 6 segments and RB of 14.
 
 .. list-table:: OTA per corner, both halves, at 3.3 V
    :header-rows: 1
@@ -127,83 +132,94 @@ of 14.
      - go at P (mS)
      - C at N (pF)
      - Level-shift loss (%)
-   * - tt_m40c
-     - 0.669
-     - 13.59
-     - 7.94
-     - 6.85
-     - 0.048
-     - 9.55
-     - 17.5
-   * - tt_27c
-     - 0.831
-     - 13.22
-     - 7.62
-     - 6.83
-     - 0.055
-     - 9.53
-     - 17.9
+     - Density (uA/um)
+   * - ff_125c
+     - 1.233
+     - 14.20
+     - 7.77
+     - 6.68
+     - 0.507
+     - 1.50
+     - 3.7
+     - 1.028
+   * - ff_27c
+     - 1.007
+     - 15.04
+     - 8.43
+     - 6.86
+     - 0.473
+     - 1.50
+     - 3.6
+     - 0.839
+   * - ff_m40c
+     - 0.826
+     - 15.46
+     - 8.87
+     - 6.82
+     - 0.440
+     - 1.50
+     - 3.6
+     - 0.688
+   * - ss_125c
+     - 0.906
+     - 10.82
+     - 5.84
+     - 5.11
+     - 0.326
+     - 1.45
+     - 2.8
+     - 0.755
+   * - ss_27c
+     - 0.740
+     - 11.45
+     - 6.31
+     - 5.29
+     - 0.305
+     - 1.45
+     - 2.7
+     - 0.617
+   * - ss_m40c
+     - 0.608
+     - 11.77
+     - 6.63
+     - 5.29
+     - 0.285
+     - 1.45
+     - 2.7
+     - 0.507
    * - tt_125c
      - 1.038
-     - 12.49
-     - 7.10
-     - 6.58
-     - 0.067
-     - 9.45
-     - 18.2
-   * - ss_m40c
-     - 0.581
-     - 12.04
-     - 6.94
-     - 6.05
-     - 0.041
-     - 9.50
-     - 15.6
-   * - ss_27c
-     - 0.720
-     - 11.71
-     - 6.65
-     - 6.02
-     - 0.047
-     - 9.48
-     - 16.0
-   * - ss_125c
-     - 0.897
-     - 11.06
-     - 6.20
-     - 5.80
-     - 0.056
-     - 9.40
-     - 16.2
-   * - ff_m40c
-     - 0.800
-     - 15.80
-     - 9.40
-     - 7.98
-     - 0.059
-     - 9.60
-     - 19.8
-   * - ff_27c
-     - 0.996
-     - 15.37
-     - 9.01
-     - 7.96
-     - 0.067
-     - 9.58
-     - 20.1
-   * - ff_125c
-     - 1.247
-     - 14.52
-     - 8.40
-     - 7.69
-     - 0.082
-     - 9.51
-     - 20.4
+     - 12.21
+     - 6.63
+     - 5.76
+     - 0.400
+     - 1.47
+     - 3.2
+     - 0.865
+   * - tt_27c
+     - 0.848
+     - 12.93
+     - 7.18
+     - 5.94
+     - 0.373
+     - 1.48
+     - 3.1
+     - 0.706
+   * - tt_m40c
+     - 0.696
+     - 13.29
+     - 7.55
+     - 5.93
+     - 0.348
+     - 1.47
+     - 3.1
+     - 0.580
 
-The worst corner is ff 125 C at 1.247 mA for both halves, which misses the
-OTA's 1.10 mA share of the block's budget by 13 %. The miss is listed in
+The worst corner is ff 125 C at 1.233 mA for both halves, which misses the
+OTA's 1.10 mA share of the block's budget by 12 %. The miss is listed in
 ``tests/misses.txt`` and in ``signoff/pending`` as
-``subris:sizing:ota:current_budget``.
+``subris:sizing:ota:current_budget``, and the design-point note gives the
+attempts at the block's current.
 
 Layout
 ------
@@ -229,13 +245,12 @@ The generator also writes ``build/layout/fb_ota.guard.json``, which lists each
 ring-protected pair with its ring's net and the bounding boxes of the pair and
 of the ring, for the guard-ring rule script.
 
-The cell is 212 um by 421 um, 90,536 um2 by sign-off's ``fb_ota.area_um2``
-(``signoff run signoff/filtering_tia.toml``). The MIM bank is about half of
-it. Sign-off's extraction (``signoff extract signoff/filtering_tia.toml
-fb_ota``, read from ``build/extracted/fb_ota.spice``) puts 0.98 pF of wiring
-between gp and in of each half in parallel with CLS, 0.46 pF from in to vss
-and 0.24 pF between out_p and out_n. The full model must add the second to the
-capacitance at N.
+The cell is 165.6 um by 475.3 um, 79,900 um2 by sign-off's
+``fb_ota.area_um2`` (``signoff run signoff/filtering_tia.toml``). The MIM bank
+is over half of it. The bank's rows are chosen for the smallest cell among the
+row counts that keep every exit of the bank at least 2 um from another net's
+spine, because an exit runs down past the via stacks that join the spines
+above it.
 
 After extraction
 ----------------
@@ -248,8 +263,8 @@ current at 800 kHz, so the level-shift loss with the layout's parasitics is
 in the figure. It multiplies gm by R1 at the corner, taken from a res_high_po
 segment in the same deck. The project's own row ``ota_gm_r1`` holds this
 product at or above 111.478, the least gm times R1 of the plan's damped
-network (13.9 mS at 8.02 kohm). The solved reference network needs only 111.2,
-so the row is a little tighter than the network asks, and it is kept as it is.
+network (13.9 mS at 8.02 kohm). The co-design's network needs 106.55, so the
+row is tighter than the network asks, and it is kept as it is.
 The figures below were read from the ota bench's logs of the sign-off run that
 ``make check`` made (``signoff run signoff/filtering_tia.toml``).
 
@@ -262,79 +277,80 @@ The figures below were read from the ota bench's logs of the sign-off run that
      - Margin over 111.478 (%)
      - Supply current (mA)
    * - tt
-     - 13.14
-     - 116.05
-     - 4.1
-     - 0.842
+     - 12.88
+     - 112.13
+     - 0.6
+     - 0.889
    * - tt_m40c_3v0
-     - 13.67
-     - 117.44
-     - 5.4
-     - 0.687
+     - 13.24
+     - 112.14
+     - 0.6
+     - 0.730
    * - tt_m40c_3v6
-     - 13.35
-     - 114.73
-     - 2.9
-     - 0.670
+     - 13.24
+     - 112.16
+     - 0.6
+     - 0.730
    * - tt_125c_3v0
-     - 12.50
-     - 116.96
-     - 4.9
-     - 1.061
+     - 12.16
+     - 112.09
+     - 0.5
+     - 1.088
    * - tt_125c_3v6
-     - 12.31
-     - 115.18
-     - 3.3
-     - 1.042
+     - 12.17
+     - 112.19
+     - 0.6
+     - 1.087
    * - ss_m40c_3v0
-     - 12.11
-     - 117.48
-     - 5.4
-     - 0.597
+     - 11.73
+     - 112.21
+     - 0.7
+     - 0.638
    * - ss_m40c_3v6
-     - 11.82
-     - 114.74
-     - 2.9
-     - 0.582
+     - 11.73
+     - 112.15
+     - 0.6
+     - 0.637
    * - ss_125c_3v0
-     - 11.08
-     - 116.97
-     - 4.9
-     - 0.917
+     - 10.78
+     - 112.17
+     - 0.6
+     - 0.951
    * - ss_125c_3v6
-     - 10.90
-     - 115.16
-     - 3.3
-     - 0.901
+     - 10.77
+     - 112.15
+     - 0.6
+     - 0.950
    * - ff_m40c_3v0
-     - 15.89
-     - 117.42
-     - 5.3
-     - 0.821
+     - 15.38
+     - 112.01
+     - 0.5
+     - 0.866
    * - ff_m40c_3v6
-     - 15.53
-     - 114.76
-     - 2.9
-     - 0.800
+     - 15.40
+     - 112.17
+     - 0.6
+     - 0.865
    * - ff_125c_3v0
-     - 14.54
-     - 116.94
-     - 4.9
-     - 1.275
+     - 14.12
+     - 111.97
+     - 0.4
+     - 1.293
    * - ff_125c_3v6
-     - 14.32
-     - 115.22
-     - 3.4
-     - 1.252
+     - 14.15
+     - 112.21
+     - 0.7
+     - 1.292
 
-The supply current includes the bias loop. gm falls by about 2 % from 3.0 V to
-3.6 V at a fixed reference current, because MNM's drain follows the supply
-while the replica diode MND sits at its gate voltage, so the loop's NMOS
-mirror gains current with vdd and the halves lose it. A cascode on MNM would
-remove most of it. The least margin is 2.9 %, at -40 C and 3.6 V.
+The supply current includes the bias loop, and it moves by 0.1 % between 3.0 V
+and 3.6 V. The least margin is 0.4 %, at ff 125 C and 3.0 V, because the
+co-design sizes the cell 1 % over its floor and the extracted cell reads about
+0.5 % below the schematic.
 
-What the tables showed
-----------------------
+What the first cell showed
+--------------------------
+
+The first cell was sized against a bare gm target at L = 1 um and 0.3 uA/um.
 
 The kit's thick-oxide gates are far larger than the plan assumed. At L = 1 um
 and 0.3 uA/um, Cgg is 2.5 fF per um of width for the NMOS and 1.8 fF/um for

@@ -322,8 +322,11 @@ def test_map_point_is_the_worst_of_its_corners(design):
     from subris import target
 
     data = target.load("targets/reference.toml")
+    from subris.equations import solve
+
     found = damping_map.point(data, design, design["network"]["rd_ohm"], 0.0, 0.0, 25e6, 150e6)
-    network = _network(design)
+    # the map places the closed form's network for each Rd
+    network, _ = tia.place(solve.request(data), data["ota"]["gm_margin"])
     opamp = damping_map.OPAMP.__class__(**{**damping_map.OPAMP.__dict__, "gbw_hz": 25e6, "p2_hz": 150e6})
     rows = [damping_map.corner_figures(network, design, corner, opamp, damping_map.EXTRAS)
             for corner in design["ota"]["corners"]]

@@ -172,6 +172,10 @@ def test_sizing_refuses_a_missing_or_stale_network(tmp_path):
     (tmp_path / "design.json").write_text(json.dumps({"target": data["target"], "solved_from": data,
                                                       "network": {"r1_ohm": 1.0}}))
     assert sizing_design.solved_network(tmp_path / "design.json", data) == {"r1_ohm": 1.0}
+    # sized again: the closed form's network, not the block's
+    (tmp_path / "design.json").write_text(json.dumps({"target": data["target"], "solved_from": data,
+                                                      "network": {"r1_ohm": 2.0, "closed_form": {"r1_ohm": 1.0}}}))
+    assert sizing_design.solved_network(tmp_path / "design.json", data) == {"r1_ohm": 1.0}
 
 
 # the replica loop with its long NMOS mirror (second review, R3.3)

@@ -67,7 +67,8 @@ def solved_network(design_path, data):
     if solved.get("solved_from") != data or "network" not in solved:
         raise ota_sizing.SizingError(f"{design_path} holds another target's network: run `subris solve` "
                                      f"on {data['target']['name']} first")
-    return solved["network"]
+    # a sized design.json keeps the closed form's network inside the block's
+    return solved["network"].get("closed_form", solved["network"])
 
 
 def block_current(rows, chosen, data, ota_bound=None):
