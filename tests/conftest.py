@@ -1,10 +1,22 @@
-"""Listed misses: failing cases that stay in and are printed, without failing the run."""
+"""Shared fixtures, and the listed misses: failing cases that stay in and are printed, without failing the run."""
 
+import json
 from pathlib import Path
 
 import pytest
 
+from subris import BUILD
+
 MISSES = Path(__file__).resolve().parent / "misses.txt"
+
+
+@pytest.fixture(scope="module")
+def design():
+    """The reference target's sized design, which `make size` writes."""
+    path = BUILD / "design.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make size` first")
+    return json.loads(path.read_text())
 
 
 def _misses():

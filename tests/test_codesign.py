@@ -1,6 +1,5 @@
 """Co-design of the OTA with the network: picks, code residuals, constraints, the op-amp's share and hand checks."""
 
-import json
 import math
 
 import numpy as np
@@ -276,14 +275,6 @@ def test_ota_at_gives_the_asked_gm_at_the_current_that_sizing_finds():
 
 
 # the sized design
-
-@pytest.fixture(scope="module")
-def design():
-    path = BUILD / "design.json"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run `make size` first")
-    return json.loads(path.read_text())
-
 
 def test_chosen_setting_holds_every_constraint_at_every_corner(design):
     chosen = design["codesign"]["chosen"]

@@ -1,6 +1,5 @@
 """Full model: its ideal limit, its loop, and its poles against ngspice on linear and transistor benches."""
 
-import json
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -18,14 +17,6 @@ from subris.waveform import harmonics, ringdown
 CASES = Path(__file__).resolve().parent / "cases" / "full_model"
 BARE = tia.Network(8880.0, 12e3, 12.3e-12, 9.5e-12)
 BENCH = fm.Extras(source=fm.SOURCE_F, load=fm.LOAD_F)
-
-
-@pytest.fixture(scope="module")
-def design():
-    path = BUILD / "design.json"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run `make size` first")
-    return json.loads(path.read_text())
 
 
 def _network(design, rd=None):
