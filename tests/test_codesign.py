@@ -101,6 +101,15 @@ def test_least_gm_r1_just_inside_the_reach_is_solved():
     assert corner == "b" and value == pytest.approx(100 / 0.0501, rel=1e-4)
 
 
+@pytest.mark.parametrize("every", [True, False])
+def test_a_corner_whose_reach_starts_above_the_running_greatest_binds_at_its_floor(every):
+    # a holds from 100 on; b's tables start at 130, where it already holds
+    brackets = {"a": (20.0, 2000.0), "b": (130.0, 2000.0)}
+    value, corner, _ = codesign.least_gm_r1(_ratio_of({"a": 1.0, "b": 10.0}), ["a", "b"],
+                                            lambda c: brackets[c], every=every)
+    assert (corner, value) == ("b", 130.0)
+
+
 def test_least_gm_r1_takes_the_bracket_floor_when_the_ratio_already_holds():
     value, _, _ = codesign.least_gm_r1(_ratio_of({"a": 10.0}), ["a"], lambda c: (20.0, 2000.0))
     assert value == 20.0

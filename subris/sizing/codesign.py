@@ -179,7 +179,7 @@ def least_gm_r1(ratio_at, corners, bracket, first=None, every=False, least_ratio
         def short(gm_r1):
             return ratio_at(corner, gm_r1) - least_ratio
 
-        if best is not None and not every and best <= high and short(max(best, low)) >= 0:
+        if best is not None and not every and low <= best <= high and short(best) >= 0:
             continue
         if short(high) < 0:
             raise SizingError(f"{corner}: wz/wo stays below {least_ratio} up to gm R1 = {high:.4g}, "

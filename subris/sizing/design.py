@@ -123,7 +123,6 @@ def size(target_path, out_path, tables_root, runs_root):
 
     units = passives.units(TABLE_CORNERS, ota_target["res_w_um"], ota_target["res_segment_l_um"],
                            ota_target["mim_unit_um"], runs_root / "passives")
-    r1 = {name: network["r1_ohm"] * u["r1_unit_ohm"] / units[NOMINAL]["r1_unit_ohm"] for name, u in units.items()}
     mim = {name: u["mim_f"] for name, u in units.items()}
     res = {name: u["res_ohm"] for name, u in units.items()}
     tabs = ota_sizing.tables(tables_root)
@@ -137,10 +136,13 @@ def size(target_path, out_path, tables_root, runs_root):
     targets = {name: chosen["gm_r1"] / value for name, value in r1.items()}
     unit = ota_target["unit_fingers"]
     reference = ota_target["reference_fingers"]
+    l_um, fingers = levers["l_um"], levers["fingers"]
+    if fingers % unit or fingers % reference:
+        raise ota_sizing.SizingError(f"{fingers} fingers do not split into units of {unit} and {reference}")
     rows = {}
     for corner in TABLE_CORNERS:
-        half = ota_sizing.Half(tabs[("nfet", corner.name)], tabs[("pfet", corner.name)], levers["l_um"],
-                               levers["fingers"] * ota_target["finger_w_um"], vdd, levers["cls_units"] * mim[corner.name])
+        half = ota_sizing.Half(tabs[("nfet", corner.name)], tabs[("pfet", corner.name)], l_um,
+                               fingers * ota_target["finger_w_um"], vdd, levers["cls_units"] * mim[corner.name])
         current = half.current_for(targets[corner.name], DENSITY_FLOOR, ota_target["max_density_a_per_um"])
         if current is None:
             raise ota_sizing.SizingError(f"{corner.name}: the chosen size does not reach its gm below "
@@ -149,18 +151,14 @@ def size(target_path, out_path, tables_root, runs_root):
         row["i_total_a"] = 2 * current
         row["gm_target_s"] = targets[corner.name]
         rows[corner.name] = row
-    chosen_entry = {"l_um": levers["l_um"], "fingers": levers["fingers"], "cls_units": levers["cls_units"]}
 
-    l_um, fingers = chosen_entry["l_um"], chosen_entry["fingers"]
-    if fingers % unit or fingers % reference:
-        raise ota_sizing.SizingError(f"{fingers} fingers do not split into units of {unit} and {reference}")
     loop = {"n_ratio": 1, "p_fingers": reference, "p_ratio": 1, "l_um": ota_target["loop_l_um"]}
     for name, row in rows.items():
         row["r1_ohm"] = r1[name]
         row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference,
                              fingers / reference, row, vdd))
 
-    cls_f = {name: chosen_entry["cls_units"] * value for name, value in mim.items()}
+    cls_f = {name: levers["cls_units"] * value for name, value in mim.items()}
     c2 = {name: network["c2_f"] * value / mim[NOMINAL] for name, value in mim.items()}
     rdc_segments = math.ceil(max(1 / (2 * math.pi * ota_target["rdc_doublet_max_hz"] * res[n] * c2[n]) for n in res))
     rb_segments = math.ceil(max(ota_target["rb_min_omega_rc"] / (2 * math.pi * data["target"]["if_hz"] * res[n] * cls_f[n])
@@ -191,7 +189,7 @@ def size(target_path, out_path, tables_root, runs_root):
                     "segments": rdc_segments},
             "rb": {"w_um": ota_target["res_w_um"], "segment_l_um": ota_target["res_segment_l_um"],
                    "segments": rb_segments},
-            "cls": {"unit_um": ota_target["mim_unit_um"], "units": chosen_entry["cls_units"]},
+            "cls": {"unit_um": ota_target["mim_unit_um"], "units": levers["cls_units"]},
             "cc": {"unit_um": ota_target["mim_unit_um"], "units": ota_target["cc_units"]},
             "vdd": vdd,
             "corners": rows,
