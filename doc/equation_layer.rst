@@ -69,53 +69,38 @@ Reference network
 -----------------
 
 ``subris solve --target targets/reference.toml`` (run by ``make check``)
-gives the network below. The architecture's reference table was solved at
-gm = 14 mS with R1 held at 8.88 kohm, so its figures differ from ours by up to
-0.6 %. ``tests/test_equations.py`` solves both of its columns at those
-conditions and holds them within 1 %, the table's rounding.
+gives the closed form's network below for the co-design's C2 and Rd. Sizing
+then solves R1, C1 and R2 again with the full model (8.708 kohm, 3.556 kohm
+and 12.04 pF, see the design-point note), because RP and the real cell move
+the corner. The architecture's reference table was solved at gm = 14 mS with
+R1 held at 8.88 kohm, and ``tests/test_equations.py`` solves both of its
+columns at those conditions and holds them within 1 %, the table's rounding.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - subris solve
-     - Architecture, Rd = 2 kohm
-   * - R1
-     - 8.835 kohm
-     - 8.88 kohm
-   * - R2
-     - 16.89 kohm
-     - 16.8 kohm
-   * - C1
-     - 10.71 pF
-     - 10.7 pF
-   * - C2 (each of two)
-     - 7.9 pF (given)
-     - 7.9 pF
+   * - R1, R2, C1
+     - 8.859 kohm, 3.213 kohm, 11.19 pF
+   * - C2 (each of two), Rd
+     - 40 pF and 200 ohm (given)
    * - fo, Q
-     - 1.413 MHz, 1.00
-     - 1.412 MHz, 1.00
+     - 1.421 MHz, 1.00
    * - gm
-     - 13.22 mS (1.05 times the least)
-     - 14 mS
+     - 12.79 mS (1.05 times the least)
    * - wz/wo at that gm
      - 10.25
-     - 10.6
    * - least gm, least gm R1
-     - 12.59 mS, 111.2
-     - 13.9 mS at 8.02 kohm, 111.5
+     - 12.18 mS, 107.9
    * - C1 bank, fixed and LSB
-     - 7.498 pF and 0.500 pF
-     -
+     - 7.835 pF and 0.522 pF
    * - C2 bank, fixed and LSB
-     - 5.530 pF and 0.369 pF
-     -
+     - 28.000 pF and 1.867 pF
    * - banks at code 15, both halves
-     - 74.2 pF, 0.0366 mm2 of 20 um MIM units
-     -
+     - 255.3 pF, 0.126 mm2 of 20 um MIM units
    * - R1, R2 and Rd noise at 800 kHz, referred to Id
-     - 1.937, 1.277 and 0.527 pA/rtHz
-     - 1.93 and 1.2 to 1.4 pA/rtHz
+     - 1.934, 0.582 and 0.171 pA/rtHz
 
 The MIM area divides the banks by a 20 um unit's capacitance at tt from
 ngspice, so it counts the unit's edge. It leaves out spacing, dummies and the
@@ -125,11 +110,11 @@ RDC
 ---
 
 RDC from P to N gives the OTA its DC point, and it adds a pole-zero doublet
-near 1/(2 pi RDC C2). At its least value for a doublet at 20 kHz (1.01 Mohm
-for the reference network) the nodal model puts the gain up by 0.10 dB at
+near 1/(2 pi RDC C2). At its least value for a doublet at 20 kHz (0.20 Mohm
+for the reference network) the nodal model puts the gain up by 0.11 dB at
 200 kHz and 0.15 dB at 800 kHz (``subris solve``). The closed form leaves RDC
 out, so against the ideal bench below, which has RDC, its wo, Q and wz read
-0.25 %, 1.4 % and 0.7 % low, while the nodal model with RDC matches the bench
+0.2 %, 1.5 % and 0.8 % low, while the nodal model with RDC matches the bench
 within 1.5e-9 at every frequency.
 
 Checks
@@ -148,10 +133,10 @@ Checks
      - within 1e-9
      - ``tests/test_equations.py``
    * - tool against ngspice with an ideal-gm cell, ideal op-amps and RDC, read by the fit
-     - fo +0.24 to +0.25 %, Q +1.01 to +1.42 %, fz +0.56 to +0.74 % at the reference, at 2.5 MHz and at 74 dBohm (limit 3 %)
+     - fo +0.17 to +0.21 %, Q +1.04 to +1.45 %, fz +0.56 to +0.75 % at the reference, at 2.5 MHz and at 74 dBohm (limit 3 %)
      - ``tests/test_crosscheck.py``
    * - the block's -3 dB frequency and transimpedance on the same bench
-     - +0.7 to +0.9 % and +0.08 to +0.15 dB (RDC)
+     - +0.7 to +0.9 % and +0.09 to +0.15 dB (RDC)
      - ``tests/test_crosscheck.py``
    * - R1, R2, Rd and RDC noise against ngspice .noise with one resistor noisy at a time
      - within 0.5 % (equal to the printed digits)
