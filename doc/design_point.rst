@@ -468,5 +468,5 @@ two sets of changes at once), the only settings of any run that fit. They rest
 on two estimates that nothing has checked on transistors, and both change the
 architecture, so the point stays the plain one and the combination is the
 path that the op-amp and a revision of the OTA cell must try
-(``subris:sizing:current_path``). Until then the quiescent-current row stays
+(``filtering_tia:spec:quiescent_current``). Until then the quiescent-current row stays
 unmet at 1.800 mA. The zero ratio was held in every run.

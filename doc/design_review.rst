@@ -277,7 +277,7 @@ design-point note. The fixed point itself has not been through a review.
      - serious
      - None yet. The op-amp must meet 25 dB in the circuit with its own gm2
        and output conductance, which may need more GBW or current.
-     - ``subris:review:r3_4``.
+     - ``subris:sizing:opamp``.
    * - R3.5
      - The block draws 1.62 to 1.66 mA at ff 125 C, and the plan shows no
        path to 1.5 mA.
@@ -294,7 +294,7 @@ design-point note. The fixed point itself has not been through a review.
      - Our tables already add the overlap capacitances, and the model holds
        the transistor OTA within 0.1 % (DR3). The junctions and the bias's
        tracking are not in the co-design yet.
-     - ``subris:review:r3_6``.
+     - ``subris:review:dr3``, ``subris:sizing:bias``.
    * - R3.7
      - The 0.113 mm2 of plate grows to at least 0.122 mm2 with the MIM
        spacing rule, over the 0.12 mm2 stretch row.
@@ -307,7 +307,7 @@ design-point note. The fixed point itself has not been through a review.
        ff 125 C.
      - minor
      - None yet. The op-amp must keep its zero on p2 over the corners.
-     - ``subris:review:r3_8``.
+     - ``subris:sizing:opamp``.
 
 Found while sizing the OTA with the network
 -------------------------------------------
