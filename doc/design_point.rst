@@ -96,7 +96,7 @@ op-amp, ranked by their estimated current, screened on their margins, and the
 cheapest are evaluated exactly. Within 2 % of the least current the least MIM
 area wins, because the op-amp's share is an estimate good to a few percent.
 ``subris size`` searches the neighbourhood that the target's ``[codesign]``
-section gives, at the target's C2 and Rd, in about two minutes. ``subris
+section gives, at the target's C2 and Rd (80 s in the clean-clone CI run). ``subris
 codesign`` runs the same search at every C2 and Rd of the section, one process
 per pair.
 
