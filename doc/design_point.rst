@@ -408,6 +408,40 @@ now checks:
      - N swings 53 mV at 1 Vpp, and the transistor OTA read HD3 of -51.7 dBc
        at tt 27 C (R3.2)
 
+Robustness
+----------
+
+The point holds its margins at each corner's best code with the residual on
+the low-C2 side and at the op-amp's nominal GBW, which is how the search was
+specified. The fourth review (R4.1 and R4.3 of the review table) showed that
+this leaves no room. The differential margin at ff -40 C is 0.3 degrees over
+45, it falls about 1.6 degrees per MHz of GBW while the loop gain needs 21 MHz
+or more, and on the high-C side of the residual it reads 42.6 degrees. The
+search can hold the margins and the loop gain at both ends of a GBW spread,
+read the zero ratio at its fast end, and read both sides of the residual:
+
+.. code-block:: text
+
+   .venv/bin/python -m subris.cli codesign --jobs 6 --limit 200 --out build/codesign_robust.json \
+       --set codesign.gbw_spread=0.15 --set 'codesign.margin_sides="both"' \
+       --set 'codesign.c2_f=[40e-12,48e-12,56e-12]' --set 'codesign.rd_ohm=[200.0,300.0,400.0,600.0]' \
+       --set 'codesign.l_um=[0.5]' --set 'codesign.fingers=[60,80,100]' --set 'codesign.cls_units=[24,32]' \
+       --set 'codesign.gp_dm_s=[0.5e-3,1e-3]' --set 'codesign.gbw_hz=[24e6,26e6,28e6]' \
+       --set 'codesign.p2_hz=[30e6,60e6,100e6]' --set 'codesign.zero_at=[0.0,1.0]' \
+       --set 'codesign.cmfb_gbw_hz=[20e6,40e6]' --set 'codesign.reference_opamp=[26e6,60e6,1.0,20e6,0.05]'
+
+With a 15 % spread, it found one feasible setting among the 200 cheapest of
+each of the twelve C2 and Rd pairs (435 s). That setting is C2 = 56 pF,
+Rd = 600 ohm, RP = 4 kohm, GBW 24 MHz with p2 at 100 MHz and its zero, at
+2.283 mA at ff 125 C with 0.187 mm2 of MIM plate. Its least gm R1 is 128.3
+at ss 125 C. The differential margin refused almost every other setting. We
+keep the point above, because it is what the issue specified and because the
+op-amp's real GBW spread is not known yet, and the op-amp must hold its GBW
+between about 21 and 22.2 MHz at every corner for the point to stand
+(``subris:review:dr1``, ``subris:sizing:opamp``). A robust point costs about
+27 % more current at this grid's edge, and a wider study is the next step
+once the op-amp's spread is measured.
+
 The current miss
 ----------------
 

@@ -309,6 +309,79 @@ design-point note. The fixed point itself has not been through a review.
      - None yet. The op-amp must keep its zero on p2 over the corners.
      - ``subris:sizing:opamp``.
 
+Fourth review: the fixed point
+------------------------------
+
+A second reviewer with only the specification and a description of the fixed
+point rebuilt the differential half circuit with its own ngspice operating
+points and reproduced the corner, the loop gain, the margin at tt 27 C and
+the zero ratio first. Its model read 48.6 degrees at ff -40 C where ours reads
+45.3, so the first three findings combine our stated margin with its
+sensitivities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The loop gain at 800 kHz needs the op-amp's GBW at 21 MHz or more,
+       and the differential margin falls about 1.6 degrees per MHz, so with
+       0.3 degrees in hand at ff -40 C the GBW must stay within 21 to
+       22.2 MHz at every corner. A Miller stage's gm1 over Cc moves by 10 to
+       20 %.
+     - serious
+     - None at this point. The search can hold the margins and the loop gain
+       at both ends of a GBW spread and the zero ratio at its fast end
+       (``gbw_spread``). With 15 % and both sides of the code's residual it
+       finds no setting below 2.28 mA (the design-point note).
+     - ``subris:review:dr1``, ``subris:sizing:opamp``.
+   * - R4.2
+     - The margin falls 3.7 degrees per pF at P or N and 1.7 per pF at the
+       pin, and the drain junctions (0.25 pF at P at ff -40 C) and the MIM
+       bottom plates are not in the model.
+     - serious
+     - None yet. The extracted cell's parasitics must go into the full model
+       with a stated allowance over 45 degrees.
+     - ``subris:review:dr3``.
+   * - R4.3
+     - The margin falls 0.6 to 0.9 degrees per code step up, and the point is
+       checked only on the low-C2 side of the code's residual, so the high
+       side at ff -40 C drops below 45 degrees. Our own search reads 42.6
+       degrees there.
+     - minor
+     - None at this point. ``margin_sides = "both"`` holds the margins on
+       both sides, and the robust search above uses it.
+     - ``subris:review:dr1``.
+   * - R4.4
+     - With an ideal op-amp the transistor OTA reads 9.75 and 9.68, so the
+       zero ratio reaches 10 only because the op-amp is slow. At 30 MHz of
+       GBW it falls to 10.20 and at 44 MHz to 10.07.
+     - minor
+     - The robust search reads the zero ratio at the fast end of the GBW
+       spread. At this point the op-amp's GBW must not exceed its target by
+       much.
+     - ``subris:sizing:opamp``.
+   * - R4.5
+     - The kit's tt, ss and ff sections load nominal R and C, so the plan's
+       corners do not match them.
+     - none
+     - Not a fault here. The project's corners pair the kit's MOS sections
+       with its R and C corner sections (high with ss, low with ff), as the
+       locked limits define them, and the units come from ngspice runs at
+       those sections.
+     - ``subris.sizing.passives``.
+   * - R4.6
+     - The MIM alone is 0.146 mm2 at full code, about 0.16 mm2 with its
+       spacing, against the 0.12 mm2 stretch row.
+     - minor
+     - Recorded as out of reach with DR14.
+     - ``subris:review:dr14``.
+
 Found while sizing the OTA with the network
 -------------------------------------------
 

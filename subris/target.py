@@ -45,7 +45,8 @@ SECTIONS = {
                       "cm_input_gain": NON_NEGATIVE_LIST, "c2_f": POSITIVE_LIST,
                       "rd_ohm": NON_NEGATIVE_LIST, "reference_opamp": NON_NEGATIVE_LIST,
                       "bias_a": POSITIVE, "block_limit_a": POSITIVE, "current_tolerance": NON_NEGATIVE,
-                      "loop_gain_allowance_db": NON_NEGATIVE, "n_swing_limit_v": POSITIVE, "least_loop_gain_db": POSITIVE, "vod_pp": POSITIVE,
+                      "loop_gain_allowance_db": NON_NEGATIVE, "n_swing_limit_v": POSITIVE, "gbw_spread": NON_NEGATIVE,
+                      "margin_sides": NAME, "least_loop_gain_db": POSITIVE, "vod_pp": POSITIVE,
                       "noise_limit_a": POSITIVE, "area_limit_um2": POSITIVE}, {}),
     },
 }

@@ -355,3 +355,30 @@ def test_the_well_adds_gmbs_through_its_own_divider_and_its_capacitance_at_n():
     # the well's gm lets the same gm come from less current
     assert current < codesign.ota_at(grid, 600.0, 19.5e-12, 12e-3)[1]
     assert plain_ota.cw is None and ota.cw == 19.5e-12
+
+
+# robustness: both sides of the code's residual, and the op-amp's GBW spread
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_code_network_leaves_the_rc_product_off_by_the_residual_on_either_side(side):
+    scaled = codesign.code_network(REFERENCE, _passives(1.15, 1.1), "x", STEPS, side)
+    product = (scaled.r1 * scaled.c1) / (REFERENCE.r1 * REFERENCE.c1)
+    assert product == pytest.approx(1 + side * codesign.residual(STEPS), rel=1e-12)
+
+
+def test_spread_moves_only_the_gbw():
+    opamp = fm.OpAmp(gbw_hz=22e6, p2_hz=60e6, zero_hz=60e6, p3_hz=500e6, riso=100.0)
+    moved = codesign.spread(opamp, 1.15)
+    assert moved.gbw_hz == pytest.approx(25.3e6) and moved.p2_hz == 60e6 and moved.riso == 100.0
+
+
+@pytest.mark.parametrize("sides, expected", [("low", (-1,)), ("both", (-1, 1)), ("middle", None)])
+def test_margin_sides_are_low_or_both(sides, expected):
+    data = target.load("targets/reference.toml")
+    data["codesign"]["margin_sides"] = sides
+    passives = {"tt_27c": {"r1_unit_ohm": 1.0, "mim_f": 1e-12, "res_ohm": 1.0}}
+    if expected is None:
+        with pytest.raises(SizingError, match="margin_sides"):
+            codesign.Context(data, None, passives, 1e-12)
+    else:
+        assert codesign.Context(data, None, passives, 1e-12).margin_sides == expected

@@ -144,19 +144,24 @@ def residual(steps):
     return 0.5 * max(b / a - 1 for a, b in zip(steps, steps[1:]))
 
 
-def low_side_network(network, passives, corner, steps):
-    """The network at a corner's best code, its RC product left short by the code's residual.
+def code_network(network, passives, corner, steps, side=-1):
+    """The network at a corner's best code, its RC product off by the code's residual on one side.
 
-    A code can only land within half a step of the corner's RC product, so the
-    capacitors are taken at the low end of that window, where C2 against the
-    fixed capacitance at N is smallest. Outside the bank's range the end code holds.
+    A code can only land within half a step of the corner's RC product. On the
+    low side (side -1) C2 against the fixed capacitance at N is smallest, which
+    binds the zero ratio; on the high side (+1) the capacitors are largest,
+    which binds the loop's margin. Outside the bank's range the end code holds.
     """
     nominal = passives[NOMINAL]
     r = passives[corner]["r1_unit_ohm"] / nominal["r1_unit_ohm"]
     c = passives[corner]["mim_f"] / nominal["mim_f"]
-    k = min(max((1 - residual(steps)) / (r * c), steps[0]), steps[-1])
+    k = min(max((1 + side * residual(steps)) / (r * c), steps[0]), steps[-1])
     return replace(network, r1=network.r1 * r, r2=network.r2 * r, rd=network.rd * r,
                    c1=network.c1 * c * k, c2=network.c2 * c * k)
+
+
+def low_side_network(network, passives, corner, steps):
+    return code_network(network, passives, corner, steps, -1)
 
 
 def least_gm_r1(ratio_at, corners, bracket, first=None, every=False, least_ratio=tia.LEAST_ZERO_RATIO):
@@ -277,6 +282,11 @@ class Context:
         # a Miller stage loads its own output, which the ideal source behind Riso does not
         self.least_loop_db = codesign["least_loop_gain_db"] + codesign["loop_gain_allowance_db"]
         self.n_swing_limit = codesign["n_swing_limit_v"]
+        self.gbw_spread = codesign["gbw_spread"]
+        sides = {"low": (-1,), "both": (-1, 1)}
+        if codesign["margin_sides"] not in sides:
+            raise SizingError(f"margin_sides is low or both, not {codesign['margin_sides']!r}")
+        self.margin_sides = sides[codesign["margin_sides"]]
         self.vod_peak = codesign["vod_pp"] / 2
         self.noise_limit = codesign["noise_limit_a"]
         self.area_limit_um2 = codesign["area_limit_um2"]
@@ -327,10 +337,10 @@ class Context:
         rb = ota["rb_min_omega_rc"] / (2 * math.pi * self.if_hz * self.cls_f(levers, NOMINAL)) * r_scale
         return rb, rdc
 
-    def at_corner(self, levers, corner, gm_r1, opamp=None):
-        """Scaled network, the OTA at gm R1 and its current, at one corner."""
+    def at_corner(self, levers, corner, gm_r1, side=-1):
+        """Scaled network, the OTA at gm R1 and its current, at one corner and side of the code's residual."""
         network, steps = self.network_of(levers)
-        scaled = low_side_network(network, self.passives, corner, steps)
+        scaled = code_network(network, self.passives, corner, steps, side)
         rb, rdc = self.resistors(network, levers, corner)
         ota, current = ota_at(self.grid(levers.l_um, corner), levers.fingers * self.finger_w,
                               self.cls_f(levers, corner), gm_r1 / scaled.r1, rb, rdc, self.well)
@@ -382,26 +392,44 @@ class Context:
         return value, corner, both
 
 
+def spread(opamp, factor):
+    """The op-amp with its GBW moved by factor, the rest held."""
+    return replace(opamp, gbw_hz=opamp.gbw_hz * factor)
+
+
 def margins(context, levers, gm_r1, opamp):
-    """Stability, margins and loop gain at the IF over every corner at one operating gm R1."""
+    """Stability, margins and loop gain at the IF over every corner at one operating gm R1.
+
+    Each corner is read on the sides of the code's residual that the target
+    names and with the op-amp's GBW at both ends of its spread, and the worst
+    reading is kept.
+    """
     rows = {}
     extras = context.extras_for(levers)
+    factors = (1 - context.gbw_spread, 1 + context.gbw_spread)
     for corner in context.corners:
-        scaled, ota, current = context.at_corner(levers, corner, gm_r1)
-        if ota is None:
-            raise SizingError(f"{corner}: gm R1 = {gm_r1:.1f} is outside the tables at this size")
-        row = {"i_half_a": current}
-        for mode in ("dm", "cm"):
-            poles = fm.closed_loop_poles(scaled, ota, opamp, extras, mode)
-            row[f"stable_{mode}"] = bool(np.max(poles.real) < 0)
-            try:
-                row[f"pm_{mode}_deg"] = fm.phase_margin(*fm.loop_gain(scaled, ota, opamp, extras, mode, MARGIN_HZ))
-            except fm.ModelError:
-                row[f"pm_{mode}_deg"] = -math.inf
-        _, loop = fm.loop_gain(scaled, ota, opamp, extras, "dm", [context.if_hz])
-        row["loop_if_db"] = 20 * math.log10(abs(loop[0]))
-        nodes = nodal.solve_numeric(fm.elements(scaled, ota, opamp, extras), [context.if_hz])
-        row["n_swing_v"] = abs(nodes["n"][0] / nodes["out"][0]) * context.vod_peak / 2
+        row = {"stable_dm": True, "stable_cm": True, "pm_dm_deg": math.inf, "pm_cm_deg": math.inf,
+               "loop_if_db": math.inf, "n_swing_v": 0.0}
+        for side in context.margin_sides:
+            scaled, ota, current = context.at_corner(levers, corner, gm_r1, side)
+            if ota is None:
+                raise SizingError(f"{corner}: gm R1 = {gm_r1:.1f} is outside the tables at this size")
+            if side == -1:
+                row["i_half_a"] = current
+            for factor in factors:
+                moved = spread(opamp, factor)
+                for mode in ("dm", "cm"):
+                    poles = fm.closed_loop_poles(scaled, ota, moved, extras, mode)
+                    row[f"stable_{mode}"] &= bool(np.max(poles.real) < 0)
+                    try:
+                        margin = fm.phase_margin(*fm.loop_gain(scaled, ota, moved, extras, mode, MARGIN_HZ))
+                    except fm.ModelError:
+                        margin = -math.inf
+                    row[f"pm_{mode}_deg"] = min(row[f"pm_{mode}_deg"], margin)
+                _, loop = fm.loop_gain(scaled, ota, moved, extras, "dm", [context.if_hz])
+                row["loop_if_db"] = min(row["loop_if_db"], 20 * math.log10(abs(loop[0])))
+            nodes = nodal.solve_numeric(fm.elements(scaled, ota, opamp, extras), [context.if_hz])
+            row["n_swing_v"] = max(row["n_swing_v"], abs(nodes["n"][0] / nodes["out"][0]) * context.vod_peak / 2)
         rows[corner] = row
     return rows
 
@@ -545,7 +573,7 @@ def solve_network(request, network, ota, opamp, extras):
     return network_of(result.x)
 
 
-def settle_network(context, levers, opamp, iterations=NETWORK_ITERATIONS):
+def settle_network(context, levers, opamp, ratio_opamp=None, iterations=NETWORK_ITERATIONS):
     """The setting's network solved by the full model at tt 27 C, at the OTA's own operating gm R1.
 
     The OTA's gm depends on the least gm R1, which depends on the network, so
@@ -554,7 +582,7 @@ def settle_network(context, levers, opamp, iterations=NETWORK_ITERATIONS):
     request = context.request(levers.c2_f, levers.rd_ohm)
     context._solved.pop(levers, None)
     for _ in range(iterations):
-        least, _, _ = context.least(levers, opamp)
+        least, _, _ = context.least(levers, ratio_opamp or opamp)
         scaled, ota, _ = context.at_corner(levers, NOMINAL, operating_gm_r1(context, least))
         if ota is None:
             raise SizingError("the OTA leaves the tables while its network is solved")
@@ -581,10 +609,13 @@ def evaluate(context, levers):
 
 
 def _evaluate(context, levers):
+    # A faster op-amp lowers the zero ratio, so it is read at the top of the
+    # GBW's spread, and the ac bench's reading decides, so the exact least gm R1
+    # comes from the fit.
     opamp = context.opamp(levers)
-    network = settle_network(context, levers, opamp)
-    # the ac bench's reading decides, so the exact least gm R1 comes from the fit
-    least, corner, per_corner = context.least(levers, opamp, every=True, fitted=True)
+    fast = spread(opamp, 1 + context.gbw_spread)
+    network = settle_network(context, levers, opamp, fast)
+    least, corner, per_corner = context.least(levers, fast, every=True, fitted=True)
     gm_r1 = operating_gm_r1(context, least)
     currents = ota_currents(context, levers, gm_r1)
     if currents is None:
@@ -592,8 +623,8 @@ def _evaluate(context, levers):
     worst_corner, ota_a = pick(currents)
     op = opamp_figures(context, levers, gm_r1, opamp)
     rows = margins(context, levers, gm_r1, opamp)
-    fitted = {c: context.ratio(levers, c, least, opamp, fitted=True) for c in context.corners}
-    roots = {c: context.ratio(levers, c, least, opamp) for c in context.corners}
+    fitted = {c: context.ratio(levers, c, least, fast, fitted=True) for c in context.corners}
+    roots = {c: context.ratio(levers, c, least, fast) for c in context.corners}
     result = {
         "levers": asdict(levers), "network": tia.as_dict(network), "least_gm_r1": least, "binding_corner": corner, "least_gm_r1_corners": per_corner,
         "gm_r1": gm_r1, "floor_binds": gm_r1 > context.margin * least,
