@@ -1,12 +1,12 @@
 """The OTA sized with the network: the least block current that holds the zero ratio at every corner.
 
-For each setting of the levers the least gm R1 is found at every table corner
-at its best bank code, with the code's residual on the low-C2 side, and the
-greatest of them binds. The bias then holds gm R1 at the margin times that
-value, or at the OTA's own floor if that is higher, at every corner, so the
-OTA's current comes from the tables at each corner. Settings are checked for
-closed-loop stability in the order of their estimated block current, and the
-first that holds every constraint within the estimate's error is kept.
+For each setting of the levers the full model solves the network at tt 27 C,
+and the least gm R1 is found at every table corner at its best bank code with
+the code's residual on the low-C2 side; the greatest binds. The bias holds gm
+R1 at the margin times that, or at the OTA's own floor if higher, so the OTA's
+current comes from the tables at each corner. Settings are ranked by an
+estimate of the block's current, screened on their margins and evaluated
+exactly, and within a tolerance of the least current the least MIM area wins.
 """
 
 import itertools
@@ -652,8 +652,8 @@ def search(context, grid, reference, limit=400):
     reference is the op-amp setting (gbw_hz, p2_hz, zero_at, cmfb_gbw_hz,
     cm_input_gain) that the estimate uses. A setting whose constraints fail
     at the estimate's operating point is screened out before the exact
-    evaluation; the limit counts both. Returns the chosen result and every setting that
-    was evaluated exactly, refused or not.
+    evaluation, and the limit counts both. Returns the chosen result, every
+    setting that was screened or evaluated (refused or not), and the ranking.
     """
     candidates = settings(grid)
     ota_keys = sorted({(c.l_um, c.fingers, c.cls_units, c.c2_f, c.rd_ohm, c.gp_dm_s) for c in candidates})
