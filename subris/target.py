@@ -149,6 +149,9 @@ def _check_filtering(data, where):
         _within(where, "network", "r1_ohm", network["r1_ohm"], low, high)
     if ("c2_f" in network) == ("r2_ohm" in network):
         raise TargetError(f"{where}: the R2 to C2 split needs exactly one of [network] c2_f and r2_ohm")
+    if data["codesign"]["margin_sides"] not in ("low", "both"):
+        raise TargetError(f"{where}: [codesign] margin_sides must be low or both, "
+                          f"not {data['codesign']['margin_sides']!r}")
     if not banks["k_min"] < 1 < banks["k_max"]:
         raise TargetError(f"{where}: [banks] k_min and k_max must bracket 1 "
                           f"(k_min = {banks['k_min']:g}, k_max = {banks['k_max']:g})")

@@ -376,9 +376,9 @@ def test_spread_moves_only_the_gbw():
 def test_margin_sides_are_low_or_both(sides, expected):
     data = target.load("targets/reference.toml")
     data["codesign"]["margin_sides"] = sides
-    passives = {"tt_27c": {"r1_unit_ohm": 1.0, "mim_f": 1e-12, "res_ohm": 1.0}}
     if expected is None:
-        with pytest.raises(SizingError, match="margin_sides"):
-            codesign.Context(data, None, passives, 1e-12)
+        with pytest.raises(target.TargetError, match="margin_sides"):
+            target.check(data)
     else:
-        assert codesign.Context(data, None, passives, 1e-12).margin_sides == expected
+        passives = {"tt_27c": {"r1_unit_ohm": 1.0, "mim_f": 1e-12, "res_ohm": 1.0}}
+        assert codesign.Context(target.check(data), None, passives, 1e-12).margin_sides == expected

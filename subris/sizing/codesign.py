@@ -22,7 +22,7 @@ from subris.equations import full_model as fm
 from subris.equations import nodal, solve
 from subris.gmid.lookup import TableError
 from subris.sizing.corners import TABLE_CORNERS
-from subris.sizing.ota import SizingError
+from subris.sizing.ota import SizingError, pick
 
 NOMINAL = "tt_27c"
 LEAST_MARGIN_DEG = 45.0
@@ -79,10 +79,9 @@ class Well:
     junction_f_per_um: float
 
 
-def _well_share(grid, width_um, cls_f, well):
-    v = grid.values
-    cwell = width_um * (well.junction_f_per_um + v["gmbs_p"] / v["gmp"] * v["cgg_p"])
-    return cls_f / (cls_f + cwell), cwell
+def well_capacitance(per_um, width_um, well):
+    """The driven well's capacitance for figures given per um of width (numbers or arrays)."""
+    return width_um * (well.junction_f_per_um + per_um["gmbs_p"] / per_um["gmp"] * per_um["cgg_p"])
 
 
 def half_gm(grid, width_um, cls_f, well=None):
@@ -91,7 +90,7 @@ def half_gm(grid, width_um, cls_f, well=None):
     share = 1.0 if cls_f is None else cls_f / (cls_f + width_um * v["cgg_p"])
     gm = width_um * (v["gmn"] + v["gmp"] * share)
     if well is not None:
-        well_share, _ = _well_share(grid, width_um, cls_f, well)
+        well_share = cls_f / (cls_f + well_capacitance(v, width_um, well))
         gm = gm + width_um * v["gmbs_p"] * well_share
     return gm
 
@@ -103,13 +102,13 @@ def ota_at(grid, width_um, cls_f, gm, rb=None, rdc=None, well=None):
         return None, None
     logs = np.log(grid.density)
     position = float(np.clip(np.interp(math.log(gm), np.log(curve), logs), logs[0], logs[-1]))
-    v = {name: float(np.interp(position, logs, values)) * width_um for name, values in grid.values.items()}
+    per_um = {name: float(np.interp(position, logs, values)) for name, values in grid.values.items()}
+    v = {name: value * width_um for name, value in per_um.items()}
     ota = fm.Ota(gmn=v["gmn"], gmp=v["gmp"], gds=v["gds_n"] + v["gds_p"], cgg_n=v["cgg_n"], cgd_n=v["cgd_n"],
                  cdd_n=v["cdd_n"], cgg_p=v["cgg_p"], cgd_p=v["cgd_p"], cdd_p=v["cdd_p"], cls=cls_f, rb=rb, rdc=rdc)
     if well is not None:
-        cwell = width_um * well.junction_f_per_um + v["gmbs_p"] / v["gmp"] * v["cgg_p"]
         # the well takes its own coupling capacitor, as large as the gate's
-        ota = replace(ota, gmbs=v["gmbs_p"], cwell=cwell, cw=cls_f)
+        ota = replace(ota, gmbs=v["gmbs_p"], cwell=well_capacitance(per_um, width_um, well), cw=cls_f)
     return ota, math.exp(position) * width_um
 
 
@@ -123,19 +122,6 @@ def least_half_current(grid, gm):
 
 
 # corners, codes and picks
-
-def pick(per_corner, greatest=True):
-    """Corner and value of the greatest (or least) figure; ties go to the first listed, NaN fails."""
-    if not per_corner:
-        raise SizingError("no corners to pick from")
-    chosen = None
-    for corner, value in per_corner.items():
-        if not isinstance(value, (int, float)) or math.isnan(value):
-            raise SizingError(f"{corner}: the figure is not a number ({value!r})")
-        if chosen is None or (value > per_corner[chosen] if greatest else value < per_corner[chosen]):
-            chosen = corner
-    return chosen, per_corner[chosen]
-
 
 def residual(steps):
     """Half the largest step between neighbouring codes, as a fraction."""
@@ -156,8 +142,7 @@ def code_network(network, passives, corner, steps, side=-1):
     r = passives[corner]["r1_unit_ohm"] / nominal["r1_unit_ohm"]
     c = passives[corner]["mim_f"] / nominal["mim_f"]
     k = min(max((1 + side * residual(steps)) / (r * c), steps[0]), steps[-1])
-    return replace(network, r1=network.r1 * r, r2=network.r2 * r, rd=network.rd * r,
-                   c1=network.c1 * c * k, c2=network.c2 * c * k)
+    return fm.corner_network(network, passives, corner, k)
 
 
 def low_side_network(network, passives, corner, steps):
@@ -283,10 +268,7 @@ class Context:
         self.least_loop_db = codesign["least_loop_gain_db"] + codesign["loop_gain_allowance_db"]
         self.n_swing_limit = codesign["n_swing_limit_v"]
         self.gbw_spread = codesign["gbw_spread"]
-        sides = {"low": (-1,), "both": (-1, 1)}
-        if codesign["margin_sides"] not in sides:
-            raise SizingError(f"margin_sides is low or both, not {codesign['margin_sides']!r}")
-        self.margin_sides = sides[codesign["margin_sides"]]
+        self.margin_sides = {"low": (-1,), "both": (-1, 1)}[codesign["margin_sides"]]
         self.vod_peak = codesign["vod_pp"] / 2
         self.noise_limit = codesign["noise_limit_a"]
         self.area_limit_um2 = codesign["area_limit_um2"]
@@ -406,7 +388,7 @@ def margins(context, levers, gm_r1, opamp):
     """
     rows = {}
     extras = context.extras_for(levers)
-    factors = (1 - context.gbw_spread, 1 + context.gbw_spread)
+    factors = sorted({1 - context.gbw_spread, 1 + context.gbw_spread})
     for corner in context.corners:
         row = {"stable_dm": True, "stable_cm": True, "pm_dm_deg": math.inf, "pm_cm_deg": math.inf,
                "loop_if_db": math.inf, "n_swing_v": 0.0}

@@ -28,7 +28,7 @@ def _pfet_diode(table, l_um, current_density, vdd):
     return high
 
 
-def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, ratio, row, vdd):
+def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, row, vdd):
     """Reference current that sets the halves' current, through the replica loop.
 
     The replica PMOS (MPD) is the OTA's own device at its gate voltage. The
@@ -155,8 +155,7 @@ def size(target_path, out_path, tables_root, runs_root):
     loop = {"n_ratio": 1, "p_fingers": reference, "p_ratio": 1, "l_um": ota_target["loop_l_um"]}
     for name, row in rows.items():
         row["r1_ohm"] = r1[name]
-        row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference,
-                             fingers / reference, row, vdd))
+        row.update(bias_loop(tabs, name, l_um, ota_target["finger_w_um"], loop, reference, row, vdd))
 
     cls_f = {name: levers["cls_units"] * value for name, value in mim.items()}
     c2 = {name: network["c2_f"] * value / mim[NOMINAL] for name, value in mim.items()}

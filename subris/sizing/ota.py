@@ -10,18 +10,22 @@ class SizingError(RuntimeError):
     pass
 
 
-def worst(per_corner, key):
-    """Corner name and value of the greatest figure; ties go to the first listed."""
+def pick(per_corner, greatest=True):
+    """Corner and value of the greatest (or least) figure; ties go to the first listed, NaN fails."""
     if not per_corner:
-        raise SizingError("no corners to pick a worst from")
-    name = None
-    for corner, row in per_corner.items():
-        value = row[key]
+        raise SizingError("no corners to pick from")
+    chosen = None
+    for corner, value in per_corner.items():
         if not isinstance(value, (int, float)) or math.isnan(value):
-            raise SizingError(f"{corner}: {key} is not a number ({value!r})")
-        if name is None or value > per_corner[name][key]:
-            name = corner
-    return name, per_corner[name][key]
+            raise SizingError(f"{corner}: the figure is not a number ({value!r})")
+        if chosen is None or (value > per_corner[chosen] if greatest else value < per_corner[chosen]):
+            chosen = corner
+    return chosen, per_corner[chosen]
+
+
+def worst(per_corner, key):
+    """Corner name and value of the greatest figure of the rows; ties go to the first listed."""
+    return pick({corner: row[key] for corner, row in per_corner.items()})
 
 
 def budget_check(per_corner, budget_a):
