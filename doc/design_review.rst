@@ -72,14 +72,21 @@ First review
      - serious
      - Templated .noise sweeps in the tables stage, and the pair sized by
        gate area.
-     - Not built yet (``subris:tables:noise``, ``subris:review:dr4``).
+     - ``tests/test_noise_tables.py``: the table reads a direct .noise run of
+       40 fingers of 5/1 um at 75 uA, ff 125 C, within 0.04 % (nfet) and a
+       pfet point within 0.07 %. The op-amp's pair (10 fingers of 5/1 um) reads
+       17.65 nV/rtHz differential with its loads at ff 125 C (the op-amp
+       note). The block's noise bench with a per-source breakdown is not
+       built yet (``subris:review:dr4``).
    * - DR5
      - The op-amp output is the outp net itself, so the loop-gain probe has
        nowhere to go in the extracted netlist.
      - serious
      - A small res_high_po Riso between each output stage and its pin, with
        both nets labelled, and a command bench that breaks the loop there.
-     - Not built yet (``subris:review:dr5``, ``subris:bench:loopgain``).
+     - Riso (101 ohm) is in the op-amp with ``o_p`` and ``out_p`` labelled in
+       its layout. The bench is not built yet (``subris:review:dr5``,
+       ``subris:bench:loopgain:probe``).
    * - DR6
      - A datasheet built from sign-off's values cannot be a rebuilt view of
        the same run without running sign-off twice.
@@ -147,7 +154,13 @@ each case stays pending until its bench exists.
        conducts. A bench ramps the whole block's supply, slow and fast, at
        every corner, and checks the output common mode and the supply
        current.
-     - Not built yet (``subris:bench:startup:block_ramp``).
+     - ``tests/test_opamp.py``: the op-amp closed around R1 settles within
+       4 mV of vdd/2 from 10 us and 1 ms ramps and from outputs held at vss,
+       at tt 27 C and ss and ff at -40 and 125 C. Without the start-up path
+       (a deliberate test bug) it still leaves vss, because the CMFB turns the
+       first-stage loads off while the outputs are low, and the test asserts
+       that. The block's ramp is not run yet
+       (``subris:bench:startup:block_ramp``).
    * - R2.2
      - The CMFB senses the outputs before Riso, so breaking the loop at Riso
        leaves the CMFB loop closed and the common-mode margin describes only
@@ -157,7 +170,10 @@ each case stays pending until its bench exists.
      - serious
      - R1, the C2 coupling and the CMFB sense resistors all connect on the
        pin side of Riso. A common-mode step transient must settle.
-     - Not built yet (``subris:bench:loopgain:cm_step``).
+     - ``tests/test_opamp.py``: the sense resistors and Cc sit on either side
+       of Riso, and a 20 uA common-mode step settles within 5 mV at all nine
+       corners with the op-amp closed around R1. The block's step, with C2
+       and the OTA, is not run yet (``subris:bench:loopgain:cm_step``).
 
 Review of the changed plan
 --------------------------
@@ -275,9 +291,10 @@ design-point note. The fixed point itself has not been through a review.
        with the targeted GBW and gm2 into the real load reads 23.5 dB of loop
        gain at 800 kHz where the model reads 25.1 dB.
      - serious
-     - None yet. The op-amp must meet 25 dB in the circuit with its own gm2
-       and output conductance, which may need more GBW or current.
-     - ``subris:sizing:opamp``.
+     - The op-amp is sized with Cc for 22 MHz at its slowest corner, and its
+       own model (gm2, output conductance, load, Rz) goes into the full model.
+     - The sized op-amp reads 26.32 dB at ss 125 C in the model, and 25.51 dB
+       with the simulated GBW (the op-amp note).
    * - R3.5
      - The block draws 1.62 to 1.66 mA at ff 125 C, and the plan shows no
        path to 1.5 mA.
@@ -306,7 +323,9 @@ design-point note. The fixed point itself has not been through a review.
        27 to 37 MHz and the zero from 22 to 68 MHz, which costs 14 degrees at
        ff 125 C.
      - minor
-     - None yet. The op-amp must keep its zero on p2 over the corners.
+     - None. Rz is res_high_po and the zero sits on p2 at tt 27 C only. The
+       sized op-amp's zero runs from 0.58 times p2 (ss -40 C) to 2.5 times
+       (ff 125 C), and moving it off p2 at tt 27 C lowers the worst margin.
      - ``subris:sizing:opamp``.
 
 Fourth review: the fixed point
@@ -339,7 +358,11 @@ sensitivities.
        at both ends of a GBW spread and the zero ratio at its fast end
        (``gbw_spread``). With 15 % and both sides of the code's residual it
        finds no setting below 2.28 mA (the design-point note).
-     - ``subris:review:dr1``, ``subris:sizing:opamp``.
+     - The sized op-amp's GBW runs from 22.3 to 47.1 MHz on a constant
+       reference current, and its model in the block reads 24.0 degrees at
+       ff -40 C (the op-amp note). ``tests/test_opamp.py`` holds the window
+       and the margins as listed misses (``subris:review:dr1``,
+       ``subris:sizing:opamp``).
    * - R4.2
      - The margin falls 3.7 degrees per pF at P or N and 1.7 per pF at the
        pin, and the drain junctions (0.25 pF at P at ff -40 C) and the MIM

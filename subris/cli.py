@@ -9,13 +9,17 @@ from pathlib import Path
 from subris import BUILD
 from subris.equations.filtering_tia import SolveError
 from subris.sizing.ota import SizingError
+from subris.gmid.lookup import TableError
+from subris.gmid.sweep import SweepError
+from subris.sizing.opamp_check import CheckError
 from subris.spice import SpiceError
 from subris.target import TargetError
 
 
 def _tables(args):
-    from subris.gmid import sweep
+    from subris.gmid import noise, sweep
     sweep.build(out=Path(args.build) / "tables", runs_root=Path(args.build) / "runs" / "tables")
+    noise.build(out=Path(args.build) / "tables", runs_root=Path(args.build) / "runs" / "noise")
 
 
 def _solve(args):
@@ -41,10 +45,12 @@ def _damping_map(args):
 
 
 def _size(args):
-    from subris.sizing import codesign, design, ota
+    from subris.sizing import codesign, design, opamp, ota
     result = design.size(args.target, Path(args.build) / "design.json", Path(args.build) / "tables",
                          Path(args.build) / "runs" / "sizing")
     print(ota.table(result))
+    print(opamp.table(result["ff_opamp"]))
+    print(opamp.network_table(result["ff_opamp"]["in_network"]))
     print(codesign.current_table(result))
 
 
@@ -83,6 +89,23 @@ def _check_op(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"simulated": simulated, "errors": errors}, indent=1, sort_keys=True) + "\n")
     print(check.table(errors))
+    if "ff_opamp" not in design:
+        print("check-op: design.json sizes no op-amp, so only the OTA was checked")
+        return 0
+
+    # the op-amp: every figure inside its tolerance of the prediction, at every corner
+    from subris.sizing import opamp_check
+    cell = design["ff_opamp"]["cell"]
+    simulated = opamp_check.run(design, build / "netlist" / f"{cell}.spice", build / "runs" / "opamp_check")
+    report = opamp_check.compare(design, simulated)
+    opamp_check.write(build / "sizing" / "opamp_check.json", simulated, report)
+    print(opamp_check.table(report))
+    outside = [f"{corner} {key}" for corner, entry in report.items() for key, item in entry.items() if not item["holds"]]
+    if outside:
+        print(f"check-op: the op-amp's simulation is outside its tolerance of sizing at {', '.join(outside)}",
+              file=sys.stderr)
+        return 1
+    return 0
 
 
 def _layout(args):
@@ -117,7 +140,7 @@ def main(argv=None):
                "layout": _layout}[args.command]
     try:
         status = handler(args) or 0
-    except (TargetError, SolveError, SizingError, SpiceError) as exc:
+    except (TargetError, SolveError, SizingError, SpiceError, SweepError, TableError, CheckError) as exc:
         print(f"subris {args.command}: {exc}", file=sys.stderr)
         return 2
     print(f"subris {args.command}: {time.monotonic() - started:.0f} s")

@@ -39,6 +39,12 @@ SECTIONS = {
         "opamp": ({key: POSITIVE for key in (
             "input_pair_a", "cmfb_a", "class_a_ratio", "output_gm_id", "output_own_f", "dc_gain_db", "cx_f",
             "riso_ohm", "cmfb_gain_db", "cmfb_p2_hz", "p3_hz")}, {"output_devices": WHOLE}),
+        "opamp_cell": ({key: POSITIVE for key in (
+            "finger_w_um", "iref_a", "tail_a", "zero_over_p2", "reference_fingers", "pair_l_um", "load_l_um", "output_l_um", "bias_l_um",
+            "cmfb_fingers", "cmfb_load_fingers", "cc_unit_um", "noise_fraction", "most_fingers", "res_w_um",
+            "res_segment_l_um", "sense_segments", "divider_segments", "rz_w_um", "riso_w_um", "least_res_l_um",
+            "pullup_w_um", "pullup_l_um", "follower_w_um", "follower_l_um", "detector_w_um", "detector_l_um")}
+            | {"cell": NAME, "output_corner": NAME, "gbw_at": NAME}, {}),
         "codesign": ({"l_um": POSITIVE_LIST, "fingers": WHOLE_LIST, "cls_units": WHOLE_LIST,
                       "gp_dm_s": NON_NEGATIVE_LIST, "gbw_hz": POSITIVE_LIST, "p2_hz": POSITIVE_LIST,
                       "zero_at": NON_NEGATIVE_LIST, "cmfb_gbw_hz": POSITIVE_LIST,
@@ -149,6 +155,14 @@ def _check_filtering(data, where):
         _within(where, "network", "r1_ohm", network["r1_ohm"], low, high)
     if ("c2_f" in network) == ("r2_ohm" in network):
         raise TargetError(f"{where}: the R2 to C2 split needs exactly one of [network] c2_f and r2_ohm")
+    corners = [f"{process}_{label}" for process in ("tt", "ss", "ff") for label in ("m40c", "27c", "125c")]
+    cell = data["opamp_cell"]
+    if cell["gbw_at"] not in ["least"] + corners:
+        raise TargetError(f"{where}: [opamp_cell] gbw_at must be least or a table corner, not {cell['gbw_at']!r}")
+    if cell["output_corner"] not in corners:
+        raise TargetError(f"{where}: [opamp_cell] output_corner must be a table corner, not {cell['output_corner']!r}")
+    if not 0 < cell["noise_fraction"] <= 1:
+        raise TargetError(f"{where}: [opamp_cell] noise_fraction must be above 0 and at most 1")
     if data["codesign"]["margin_sides"] not in ("low", "both"):
         raise TargetError(f"{where}: [codesign] margin_sides must be low or both, "
                           f"not {data['codesign']['margin_sides']!r}")

@@ -340,6 +340,7 @@ class Context:
         return curve[0] * scaled.r1, curve[-1] * scaled.r1
 
     def ratio(self, levers, corner, gm_r1, opamp, fitted=False):
+        opamp = at(opamp, corner)
         scaled, ota, _ = self.at_corner(levers, corner, gm_r1)
         if ota is None:
             raise SizingError(f"{corner}: gm R1 = {gm_r1:.4g} is outside the tables at this size")
@@ -374,12 +375,17 @@ class Context:
         return value, corner, both
 
 
+def at(opamp, corner):
+    """The op-amp at a corner: one model for all, or a sized cell's per corner."""
+    return opamp[corner] if isinstance(opamp, dict) else opamp
+
+
 def spread(opamp, factor):
     """The op-amp with its GBW moved by factor, the rest held."""
     return replace(opamp, gbw_hz=opamp.gbw_hz * factor)
 
 
-def margins(context, levers, gm_r1, opamp):
+def margins(context, levers, gm_r1, opamp, freqs=MARGIN_HZ):
     """Stability, margins and loop gain at the IF over every corner at one operating gm R1.
 
     Each corner is read on the sides of the code's residual that the target
@@ -399,18 +405,18 @@ def margins(context, levers, gm_r1, opamp):
             if side == -1:
                 row["i_half_a"] = current
             for factor in factors:
-                moved = spread(opamp, factor)
+                moved = spread(at(opamp, corner), factor)
                 for mode in ("dm", "cm"):
                     poles = fm.closed_loop_poles(scaled, ota, moved, extras, mode)
                     row[f"stable_{mode}"] &= bool(np.max(poles.real) < 0)
                     try:
-                        margin = fm.phase_margin(*fm.loop_gain(scaled, ota, moved, extras, mode, MARGIN_HZ))
+                        margin = fm.phase_margin(*fm.loop_gain(scaled, ota, moved, extras, mode, freqs))
                     except fm.ModelError:
                         margin = -math.inf
                     row[f"pm_{mode}_deg"] = min(row[f"pm_{mode}_deg"], margin)
                 _, loop = fm.loop_gain(scaled, ota, moved, extras, "dm", [context.if_hz])
                 row["loop_if_db"] = min(row["loop_if_db"], 20 * math.log10(abs(loop[0])))
-            nodes = nodal.solve_numeric(fm.elements(scaled, ota, opamp, extras), [context.if_hz])
+            nodes = nodal.solve_numeric(fm.elements(scaled, ota, at(opamp, corner), extras), [context.if_hz])
             row["n_swing_v"] = max(row["n_swing_v"], abs(nodes["n"][0] / nodes["out"][0]) * context.vod_peak / 2)
         rows[corner] = row
     return rows

@@ -8,7 +8,9 @@ from subris import spice, target
 from subris.netlist import writer
 from subris.sizing import ota as ota_sizing
 from subris.equations import filtering_tia as tia
+from subris.gmid.noise import NoiseTable
 from subris.sizing import codesign, passives
+from subris.sizing import opamp as opamp_sizing
 from subris.sizing.corners import TABLE_CORNERS
 
 NOMINAL = "tt_27c"
@@ -56,6 +58,11 @@ def bias_loop(tabs, corner, l_um, finger_w, loop, reference_fingers, row, vdd):
             "replica_ratio": row["i_half_a"] / replica, "v_dref": dref, "loop_a": replica + mirrored + iref}
 
 
+def noise_tables(root):
+    return {(device, corner.name): NoiseTable.load(device, corner.process, corner.temp, root=root)
+            for corner in TABLE_CORNERS for device in ("nfet", "pfet")}
+
+
 def solved_network(design_path, data):
     """The network that `subris solve` wrote for this target."""
     design_path = Path(design_path)
@@ -71,14 +78,15 @@ def solved_network(design_path, data):
     return solved["network"].get("closed_form", solved["network"])
 
 
-def block_current(rows, chosen, data, ota_bound=None):
-    """The block's current at 3.3 V per corner: the OTA from the tables with its replica loop, the op-amp's
-    estimate and the bias share. ota_bound is the halves' least current at the worst corner, for the record."""
-    opamp_a = chosen["opamp"]["total_a"]
+def block_current(rows, chosen, data, ota_bound=None, opamp_rows=None):
+    """The block's current at 3.3 V per corner: the OTA from the tables with its replica loop, the op-amp
+    (the sized cell's where there is one, else the co-design's estimate) and the bias share. ota_bound is
+    the halves' least current at the worst corner, for the record."""
     other_a = data["codesign"]["bias_a"]
     table = {}
     for name, row in rows.items():
         ota_a = row["i_total_a"] + row["loop_a"]
+        opamp_a = opamp_rows[name]["current_a"] if opamp_rows else chosen["opamp"]["total_a"]
         table[name] = {"ota_a": ota_a, "opamp_a": opamp_a, "bias_a": other_a, "total_a": ota_a + opamp_a + other_a}
     corner, total = codesign.pick({name: row["total_a"] for name, row in table.items()})
     limit = data["codesign"]["block_limit_a"]
@@ -196,8 +204,16 @@ def size(target_path, out_path, tables_root, runs_root):
         },
         "codesign": codesign.summary(chosen, evaluated),
         "opamp": codesign.opamp_targets(chosen, data),
-        "block_current": block_current(rows, chosen, data, ota_bound(tabs, rows, levers, vdd)),
     }
+
+    # the op-amp for the co-design's targets, then both cells in the block's model
+    settings = opamp_sizing.settings_of(data)
+    opamp_units = opamp_sizing.passives(settings, runs_root / "opamp_passives", vdd=vdd)
+    cell = opamp_sizing.size(settings, design["opamp"], tabs, noise_tables(tables_root), opamp_units, vdd)
+    cell["in_network"] = opamp_sizing.in_network(data, design, tabs, units, cell)
+    cell["passives"] = opamp_units
+    design["ff_opamp"] = cell
+    design["block_current"] = block_current(rows, chosen, data, ota_bound(tabs, rows, levers, vdd), cell["corners"])
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")

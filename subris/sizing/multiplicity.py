@@ -79,3 +79,83 @@ def ota_devices(ota):
     devices.append({"name": "CC", "kind": "mim", "model": MIM, "top": "iref", "bottom": "vdd",
                     "w": cc["unit_um"], "l": cc["unit_um"], "m": _whole(cc["units"], "cc units")})
     return devices
+
+
+def _res(name, res, a, b):
+    if res["w_um"] not in RES:
+        raise MultiplicityError(f"{name}: no res_high_po of width {res['w_um']} um")
+    return {"name": name, "kind": "res", "model": RES[res["w_um"]], "a": a, "b": b, "sub": "vss",
+            "w": res["w_um"], "l": res["segment_l_um"], "segments": _whole(res["segments"], f"{name} segments")}
+
+
+def opamp_devices(opamp):
+    """Every device of the feed-forward op-amp, with its finger or unit count.
+
+    The tail, the output sinks and the CMFB tail mirror the reference diode
+    by their current ratios; the first-stage loads mirror the CMFB's diode.
+    out_p is the output that falls when in_p rises.
+    """
+    finger_w = opamp["finger_w_um"]
+    reference = _whole(opamp["reference_fingers"], "reference fingers")
+    ratios = opamp["ratios"]
+    fets = opamp["fets"]
+
+    def fingers(name):
+        return _whole(fets[name]["fingers"], f"{name} fingers")
+
+    def mirrored(name, ratio_key, base):
+        return _whole(ratios[ratio_key] * base, f"{name} fingers")
+
+    counts = {
+        "MB": reference,
+        "MT": mirrored("MT", "tail", reference),
+        "M6": mirrored("M6", "sink", reference),
+        "MCT": mirrored("MCT", "cmfb_tail", reference),
+        "M1": fingers("M1"), "M5": fingers("M5"), "MC1": fingers("MC1"), "MC3": fingers("MC3"),
+    }
+    counts["M3"] = mirrored("M3", "load", counts["MC3"])
+
+    def fet(name, model, d, g, s, b, kind):
+        spec = fets[kind]
+        width = spec.get("w_um", finger_w)
+        count = counts[kind] if kind in counts else _whole(spec.get("fingers", 1), f"{name} fingers")
+        return {"name": name, "kind": "fet", "model": model, "d": d, "g": g, "s": s, "b": b,
+                "w": width, "l": spec["l_um"], "m": count}
+
+    devices = [
+        fet("M1_p", NFET, "d1_p", "in_p", "tail", "vss", "M1"),
+        fet("M1_n", NFET, "d1_n", "in_n", "tail", "vss", "M1"),
+        fet("MT", NFET, "tail", "iref", "vss", "vss", "MT"),
+        fet("M3_p", PFET, "d1_p", "cmc", "vdd", "vdd", "M3"),
+        fet("M3_n", PFET, "d1_n", "cmc", "vdd", "vdd", "M3"),
+        fet("M5_p", PFET, "o_p", "d1_n", "vdd", "vdd", "M5"),
+        fet("M5_n", PFET, "o_n", "d1_p", "vdd", "vdd", "M5"),
+        fet("M6_p", NFET, "o_p", "iref", "vss", "vss", "M6"),
+        fet("M6_n", NFET, "o_n", "iref", "vss", "vss", "M6"),
+        fet("MB", NFET, "iref", "iref", "vss", "vss", "MB"),
+        fet("MC1", NFET, "cmc", "cms", "ctail", "vss", "MC1"),
+        fet("MC2", NFET, "cf", "cmr", "ctail", "vss", "MC1"),
+        fet("MCT", NFET, "ctail", "iref", "vss", "vss", "MCT"),
+        fet("MC3", PFET, "cmc", "cmc", "vdd", "vdd", "MC3"),
+        fet("MC4", PFET, "cf", "cf", "vdd", "vdd", "MC3"),
+        fet("MSD", NFET, "su", "cms", "vss", "vss", "MSD"),
+        fet("MSL", PFET, "su", "vss", "vdd", "vdd", "MSL"),
+        fet("MSX_p", NFET, "vdd", "su", "in_p", "vss", "MSX"),
+        fet("MSX_n", NFET, "vdd", "su", "in_n", "vss", "MSX"),
+    ]
+
+    resistors = opamp["resistors"]
+    for half, other in (("p", "n"), ("n", "p")):
+        devices.append(_res(f"RZ_{half}", resistors["rz"], f"d1_{other}", f"zc_{half}"))
+        devices.append(_res(f"RISO_{half}", resistors["riso"], f"o_{half}", f"out_{half}"))
+        devices.append(_res(f"RS_{half}", resistors["sense"], f"out_{half}", "cms"))
+    devices.append(_res("RV_t", resistors["divider"], "vdd", "cmr"))
+    devices.append(_res("RV_b", resistors["divider"], "cmr", "vss"))
+
+    cc = opamp["cc"]
+    units = _whole(cc["units"], "cc units")
+    for half in ("p", "n"):
+        # bottom plate on the output stage's drain, which is driven hard
+        devices.append({"name": f"CC_{half}", "kind": "mim", "model": MIM, "top": f"zc_{half}", "bottom": f"o_{half}",
+                        "w": cc["unit_um"], "l": cc["unit_um"], "m": units})
+    return devices

@@ -1,0 +1,1 @@
+"""Layout rules of our own, for faults that extraction cannot see."""
