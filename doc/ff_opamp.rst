@@ -252,6 +252,12 @@ network if Cc were a bank on the same trim code and the pair's gm followed
 1/R, because the trimmed network's poles are then fixed in frequency. That
 changes the architecture and is left for its own review.
 
+The same cell also closes the plain first-order TIA (R1 in parallel with C1,
+from ``targets/first_order.toml``). With ideal R1 and C1 around it,
+``tests/test_crosscheck.py`` reads the -3 dB frequency 0.38 to 0.60 % over the
+closed form and the transimpedance at 800 kHz within 0.006 dB, at tt 27 C,
+ss 125 C and ff -40 C.
+
 Start-up and common mode
 ------------------------
 

@@ -1,5 +1,6 @@
 """The tool against ngspice on ideal elements: an ideal-gm cell, ideal op-amps and RDC."""
 
+import json
 import math
 from pathlib import Path
 
@@ -112,6 +113,27 @@ def test_first_order_tia_matches_its_ideal_bench(tmp_path):
                  if_hz=data["if_hz"])
     measured = spice.measures(spice.run_all([spice.Run("first_order", deck)], tmp_path)[0].log)
     print(f"first_order: f3db {measured['f3db_hz'] / first_order_tia.cutoff_hz(network) - 1:+.2%}, "
+          f"transimpedance {measured['zt_if_dbohm'] - data['zt_dbohm']:+.3f} dB")
+    assert measured["f3db_hz"] == pytest.approx(first_order_tia.cutoff_hz(network), rel=0.03)
+    assert measured["zt_if_dbohm"] == pytest.approx(data["zt_dbohm"], abs=0.25)
+
+
+@pytest.mark.parametrize("process, temp", [("tt", 27), ("ss", 125), ("ff", -40)])
+def test_first_order_tia_matches_its_closed_form_around_the_transistor_op_amp(tmp_path, process, temp):
+    from subris import BUILD
+    from subris.sizing.corners import Corner
+    path, netlist = BUILD / "design.json", BUILD / "netlist" / "ff_opamp.spice"
+    if not path.is_file() or not netlist.is_file():
+        pytest.fail("build/design.json or the op-amp's netlist is missing: run `make netlist` first")
+    cell = json.loads(path.read_text())["ff_opamp"]
+    data = target.load("targets/first_order.toml")["target"]
+    network = first_order_tia.invert(data["cutoff_hz"], data["if_hz"], data["zt_dbohm"])
+    corner = Corner(process, temp)
+    deck = _deck("first_order_tia_opamp.spice.j2", cell=cell["cell"], corner=corner.name, temp=temp,
+                 models=spice.model_lines(process, corner.rescap, corner.rescap), netlist=netlist.resolve(),
+                 vdd=data["vdd"], iref=cell["iref_a"], r1=network.r1, c1=network.c1, if_hz=data["if_hz"])
+    measured = spice.measures(spice.run_all([spice.Run(f"first_order_{corner.name}", deck)], tmp_path)[0].log)
+    print(f"first_order {corner.name}: f3db {measured['f3db_hz'] / first_order_tia.cutoff_hz(network) - 1:+.2%}, "
           f"transimpedance {measured['zt_if_dbohm'] - data['zt_dbohm']:+.3f} dB")
     assert measured["f3db_hz"] == pytest.approx(first_order_tia.cutoff_hz(network), rel=0.03)
     assert measured["zt_if_dbohm"] == pytest.approx(data["zt_dbohm"], abs=0.25)

@@ -5,10 +5,11 @@ Subris sizes current-input filtering front ends on SKY130 thick-oxide devices
 a target (cutoff, Q, transimpedance, IF) and gets back a sized, laid-out and
 extracted block with its hand-over views. The first block is the class-AB
 second-order filtering TIA (`filtering_tia`). Its network is solved from the
-target by the equation layer (`subris solve`), and its first cell, the class-AB
-feedback OTA (`fb_ota`), is sized from templated gm/ID tables, written as a
-Jinja2 netlist and laid out by generated Magic Tcl. The plain first-order
-active-RC TIA (`first_order_tia`) is solved by the same command.
+target by the equation layer (`subris solve`). Its two central cells, the
+class-AB feedback OTA (`fb_ota`) and the feed-forward op-amp (`ff_opamp`), are
+sized from templated gm/ID tables and 800 kHz noise tables, written as Jinja2
+netlists and laid out by generated Magic Tcl. The plain first-order active-RC
+TIA (`first_order_tia`) is solved by the same command.
 
 ## Targets
 
@@ -45,7 +46,17 @@ block current at the worst corner that holds the zero ratio and 45 degrees of
 margin at every corner. `subris codesign` runs the same search over C2 and Rd
 too, one process per pair, and `--set SECTION.KEY=VALUE` changes one value of
 the target for a study. The chosen point and its alternatives are in the
-design-point note.
+design-point note. `subris size` then sizes the op-amp for the targets that the
+search wrote (GBW, second pole, noise share, current), from the choices in the
+target's `[opamp_cell]` section, and puts its per-corner model back into the
+full model. `subris check-op` simulates both cells at the nine table corners
+and fails where the op-amp leaves its tolerance of sizing's prediction. The
+op-amp note gives its figures.
+
+The layout writer leaves a manifest of every guard ring beside each GDS, and
+the project's rule script (`python -m subris.rules.guard_ring`, KLayout
+Python) fails unless each listed group of devices sits in a closed tap ring on
+its net, contacted on li and metal1. `make check` runs it on both cells.
 
 On a fresh machine, from the repository's root:
 
@@ -53,7 +64,7 @@ On a fresh machine, from the repository's root:
     make check    # the test command: the same build, pytest, one sign-off run, and the pending list
 
 Both set up a Python 3.11 virtual environment in `.venv` with numpy, scipy,
-sympy, lcapy, jinja2, matplotlib and pytest on their first run. ngspice 45,
+sympy, lcapy, jinja2, matplotlib, klayout and pytest on their first run. ngspice 45,
 Magic, netgen and KLayout must be on PATH, with the SKY130 PDK under
 `$PDK_ROOT` (`sky130A`).
 
