@@ -7,15 +7,16 @@ PYTHON := $(VENV)/bin/python
 SUBRIS := $(PYTHON) -m subris.cli --build $(BUILD)
 SIGNOFF_CONFIG := signoff/filtering_tia.toml
 CELL := fb_ota
+GUARD_CELLS := fb_ota ff_opamp
 
 # each stage prints its wall time
 STAGE = @start=$$(date +%s); echo "== stage $(1)"; $(2) && echo "== stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all check env tables solve size netlist check-op layout test signoff pending clean
+.PHONY: all check env tables solve size netlist check-op layout rules test signoff pending clean
 
 all: layout signoff pending
 
-check: layout test signoff pending
+check: layout rules test signoff pending
 
 env: $(VENV)/.installed
 
@@ -44,17 +45,22 @@ $(BUILD)/netlist/$(CELL).spice: $(BUILD)/design.json $(wildcard subris/netlist/*
 	$(call STAGE,netlist,$(SUBRIS) netlist)
 
 check-op: $(BUILD)/sizing/ota_check.json
-$(BUILD)/sizing/ota_check.json: $(BUILD)/netlist/$(CELL).spice subris/sizing/check.py subris/sizing/templates/ota_check.spice.j2
+$(BUILD)/sizing/ota_check.json: $(BUILD)/netlist/$(CELL).spice subris/sizing/check.py subris/sizing/opamp_check.py $(wildcard subris/sizing/templates/*.j2)
 	$(call STAGE,schematic characterisation,$(SUBRIS) check-op)
 
-layout: $(BUILD)/gds/$(CELL).gds
-$(BUILD)/gds/$(CELL).gds: $(BUILD)/sizing/ota_check.json $(wildcard subris/layout/*.py)
+layout: $(BUILD)/gds/$(CELL).gds $(BUILD)/gds/ff_opamp.gds
+$(BUILD)/gds/$(CELL).gds: $(BUILD)/sizing/ota_check.json $(wildcard subris/layout/*.py subris/netlist/templates/*.j2)
 	$(call STAGE,layout,$(SUBRIS) layout)
+# one run of the layout stage writes both cells
+$(BUILD)/gds/ff_opamp.gds: $(BUILD)/gds/$(CELL).gds
+
+rules: layout
+	$(call STAGE,guard rings,$(PYTHON) -m subris.rules.guard_ring $(foreach cell,$(GUARD_CELLS),--gds $(BUILD)/gds/$(cell).gds --manifest $(BUILD)/layout/$(cell).guard.json))
 
 test: $(VENV)/.installed
 	$(call STAGE,pytest,$(PYTHON) -m pytest -q -rxX)
 
-signoff: $(BUILD)/gds/$(CELL).gds
+signoff: $(BUILD)/gds/$(CELL).gds $(BUILD)/gds/ff_opamp.gds
 	$(call STAGE,sign-off,signoff run $(SIGNOFF_CONFIG))
 
 pending:

@@ -49,8 +49,8 @@ First review
        for the PMOS mirror, a 5 % gm margin and a per-corner current table.
      - Partly. ``tests/test_codesign.py`` holds the block's current per
        corner at or below 1.5 mA, with a case just past it that must fail,
-       and the sized point misses it at 1.800 mA at ff 125 C (a listed miss,
-       three attempts in the design-point note). The OTA at 0.5 um with a 5 %
+       and the sized point misses it at 1.795 mA at ff 125 C with the sized
+       op-amp (a listed miss, three attempts in the design-point note). The OTA at 0.5 um with a 5 %
        margin and a replica reference replaced the plan's 1 um at 0.3 uA/um.
        The op bench is not built (``subris:review:dr2``).
    * - DR3
@@ -84,7 +84,7 @@ First review
      - serious
      - A small res_high_po Riso between each output stage and its pin, with
        both nets labelled, and a command bench that breaks the loop there.
-     - Riso (101 ohm) is in the op-amp with ``o_p`` and ``out_p`` labelled in
+     - Riso (102 ohm) is in the op-amp with ``o_p`` and ``out_p`` labelled in
        its layout. The bench is not built yet (``subris:review:dr5``,
        ``subris:bench:loopgain:probe``).
    * - DR6
@@ -293,7 +293,7 @@ design-point note. The fixed point itself has not been through a review.
      - serious
      - The op-amp is sized with Cc for 22 MHz at its slowest corner, and its
        own model (gm2, output conductance, load, Rz) goes into the full model.
-     - The sized op-amp reads 26.32 dB at ss 125 C in the model, and 25.51 dB
+     - The sized op-amp reads 26.41 dB at ss 125 C in the model, and 26.01 dB
        with the simulated GBW (the op-amp note).
    * - R3.5
      - The block draws 1.62 to 1.66 mA at ff 125 C, and the plan shows no
@@ -301,7 +301,8 @@ design-point note. The fixed point itself has not been through a review.
      - serious
      - None. Three attempts of different kinds are recorded in the
        design-point note.
-     - ``filtering_tia:spec:quiescent_current`` (listed with 1.800 mA).
+     - ``filtering_tia:spec:quiescent_current`` (listed with 1.795 mA with
+       the sized op-amp).
    * - R3.6
      - gmn over gmp spreads 1.08 to 1.21 over the corners, so a bias that
        holds one device's gm moves gm R1 by 2.6 %. The drain junctions add
@@ -324,7 +325,7 @@ design-point note. The fixed point itself has not been through a review.
        ff 125 C.
      - minor
      - None. Rz is res_high_po and the zero sits on p2 at tt 27 C only. The
-       sized op-amp's zero runs from 0.58 times p2 (ss -40 C) to 2.5 times
+       sized op-amp's zero runs from 0.6 times p2 (ss -40 C) to 2.6 times
        (ff 125 C), and moving it off p2 at tt 27 C lowers the worst margin.
      - ``subris:sizing:opamp``.
 
@@ -358,8 +359,8 @@ sensitivities.
        at both ends of a GBW spread and the zero ratio at its fast end
        (``gbw_spread``). With 15 % and both sides of the code's residual it
        finds no setting below 2.28 mA (the design-point note).
-     - The sized op-amp's GBW runs from 22.3 to 47.1 MHz on a constant
-       reference current, and its model in the block reads 24.0 degrees at
+     - The sized op-amp's GBW runs from 22.5 to 47.6 MHz on a constant
+       reference current, and its model in the block reads 22.6 degrees at
        ff -40 C (the op-amp note). ``tests/test_opamp.py`` holds the window
        and the margins as listed misses (``subris:review:dr1``,
        ``subris:sizing:opamp``).

@@ -241,9 +241,10 @@ segments with a dummy segment at each end, left and right of the pairs. The
 level-shift capacitors and CC share one MIM bank above the pairs, with a ring
 of dummy units, bottom plates on met3 and top plates on met4.
 
-The generator also writes ``build/layout/fb_ota.guard.json``, which lists each
-ring-protected pair with its ring's net and the bounding boxes of the pair and
-of the ring, for the guard-ring rule script.
+The generator also writes ``build/layout/fb_ota.guard.json``, which lists
+every ring (both pairs, both bias arrays and the four resistor chains) with its
+net and the boxes of its devices and of the ring, for the guard-ring rule
+script. The script passes all eight in ``make check``.
 
 The cell is 165.6 um by 475.3 um, 79,900 um2 by sign-off's
 ``fb_ota.area_um2`` (``signoff run signoff/filtering_tia.toml``). The MIM bank

@@ -92,37 +92,43 @@ The sized cell (``make size``):
      - Size
    * - M1_p, M1_n
      - nfet_g5v0d10v5
-     - 10 fingers of 5/1 um
+     - 6 fingers of 10/1 um
    * - M3_p, M3_n
      - pfet_g5v0d10v5
-     - 12 fingers of 5/1 um
+     - 12 fingers of 10/1 um
    * - M5_p, M5_n
      - pfet_g5v0d10v5
-     - 12 fingers of 5/0.5 um
+     - 6 fingers of 10/0.5 um
    * - M6_p, M6_n
      - nfet_g5v0d10v5
-     - 28 fingers of 5/1 um
+     - 28 fingers of 10/1 um
    * - MT, MCT, MB
      - nfet_g5v0d10v5
-     - 24, 4 and 1 fingers of 5/1 um
+     - 24, 4 and 1 fingers of 10/1 um
    * - MC1, MC2 and MC3, MC4
      - nfet and pfet_g5v0d10v5
-     - 2 fingers of 5/1 um each
+     - 2 fingers of 10/1 um each
    * - MSD, MSL, MSX
      - nfet, pfet, nfet_g5v0d10v5
      - 1/1, 0.42/20 and 5/0.5 um
    * - CC_p, CC_n
      - cap_mim_m3_1
-     - 18 units of 10 by 10 um, 3.7 pF
+     - 19 units of 10 by 10 um, 3.9 pF
    * - RZ_p, RZ_n
      - res_high_po_1p41
-     - one segment of 4.2 um, 1.25 kohm
+     - one segment of 4.14 um, 1.23 kohm
    * - RISO_p, RISO_n
      - res_high_po_5p73
-     - one segment of 0.5 um, 101 ohm
+     - one segment of 0.51 um, 102 ohm
    * - RS_p, RS_n and RV_t, RV_b
      - res_high_po_0p35
      - 3 and 10 segments of 50 um, 152 and 507 kohm
+
+Every transistor that sizing predicts uses 10 um fingers, the width of the
+tables, because the kit's models are binned in W as well as L. With 5 um
+fingers the simulated GBW fell 8 to 12 % under sizing, where it now falls 4
+to 5 %. Riso takes the least length of 0.51 um: the kit's generator draws a
+0.5 um res_high_po with a 0.34 um body, which Magic's rules refuse.
 
 Figures per corner
 ------------------
@@ -143,43 +149,45 @@ differential input noise at 800 kHz:
      - noise (nV/rtHz)
      - current (uA)
    * - tt 27 C
-     - 70.0
-     - 32.7
-     - 80.5
-     - 86.2
-     - 87.2
-     - 14.86
-     - 435
+     - 70.2
+     - 33.1
+     - 78.4
+     - 84.8
+     - 86.6
+     - 13.41
+     - 437
    * - ss 125 C
-     - 67.5
-     - 22.3
-     - 68.2
-     - 64.1
-     - 89.9
-     - 17.78
-     - 436
+     - 67.9
+     - 22.5
+     - 66.5
+     - 63.0
+     - 89.5
+     - 16.24
+     - 438
    * - ff 125 C
-     - 65.4
-     - 29.7
-     - 70.6
-     - 175.5
-     - 76.3
-     - 17.65
-     - 440
+     - 65.9
+     - 29.9
+     - 68.7
+     - 176.2
+     - 75.4
+     - 16.18
+     - 442
    * - ff -40 C
      - 71.6
-     - 47.1
-     - 93.2
-     - 120.5
-     - 82.9
-     - 12.81
-     - 436
+     - 47.6
+     - 90.7
+     - 118.5
+     - 82.2
+     - 11.46
+     - 438
 
-Against its targets the cell holds a DC gain of at least 65.4 dB (60 dB),
-17.65 nV/rtHz at ff 125 C against its 20.3 nV/rtHz share, and at most 440 uA
-against the co-design's 448 uA estimate. The GBW runs from 22.3 MHz at
-ss 125 C to 47.1 MHz at ff -40 C. The pair's input capacitance is 0.13 pF,
-far under the 3 pF that the co-design assumed at X.
+Against its targets the cell holds a DC gain of at least 65.9 dB (60 dB),
+16.18 nV/rtHz at ff 125 C against its 20.3 nV/rtHz share (the pair 10.4 and
+the loads 4.8 nV/rtHz per device), and at most 442 uA against the
+co-design's 448 uA estimate. The GBW runs from 22.5 MHz at ss 125 C to
+47.6 MHz at ff -40 C, and the zero from 0.6 times p2 (ss -40 C) to 2.6 times
+(ff 125 C). The pair's input capacitance is 0.15 pF, far under the 3 pF that
+the co-design assumed at X.
 
 Characterisation
 ----------------
@@ -190,10 +198,34 @@ each figure against sizing. The tolerances are 3 dB of DC gain, 30 % of GBW,
 10 degrees of margin, 25 % of noise and 10 % of current. The second pole sits
 under its zero, so the two are held through the margin: p2 halved under the
 same zero takes 16 degrees at 22 MHz. Every figure holds at every corner.
-The simulation reads the DC gain 0.0 to 0.6 dB over sizing, the GBW 8 to
-12 % under, the margin 1.7 to 4.6 degrees under, the noise within 0.5 % and
-the current within 1 %. The GBW falls short because the pair's gm reads
-about 3.6 % under the tables at its VSB, and the rest is Cc's own parasitics.
+The simulation reads the DC gain within 0.04 dB of sizing, the GBW 4.0 to
+5.4 % under, the margin 0.4 to 2.1 degrees under, the noise within 0.4 % and
+the current within 0.01 %.
+
+Sign-off runs ``benches/opamp_open_loop.py`` on the extracted cell at every
+corner of the specification and holds its DC gain at 60 dB or more
+(``opamp_dc_gain``). Its other figures are printed and not judged. In the
+run of ``make check`` the extracted cell reads 65.3 to 74.0 dB of DC gain,
+20.0 MHz of GBW at ss 125 C and 3.0 V up to 41.2 MHz at ff -40 C and 3.6 V,
+16.3 nV/rtHz at the hot corners and at most 446 uA (ff 125 C, 3.6 V), with
+its output common mode within 1 mV of vdd/2. The cell is 44,153 um2 by
+sign-off's area figure, and clean in DRC, LVS and extraction.
+
+Layout
+------
+
+``subris.layout.ff_opamp`` writes the cell as Magic Tcl. The five matched
+pairs (sinks, CMFB pair, input pair, loads, second stages) stand in the
+middle column, each common-centroid in its own tap ring with dummy columns at
+both row ends and the p side's wires leaving on the left. The input pair's
+sources are on ``tail``, inside one continuous substrate ring. The bias and
+start-up arrays and the resistor chains, each in its own ring, fill the side
+columns, and Cc_p and Cc_n form one MIM bank with dummy units on top. Every
+port is labelled in the top cell, and ``o_p`` and ``o_n`` carry plain labels
+on Riso's wires next to ``out_p`` and ``out_n``. The manifest lists all 18
+rings, and the rule script passes them. The fault "input-pair guard ring
+removed" is a patch to the ring writer, and sign-off's faults check shows the
+rule script failing on ``input_pair`` alone with it.
 
 In the block
 ------------
@@ -211,41 +243,42 @@ network and OTA at its operating gm R1 of 112.59.
      - PM cm (deg)
      - least gm R1
    * - tt 27 C
-     - 29.70
-     - 37.5
-     - 47.7
-     - 109.77
+     - 29.79
+     - 36.2
+     - 47.5
+     - 109.86
    * - ss 125 C
-     - 26.32
-     - 52.7
-     - 57.0
-     - 107.45
+     - 26.41
+     - 51.5
+     - 56.9
+     - 107.59
    * - ff 125 C
-     - 28.88
-     - 30.4
-     - 53.7
-     - 108.97
+     - 28.96
+     - 29.0
+     - 53.6
+     - 109.07
    * - ff -40 C
-     - 32.88
-     - 24.0
-     - 33.0
-     - 110.77
+     - 32.99
+     - 22.6
+     - 32.5
+     - 110.84
 
-The loop gain at 800 kHz holds 25 dB at every corner (26.32 dB at ss 125 C,
-and 25.51 dB with each corner's GBW scaled to the simulated one). The zero
-ratio holds, because the least gm R1 with this op-amp is 110.77 (ff -40 C),
+The loop gain at 800 kHz holds 25 dB at every corner (26.41 dB at ss 125 C,
+and 26.01 dB with each corner's GBW scaled to the simulated one). The zero
+ratio holds, because the least gm R1 with this op-amp is 110.87 (tt -40 C),
 under the operating 112.59. Every closed-loop pole stays in the left half
-plane. The margins do not hold 45 degrees. The differential margin is 24.0
-degrees at ff -40 C and the common-mode margin 33.0 degrees, both at the fast
+plane. The margins do not hold 45 degrees. The differential margin is 22.6
+degrees at ff -40 C and the common-mode margin 32.5 degrees, both at the fast
 end of the GBW's spread. This is the fourth review's case R4.1 with the real
 op-amp. The point needs the GBW within about 21 to 22.2 MHz, and a constant
 reference current moves it by a factor of 2.1 from ss 125 C to ff -40 C,
 mostly with the pair's gm/ID over temperature.
 
-Two other settings were tried in the same model. With Cc set for 22 MHz at
-tt 27 C the worst differential margin rises to 36.7 degrees, but the loop
-gain falls to 22.9 dB at ss 125 C. Moving the zero from p2 to 0.5, 0.7 or
-1.5 times p2 gives worst differential margins of 12.5, 24.1 and 18.0
+Other settings were tried by changing the target file and rerunning
+``make size``. With Cc set for 22 MHz at tt 27 C (``gbw_at = "tt_27c"``) the
+worst differential margin rises to 35.9 degrees, but the loop gain falls to
+23.0 dB at ss 125 C. Moving the zero to 0.5, 0.7 or 1.5 times p2 at tt 27 C
+(``zero_over_p2``) gives worst differential margins of 9.8, 21.7 and 16.9
 degrees, so the zero stays on p2. A bias that holds gm constant tracks
 1/(R Cc), whose corner spread is nearly as wide. The GBW would track the
 network if Cc were a bank on the same trim code and the pair's gm followed
@@ -254,8 +287,8 @@ changes the architecture and is left for its own review.
 
 The same cell also closes the plain first-order TIA (R1 in parallel with C1,
 from ``targets/first_order.toml``). With ideal R1 and C1 around it,
-``tests/test_crosscheck.py`` reads the -3 dB frequency 0.38 to 0.60 % over the
-closed form and the transimpedance at 800 kHz within 0.006 dB, at tt 27 C,
+``tests/test_crosscheck.py`` reads the -3 dB frequency within 1 % of the
+closed form and the transimpedance at 800 kHz within 0.01 dB, at tt 27 C,
 ss 125 C and ff -40 C.
 
 Start-up and common mode
@@ -286,7 +319,7 @@ Known limits
 ------------
 
 - The kit's pfet_g5v0d10v5 reads drain noise under 2qI in weak and moderate
-  inversion, so the loads' noise share (5.0 nV/rtHz at ff 125 C) may be
+  inversion, so the loads' noise share (4.8 nV/rtHz at ff 125 C) may be
   optimistic by up to a factor of 1.4.
 - The op-amp's figures come from a constant reference current. The bias cell
   is not built yet.

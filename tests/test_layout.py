@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from subris.layout import __main__ as cli
-from subris.layout import fb_ota, mos, passives
+from subris.layout import fb_ota, ff_opamp, mos, passives
 from subris.layout.fb_ota import Builder, DUMMY_FINGERS
-from subris.layout.magic import LayoutError, Rect
-from subris.sizing.multiplicity import MultiplicityError, ota_devices
+from subris.layout.magic import LayoutError, Rect, Script
+from subris.sizing.multiplicity import MultiplicityError, opamp_devices, ota_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 PROVISIONAL = json.loads((ROOT / "tests" / "cases" / "design_provisional.json").read_text())
@@ -99,10 +99,11 @@ def test_unit_counts_follow_the_device_table():
 def test_manifest_rings_enclose_their_pairs():
     builder = Builder(PROVISIONAL).build()
     manifest = builder.manifest()
-    kinds = {tuple(pair["devices"]): (pair["ring"], pair["net"]) for pair in manifest["pairs"]}
+    pairs = [ring for ring in manifest["rings"] if ring["kind"] == "pair"]
+    kinds = {tuple(pair["devices"]): (pair["ring"], pair["net"]) for pair in pairs}
     assert kinds == {("MN_p", "MN_n"): ("substrate", "vss"), ("MP_p", "MP_n"): ("nwell", "vdd")}
-    for pair in manifest["pairs"]:
-        (ax0, ay0, ax1, ay1), (rx0, ry0, rx1, ry1) = pair["active_um"], pair["ring_um"]
+    for ring in manifest["rings"]:
+        (ax0, ay0, ax1, ay1), (rx0, ry0, rx1, ry1) = ring["active_um"], ring["ring_um"]
         assert rx0 < ax0 < ax1 < rx1 and ry0 < ay0 < ay1 < ry1
 
 
@@ -156,7 +157,7 @@ def test_magic_writes_the_gds_and_the_manifest(tmp_path):
     gds = tmp_path / "build" / "gds" / "fb_ota.gds"
     assert gds.stat().st_size > 100_000
     manifest = json.loads((tmp_path / "build" / "layout" / "fb_ota.guard.json").read_text())
-    assert len(manifest["pairs"]) == 2
+    assert [ring["name"] for ring in manifest["rings"]] == ["n_pair", "p_pair", "bias_p", "bias_n", "RDC_p", "RDC_n", "RB_p", "RB_n"]
 
 
 # bank rows against the spines
@@ -190,3 +191,141 @@ def test_bank_rows_fail_when_every_count_meets_a_spine():
     spines = [("out_n", x) for x in range(-400000, 400000, 1000)]
     with pytest.raises(LayoutError):
         fb_ota.bank_rows(GROUPS, 20000, BELOW, spines)
+
+
+# the feed-forward op-amp
+
+def opamp_builder(design_json=PROVISIONAL):
+    return ff_opamp.Builder(design_json).build()
+
+
+def test_the_opamp_builds_from_the_provisional_design():
+    builder = opamp_builder()
+    table = {device["name"]: device for device in opamp_devices(PROVISIONAL["ff_opamp"])}
+    for name, a, b in ff_opamp.PAIRS:
+        slots = [slot for slot, _ in builder.placed[name].block.placed]
+        for device in (a, b):
+            assert sum(slot.fingers for slot in slots if slot.device == device) == table[device]["m"]
+    for name in ("RS_p", "RV_b"):
+        assert len(builder.placed[name].block.bodies) == table[name]["segments"]
+    assert list(builder.bank.block.slots.values()).count("CC_n") == table["CC_n"]["m"]
+
+
+def test_the_input_pair_is_common_centroid_with_dummies_at_both_row_ends():
+    pair = opamp_builder().placed["input_pair"].block
+    assert mos.centroid(pair.grid, "A") == mos.centroid(pair.grid, "B")
+    for row in pair.rows:
+        for end in (row[0], row[-1]):
+            assert end.device is None and end.nets == ("vss",) * 3
+        assert {slot.nets[2] for slot in row if slot.device} == {"tail"}
+
+
+def test_every_opamp_port_has_a_label_and_the_internal_outputs_plain_ones():
+    text = opamp_builder().script.text().splitlines()
+    labels = [line.split()[1] for line in text if line.strip().startswith("label ")]
+    ports = [line.split()[2] for line in text if line.strip().startswith("port make")]
+    assert [label for label in labels if label in ff_opamp.PORTS] == ff_opamp.PORTS
+    assert {"o_p", "o_n"} <= set(labels)
+    assert ports == [str(n) for n in range(1, 8)]
+
+
+def test_the_manifest_lists_the_input_pair_on_its_tail():
+    manifest = opamp_builder().manifest()
+    entry = next(ring for ring in manifest["rings"] if ring["name"] == "input_pair")
+    assert (entry["kind"], entry["devices"], entry["ring"], entry["net"]) == ("pair", ["M1_p", "M1_n"], "substrate", "vss")
+    table = {device["name"]: device for device in opamp_devices(PROVISIONAL["ff_opamp"])}
+    assert {table[name]["s"] for name in entry["devices"]} == {"tail"}
+    assert len(manifest["rings"]) == len({ring["name"] for ring in manifest["rings"]}) == 18
+
+
+def test_unequal_input_devices_are_refused(monkeypatch):
+    def garbled(opamp):
+        devices = opamp_devices(opamp)
+        for device in devices:
+            if device["name"] == "M1_n":
+                device["m"] += 2
+        return devices
+
+    monkeypatch.setattr(ff_opamp, "opamp_devices", garbled)
+    with pytest.raises(LayoutError, match="M1_p and M1_n"):
+        opamp_builder()
+
+
+def test_a_missing_device_is_refused(monkeypatch):
+    monkeypatch.setattr(ff_opamp, "opamp_devices", lambda opamp: [d for d in opamp_devices(opamp) if d["name"] != "MSL"])
+    with pytest.raises(LayoutError, match="MSL"):
+        opamp_builder()
+
+
+def test_a_pair_of_single_fingers_is_common_centroid_only_where_it_may_be_side_by_side():
+    device = {"name": "MC1", "model": "sky130_fd_pr__nfet_g5v0d10v5", "w": 5.0, "l": 1.0, "m": 1}
+    assert ff_opamp.pair_unit(device, centroid=False) == (1, [["A", "B"]])
+    with pytest.raises(LayoutError):
+        ff_opamp.pair_unit(device)
+
+
+def test_a_folded_row_keeps_every_finger():
+    fets = [{"name": name, "m": m} for name, m in (("MB", 2), ("MT", 30), ("MCT", 4))]
+    for rows in range(1, 5):
+        lines = ff_opamp.fold(fets, rows)
+        assert len(lines) <= rows and len({len(line) for line in lines}) == 1
+        for fet in fets:
+            assert sum(count for line in lines for device, count in line if device is fet) == fet["m"]
+
+
+@pytest.mark.parametrize("gap, clash", [(139, True), (140, False)])
+def test_wires_of_two_nets_clash_just_under_the_spacing(gap, clash):
+    first, second = Rect(0, 0, 1000, 400), Rect(1000 + gap, 0, 2000, 400)
+    assert bool(ff_opamp.clashes({"m2": [(first, "a"), (second, "b")]})) == clash
+    assert bool(ff_opamp.clashes({"m2": [(second, "b"), (first, "a")]})) == clash
+
+
+def test_wires_of_one_net_clash_unless_they_touch():
+    assert ff_opamp.clashes({"m2": [(Rect(0, 0, 1000, 400), "a"), (Rect(1100, 0, 2000, 400), "a")]})
+    assert not ff_opamp.clashes({"m2": [(Rect(0, 0, 1000, 400), "a"), (Rect(1000, 0, 2000, 400), "a")]})
+
+
+def test_the_wiring_check_fails_on_a_short():
+    wires = ff_opamp.Wires(Script())
+    wires.paint("m3", Rect(0, 0, 1000, 600), "cms")
+    wires.paint("m3", Rect(500, 0, 1500, 600), "cmr")
+    with pytest.raises(LayoutError, match="cms|cmr"):
+        wires.check()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_link_takes_the_nearest_free_height(order):
+    # each obstacle bans its span widened by the spacing (140) and the stack's half height (350)
+    obstacles = [(Rect(-1000, 9000, 1000, 10000), "a"), (Rect(-1000, 12000, 1000, 13000), "b")][::order]
+    shapes = {"m2": obstacles, "m3": []}
+    assert ff_opamp.free_level(shapes, [0, 50000], 0, 30000, 9800) == 10490
+    assert ff_opamp.free_level(shapes, [0, 50000], 0, 30000, 13200) == 13490
+    assert ff_opamp.free_level(shapes, [0, 50000], 0, 30000, 11000) == 11000
+    assert ff_opamp.free_level(shapes, [0, 50000], 0, 30000, 11510) == 11510
+    assert ff_opamp.free_level(shapes, [0, 50000], 0, 30000, 11520) == 11510
+
+
+def test_no_free_height_gives_none():
+    shapes = {"m2": [(Rect(-1000, 0, 1000, 30000), "a")], "m3": []}
+    assert ff_opamp.free_level(shapes, [0, 50000], 0, 30000, 15000) is None
+
+
+def test_a_design_without_the_opamp_lays_out_the_ota_alone(tmp_path, capsys):
+    assert shutil.which("magic"), "magic is not on PATH"
+    old = {key: value for key, value in PROVISIONAL.items() if key != "ff_opamp"}
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(old))
+    assert cli.main(["--design", str(path), "--out", str(tmp_path / "build")]) == 0
+    assert "only fb_ota" in capsys.readouterr().out
+    assert (tmp_path / "build" / "gds" / "fb_ota.gds").is_file()
+    assert not (tmp_path / "build" / "gds" / "ff_opamp.gds").exists()
+
+
+def test_magic_writes_the_opamp_gds_and_its_manifest(tmp_path):
+    assert shutil.which("magic"), "magic is not on PATH"
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(PROVISIONAL))
+    assert cli.main(["--design", str(path), "--out", str(tmp_path / "build")]) == 0
+    assert (tmp_path / "build" / "gds" / "ff_opamp.gds").stat().st_size > 100_000
+    manifest = json.loads((tmp_path / "build" / "layout" / "ff_opamp.guard.json").read_text())
+    assert manifest["cell"] == "ff_opamp" and manifest["rings"][2]["name"] == "input_pair"

@@ -148,13 +148,13 @@ class Script:
         if key not in self.cells:
             words = " ".join(f"{name} {value}" for name, value in parameters.items())
             self.add(f"subris_checked {device} {{{words}}}")
-            self.add(f"set cell_{key} [magic::gencell_makecell sky130::{device} {words}]")
+            self.add(f"set cell_{key} [subris_makecell {key}_device {device} {words}]")
             self.cells[key] = device
         return f"$cell_{key}"
 
     def edit(self, cell):
         self.current = cell
-        self.add(f"if {{[cellname list exists {cell}]}} {{error \"{cell} exists already\"}}")
+        self.add(f"if {{[cellname list exists {cell}] ne \"0\"}} {{error \"{cell} exists already\"}}")
         self.add(f"cellname create {cell}")
         self.add(f"load {cell} -silent")
         self.add("box values 0 0 0 0")
@@ -179,6 +179,28 @@ class Script:
 
 
 PROLOGUE = r"""
+proc subris_makecell {name device args} {
+    # Like magic::gencell_makecell, but under a name of our own: the generator names a cell by a short hash of
+    # its parameters, and two parameter sets with one hash would be drawn into one cell.
+    set parameters [magic::gencell_defaults $device sky130 [dict create {*}$args]]
+    if {[cellname list exists $name] ne "0"} {
+        error "$name exists already"
+    }
+    suspendall
+    cellname create $name
+    pushstack $name
+    set failed [catch {sky130::${device}_draw $parameters} problem]
+    property library sky130
+    property gencell $device
+    property parameters $parameters
+    popstack
+    resumeall
+    if {$failed} {
+        error "the generator of $device failed: $problem"
+    }
+    return $name
+}
+
 proc subris_checked {device wanted} {
     set fixed [sky130::${device}_check [dict merge [sky130::${device}_defaults] $wanted]]
     dict for {key value} $wanted {

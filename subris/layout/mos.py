@@ -15,6 +15,7 @@ RING_WIDTH = 600
 EXIT_OVERHANG = 600
 TRACK_MARGIN = 150
 TRACK_SPACE = 400
+TRACK_LEAST = 600
 GAP_LINE = 400
 
 
@@ -188,7 +189,7 @@ class MosArray:
     l: int
     rows: list  # of lists of Slot, the same number of columns in each
     supply: str
-    sides: dict  # net: "left" or "right" for every net that leaves
+    sides: dict  # net: "left", "right" or "both" for every net that leaves
     order: tuple = ()  # track order inside a row, supply first where not given
     grid: list = None  # the common-centroid pattern, for a pair
 
@@ -235,7 +236,8 @@ class MosArray:
                 script.place(cells[unit.key], f"{self.name}_{r}_{c}", Place(target.x0 - turned.x0, target.y0 - turned.y0, False, not slot.up))
                 self.placed.append((slot, target, r, c))
 
-        content = Rect(0, -ROW_GAP, lefts[-1] + widths[-1], len(self.rows) * pitch)
+        below = self._below()
+        content = Rect(0, -ROW_GAP - below, lefts[-1] + widths[-1], len(self.rows) * pitch)
         self.ring = content.grow(RING_CLEARANCE + RING_WIDTH)
         inner = content.grow(RING_CLEARANCE)
         self.strips = [lefts[c] + widths[c] + COLUMN_GAP // 2 for c in range(columns - 1)]
@@ -251,19 +253,46 @@ class MosArray:
         self.outline = self.ring.grow(EXIT_OVERHANG + 300, 600 if self.pmos else 0)
         return self
 
+    def _row_nets(self, members):
+        nets = [self.supply]
+        for slot, _ in members:
+            if slot.device:
+                for net in (slot.nets[0], slot.nets[2]):
+                    if net not in nets:
+                        nets.append(net)
+        if self.order:
+            nets = [net for net in self.order if net in nets] + [net for net in nets if net not in self.order]
+        return nets
+
+    def _zone(self, count):
+        """Height that the row's tracks take: the diffusion, or more where it is too narrow for them."""
+        return max(self.w, 2 * TRACK_MARGIN + count * TRACK_LEAST + (count - 1) * TRACK_SPACE)
+
+    def reach_below(self):
+        """How far the tracks of a narrow row reach under its diffusion."""
+        return max(self._zone(len(self._row_nets([(slot, None) for slot in row]))) - self.w for row in self.rows)
+
+    def _below(self):
+        below = self.reach_below()
+        if below and (len(self.rows) > 1 or not all(slot.up for slot in self.rows[0])):
+            # the stripes run down into the gap under the row, which must then hold no gate contacts
+            raise LayoutError(f"{self.name}: a diffusion of {self.w} nm is too narrow for its tracks unless it is one row with gates up")
+        return below
+
     def _edge_x(self, side):
         return self.ring.x0 - EXIT_OVERHANG if side == "left" else self.ring.x1 + EXIT_OVERHANG
 
     def _exit_line(self, script, net, y0, y1, x_from, x_to):
         side = self.sides.get(net)
-        if side is None:
+        if side not in ("left", "right", "both"):
             raise LayoutError(f"{self.name}: no side given for {net}")
-        edge = self._edge_x(side)
-        rect = Rect(min(edge, x_from), y0, max(edge, x_to), y1)
-        script.paint("m2", rect)
-        end = Rect(edge - 300, y0, edge, y1) if side == "left" else Rect(edge, y0, edge + 300, y1)
-        script.paint("m2", end)
-        self.exits.append(Exit(net, side, end))
+        for one in ("left", "right") if side == "both" else (side,):
+            edge = self._edge_x(one)
+            rect = Rect(min(edge, x_from), y0, max(edge, x_to), y1)
+            script.paint("m2", rect)
+            end = Rect(edge - 300, y0, edge, y1) if one == "left" else Rect(edge, y0, edge + 300, y1)
+            script.paint("m2", end)
+            self.exits.append(Exit(net, one, end))
 
     def _gates(self, script):
         pitch = self.w + ROW_GAP
@@ -307,16 +336,13 @@ class MosArray:
     def _tracks(self, script):
         for row_index, row in enumerate(self.rows):
             members = [(slot, rect) for slot, rect, r, _ in self.placed if r == row_index]
-            nets = [self.supply]
-            for slot, _ in members:
-                if slot.device and slot.nets[0] not in nets:
-                    nets.append(slot.nets[0])
-            if self.order:
-                nets = [net for net in self.order if net in nets] + [net for net in nets if net not in self.order]
-            base = members[0][1].y0
+            nets = self._row_nets(members)
+            zone = self._zone(len(nets))
+            top = members[0][1].y1
+            base = top - zone
             count = len(nets)
-            height = snap((self.w - 2 * TRACK_MARGIN - (count - 1) * TRACK_SPACE) / count)
-            if height < 600:
+            height = snap((zone - 2 * TRACK_MARGIN - (count - 1) * TRACK_SPACE) / count)
+            if height < TRACK_LEAST:
                 raise LayoutError(f"{self.name}: {count} tracks do not fit over {self.w} nm of diffusion")
             spans = {net: (base + TRACK_MARGIN + k * (height + TRACK_SPACE), base + TRACK_MARGIN + k * (height + TRACK_SPACE) + height)
                      for k, net in enumerate(nets)}
@@ -324,12 +350,15 @@ class MosArray:
             for slot, rect in members:
                 unit = self.unit(slot.fingers)
                 for k in range(slot.fingers + 1):
-                    net = self.supply if not slot.device or k % 2 == 0 else slot.nets[0]
-                    if slot.device and k % 2 == 0 and slot.nets[2] != self.supply:
-                        raise LayoutError(f"{self.name}: {slot.device} has its source off the supply")
+                    if not slot.device:
+                        net = self.supply
+                    else:
+                        net = slot.nets[2] if k % 2 == 0 else slot.nets[0]
                     x = rect.x0 + unit.stripe_x(k)
                     y0, y1 = spans[net]
                     stripe_via(script, x, y0, y1)
+                    if y0 < rect.y0:
+                        script.paint("m1", Rect(x - 130, y0 + 30, x + 130, rect.cy))
                     reach[net].append(x)
             for net, (y0, y1) in spans.items():
                 xs = reach[net]
@@ -380,7 +409,10 @@ def stripe_via(script, x, y0, y1):
 
 
 def pair_rows(grid, a, b, unit_fingers, dummy_fingers, supply):
-    """Slots for a matched pair: `a` and `b` are (device, d, g) and the grid is common_centroid's, with dummy columns added."""
+    """Slots for a matched pair: `a` and `b` are (device, d, g) or (device, d, g, s), the grid is common_centroid's.
+
+    Dummy columns are added at both ends. A source left out is the supply.
+    """
     rows = []
     width = len(grid[0])
     for r, line in enumerate(grid):
@@ -392,8 +424,8 @@ def pair_rows(grid, a, b, unit_fingers, dummy_fingers, supply):
                 up_blocked = r + 1 < len(grid) and column[r + 1] and not _orientation(column[r + 1], r + 1)
                 slots.append(Slot(None, (supply,) * 3, unit_fingers, not up_blocked, outer))
             else:
-                device, drain, gate = a if cell == "A" else b
-                slots.append(Slot(device, (drain, gate, supply), unit_fingers, _orientation(cell, r)))
+                device, drain, gate, *source = a if cell == "A" else b
+                slots.append(Slot(device, (drain, gate, source[0] if source else supply), unit_fingers, _orientation(cell, r)))
         slots.append(Slot(None, (supply,) * 3, dummy_fingers, True, "right"))
         rows.append(slots)
     return rows

@@ -43,14 +43,14 @@ def run(design, netlist, root, corners=TABLE_CORNERS):
         missing = [name for name in MEASURES if name not in found]
         if missing:
             raise spice.SpiceError(f"{done.name}: no value for {', '.join(missing)}")
-        results[corner.name] = figures({name: found[name] for name in MEASURES}, design["ff_opamp"]["iref_a"])
+        results[corner.name] = figures({name: found[name] for name in MEASURES})
     return results
 
 
-def figures(found, iref_a):
-    """The simulated figures that sizing predicts; the gain's phase starts at 0 degrees at DC."""
-    return {**found, "gbw_hz": found["ugf_hz"], "pm_deg": 180 + found["phase_ugf_deg"],
-            "current_a": found["i_supply"] + iref_a}
+def figures(found):
+    """The simulated figures that sizing predicts; the gain's phase starts at 0 degrees at DC, and the
+    reference current comes from vdd, so the supply current includes it."""
+    return {**found, "gbw_hz": found["ugf_hz"], "pm_deg": 180 + found["phase_ugf_deg"], "current_a": found["i_supply"]}
 
 
 def compare(design, simulated):

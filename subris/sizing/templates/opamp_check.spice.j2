@@ -14,13 +14,12 @@ Cn out_n 0 {{ load_f }}
 .control
 op
 let i_supply = -i(vdd)
-let i_iref = {{ iref }}
 let v_out_p = v(out_p)
 let v_out_n = v(out_n)
 let v_d1 = v(xdut.d1_p)
 let v_tail = v(xdut.tail)
 let v_su = v(xdut.su)
-print i_supply i_iref v_out_p v_out_n v_d1 v_tail v_su
+print i_supply v_out_p v_out_n v_d1 v_tail v_su
 ac dec 40 10 2e9
 let gain = (v(out_n) - v(out_p)) / v(drive)
 let gain_db = db(gain)

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Feed-forward op-amp open loop at 800 kHz and its unity-gain frequency, on the netlist that sign-off hands over.
+
+The reference current is drawn from vdd, so the supply current includes it.
+"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+DECK = """ff_opamp open loop at {corner}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+Iref vdd iref {iref}
+Vcm cm 0 {vcm}
+Vin drive 0 dc 0 ac 1
+Ep in_p cm drive 0 0.5
+En in_n cm drive 0 -0.5
+Xdut in_p in_n out_p out_n iref vdd 0 ff_opamp
+Cp out_p 0 {load}
+Cn out_n 0 {load}
+.control
+op
+let i_supply_ua = -i(vdd) * 1e6
+let out_cm_v = (v(out_p) + v(out_n)) / 2
+print i_supply_ua out_cm_v
+ac dec 40 10 2e9
+let gain = (v(out_n) - v(out_p)) / v(drive)
+let gain_db = db(gain)
+let phase_deg = 180 / pi * cph(gain)
+meas ac dc_gain_db find gain_db at=10
+meas ac ugf_hz when gain_db=0
+meas ac phase_ugf_deg find phase_deg when gain_db=0
+meas ac gain_if_db find gain_db at={frequency}
+noise v(out_n, out_p) vin lin 1 {frequency} {frequency}
+let noise_nv = inoise_spectrum * 1e9
+print noise_nv
+.endc
+.end
+"""
+NAMES = ("i_supply_ua", "out_cm_v", "dc_gain_db", "ugf_hz", "phase_ugf_deg", "gain_if_db", "noise_nv")
+
+
+def fail(message):
+    print(f"opamp_open_loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        fail(f"sign-off's environment is incomplete: {error}")
+
+    try:
+        design = json.loads(Path("build/design.json").read_text())
+        cell, targets = design["ff_opamp"], design["opamp"]
+        iref, load, frequency = cell["iref_a"], targets["load_f"], design["target"]["if_hz"]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"no op-amp in build/design.json: {error}")
+
+    deck = DECK.format(corner=corner, header=header, netlist=netlist, vdd=vdd, vcm=vdd / 2, iref=iref, load=load,
+                       frequency=frequency)
+    (folder / "opamp_open_loop.spice").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", "opamp_open_loop.spice"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = run.stdout + run.stderr
+    (folder / "opamp_open_loop.log").write_text(log)
+    values = {}
+    for line in log.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name in NAMES:
+            try:
+                values[name] = float(value.split()[0])
+            except (ValueError, IndexError):
+                fail(f"unparsed line {line!r}, see {folder / 'opamp_open_loop.log'}")
+    if run.returncode != 0 or "error" in log.lower() or set(values) != set(NAMES):
+        fail(f"ngspice failed or printed too little, see {folder / 'opamp_open_loop.log'}")
+
+    print(f"dc_gain_db = {values['dc_gain_db']:.2f}")
+    print(f"gain_if_db = {values['gain_if_db']:.2f}")
+    print(f"gbw_mhz = {values['ugf_hz'] / 1e6:.3f}")
+    print(f"phase_margin_deg = {180 + values['phase_ugf_deg']:.2f}")
+    print(f"noise_nv = {values['noise_nv']:.3f}")
+    print(f"i_supply_ua = {values['i_supply_ua']:.2f}")
+    print(f"out_cm_mv = {values['out_cm_v'] * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    main()
