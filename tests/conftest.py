@@ -19,6 +19,17 @@ def design():
     return json.loads(path.read_text())
 
 
+@pytest.fixture(scope="session")
+def built():
+    """A JSON file of the build folder, which `make check-op` writes."""
+    def read(name):
+        path = BUILD / name
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run `make check-op` first")
+        return json.loads(path.read_text())
+    return read
+
+
 def _misses():
     listed = {}
     for number, line in enumerate(MISSES.read_text().splitlines(), 1):

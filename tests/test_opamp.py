@@ -22,16 +22,9 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 PROVISIONAL = json.loads((ROOT / "tests" / "cases" / "design_provisional.json").read_text())["ff_opamp"]
 
 
-def _built(name):
-    path = BUILD / name
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run `make check-op` first")
-    return json.loads(path.read_text())
-
-
 @pytest.fixture(scope="module")
-def op_check():
-    return _built("sizing/opamp_check.json")
+def op_check(built):
+    return built("sizing/opamp_check.json")
 
 
 # the two-pole model by hand

@@ -13,21 +13,9 @@ from subris.sizing.multiplicity import MultiplicityError, ota_devices
 OTA_BUDGET_A = 1.10e-3
 
 
-def _built(name):
-    path = BUILD / name
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run `make check-op` first")
-    return json.loads(path.read_text())
-
-
 @pytest.fixture(scope="module")
-def design():
-    return _built("design.json")
-
-
-@pytest.fixture(scope="module")
-def op_check():
-    return _built("sizing/ota_check.json")
+def op_check(built):
+    return built("sizing/ota_check.json")
 
 
 # gm targets

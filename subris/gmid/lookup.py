@@ -66,6 +66,34 @@ def _number(name, value):
     return value
 
 
+def load_checked(kind, what, name_of, builder, device, process, temp, root):
+    """A table of kind read from root, which must hold the device, process and temperature asked for."""
+    model = model_name(device)
+    path = Path(root) / name_of(model, process, temp)
+    if not path.is_file():
+        raise TableError(f"no {what} for {model} at {process}, {temp_label(temp)}: "
+                         f"{path} is missing (build it with python -m {builder})")
+    table = kind.read(path)
+    if table.device != model or table.process != process:
+        raise TableError(f"{path} holds {table.device} at {table.process}, not {model} at {process}")
+    if temp_label(table.temp) != temp_label(temp):
+        raise TableError(f"{path} holds a table at {table.temp} C, not {temp_label(temp)}")
+    return table
+
+
+def read_archive(path, what, names):
+    """Every array of an .npz, which must hold the names given."""
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            stored = {name: archive[name] for name in archive.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as exc:
+        raise TableError(f"unreadable {what} {path}: {exc}") from exc
+    missing = [name for name in names if name not in stored]
+    if missing:
+        raise TableError(f"garbled {what} {path}: no {', '.join(missing)}")
+    return stored
+
+
 class Table:
     """One device at one process corner and temperature, per um of width.
 
@@ -89,31 +117,12 @@ class Table:
 
     @classmethod
     def load(cls, device, process, temp, root=DEFAULT_ROOT):
-        model = model_name(device)
-        path = Path(root) / table_name(model, process, temp)
-        if not path.is_file():
-            raise TableError(f"no table for {model} at {process}, {temp_label(temp)}: "
-                             f"{path} is missing (build it with python -m subris.gmid.sweep)")
-        table = cls.read(path)
-        if table.device != model or table.process != process:
-            raise TableError(f"{path} holds {table.device} at {table.process}, "
-                             f"not {model} at {process}")
-        if temp_label(table.temp) != temp_label(temp):
-            raise TableError(f"{path} holds a table at {table.temp} C, not {temp_label(temp)}")
-        return table
+        return load_checked(cls, "table", table_name, "subris.gmid.sweep", device, process, temp, root)
 
     @classmethod
     def read(cls, path):
         path = Path(path)
-        try:
-            with np.load(path, allow_pickle=False) as archive:
-                stored = {name: archive[name] for name in archive.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as exc:
-            raise TableError(f"unreadable table {path}: {exc}") from exc
-
-        missing = [name for name in HEADER + AXES + QUANTITIES if name not in stored]
-        if missing:
-            raise TableError(f"garbled table {path}: no {', '.join(missing)}")
+        stored = read_archive(path, "table", HEADER + AXES + QUANTITIES)
 
         # header
         try:

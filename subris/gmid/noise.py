@@ -6,7 +6,6 @@ import math
 import re
 import sys
 import time
-import zipfile
 from pathlib import Path
 
 import jinja2
@@ -14,7 +13,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from subris import BUILD
-from subris.gmid.lookup import DEVICES, TableError, model_name, table_name, temp_label
+from subris.gmid.lookup import DEVICES, TableError, load_checked, read_archive, table_name, temp_label
 from subris.gmid.sweep import LENGTHS_UM, POLARITY, PROCESSES, TEMPS, TEMPLATES, Point, SweepError
 from subris.spice import Run, SpiceError, model_lines, run_all
 
@@ -244,31 +243,12 @@ class NoiseTable:
 
     @classmethod
     def load(cls, device, process, temp, root=DEFAULT_OUT):
-        model = model_name(device)
-        path = Path(root) / noise_table_name(model, process, temp)
-        if not path.is_file():
-            raise TableError(f"no noise table for {model} at {process}, {temp_label(temp)}: "
-                             f"{path} is missing (build it with python -m subris.gmid.noise)")
-        table = cls.read(path)
-        if table.device != model or table.process != process:
-            raise TableError(f"{path} holds {table.device} at {table.process}, "
-                             f"not {model} at {process}")
-        if temp_label(table.temp) != temp_label(temp):
-            raise TableError(f"{path} holds a table at {table.temp} C, not {temp_label(temp)}")
-        return table
+        return load_checked(cls, "noise table", noise_table_name, "subris.gmid.noise", device, process, temp, root)
 
     @classmethod
     def read(cls, path):
         path = Path(path)
-        try:
-            with np.load(path, allow_pickle=False) as archive:
-                stored = {name: archive[name] for name in archive.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as exc:
-            raise TableError(f"unreadable noise table {path}: {exc}") from exc
-
-        missing = [name for name in HEADER + AXES + QUANTITIES if name not in stored]
-        if missing:
-            raise TableError(f"garbled noise table {path}: no {', '.join(missing)}")
+        stored = read_archive(path, "noise table", HEADER + AXES + QUANTITIES)
 
         # header
         try:

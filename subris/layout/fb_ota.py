@@ -35,6 +35,14 @@ class Placed:
         return self.place.rect(self.block.ring)
 
 
+def ring_entry(name, kind, devices, placed, active):
+    """One ring of the guard-ring manifest: its devices, tap kind, net and boxes in cell coordinates."""
+    nwell = getattr(placed.block, "pmos", False)
+    return {"name": name, "kind": kind, "devices": list(devices), "ring": "nwell" if nwell else "substrate",
+            "net": placed.block.supply, "active_um": placed.rect(active).microns(), "ring_um": placed.ring.microns(),
+            "ring_width_um": mos.RING_WIDTH / 1000}
+
+
 def device_table(ota):
     """ota_devices() checked for what the layout needs: equal pairs that split into units, one MIM unit size."""
     devices = {device["name"]: device for device in ota_devices(ota)}
@@ -364,24 +372,17 @@ class Builder:
         rings = []
         for key, devices in (("n_pair", ("MN_p", "MN_n")), ("p_pair", ("MP_p", "MP_n"))):
             placed = self.placed[key]
-            entry = self._ring_entry(key, "pair", devices, placed, placed.block.active(set(devices)))
+            entry = ring_entry(key, "pair", devices, placed, placed.block.active(set(devices)))
             entry["pattern"] = ["".join(cell or "." for cell in row) for row in placed.block.grid]
             rings.append(entry)
         for key in ("bias_p", "bias_n"):
             placed = self.placed[key]
             devices = [slot.device for slot, _ in placed.block.placed if slot.device]
-            rings.append(self._ring_entry(key, "bias", devices, placed, placed.block.active(set(devices))))
+            rings.append(ring_entry(key, "bias", devices, placed, placed.block.active(set(devices))))
         for key in ("RDC_p", "RDC_n", "RB_p", "RB_n"):
             placed = self.placed[key]
-            rings.append(self._ring_entry(key, "resistor", [key], placed, bounding(placed.block.bodies)))
+            rings.append(ring_entry(key, "resistor", [key], placed, bounding(placed.block.bodies)))
         return {"cell": self.cell, "rings": rings}
-
-    @staticmethod
-    def _ring_entry(name, kind, devices, placed, active):
-        nwell = getattr(placed.block, "pmos", False)
-        return {"name": name, "kind": kind, "devices": list(devices), "ring": "nwell" if nwell else "substrate",
-                "net": placed.block.supply, "active_um": placed.rect(active).microns(), "ring_um": placed.ring.microns(),
-                "ring_width_um": mos.RING_WIDTH / 1000}
 
     def extent(self):
         return bounding(placed.outline for placed in self.placed.values())

@@ -11,7 +11,7 @@ import itertools
 from subris.sizing.multiplicity import MIM, opamp_devices
 
 from . import mos, passives
-from .fb_ota import Placed
+from .fb_ota import Placed, ring_entry
 from .magic import METALS, LayoutError, Place, Rect, Script, bounding, nm
 
 PORTS = ["in_p", "in_n", "out_p", "out_n", "iref", "vdd", "vss"]
@@ -633,25 +633,18 @@ class Builder:
         rings = []
         for name, _, devices in self.pairs:
             placed = self.middle[name]
-            entry = self._ring_entry(name, "pair", devices, placed, placed.block.active(set(devices)))
+            entry = ring_entry(name, "pair", devices, placed, placed.block.active(set(devices)))
             entry["pattern"] = ["".join(cell or "." for cell in row) for row in placed.block.grid]
             rings.append(entry)
         for found in self.arrays.values():
             for name, _ in found:
                 placed = self.side[name]
                 devices = [slot.device for slot, _ in placed.block.placed if slot.device]
-                rings.append(self._ring_entry(name, "bias", list(dict.fromkeys(devices)), placed, placed.block.active(set(devices))))
+                rings.append(ring_entry(name, "bias", list(dict.fromkeys(devices)), placed, placed.block.active(set(devices))))
         for row in self.chain_rows:
             for name, placed, _ in row["placed"]:
-                rings.append(self._ring_entry(name, "resistor", [name], placed, bounding(placed.block.bodies)))
+                rings.append(ring_entry(name, "resistor", [name], placed, bounding(placed.block.bodies)))
         return {"cell": self.cell, "rings": rings}
-
-    @staticmethod
-    def _ring_entry(name, kind, devices, placed, active):
-        nwell = getattr(placed.block, "pmos", False)
-        return {"name": name, "kind": kind, "devices": list(devices), "ring": "nwell" if nwell else "substrate",
-                "net": placed.block.supply, "active_um": placed.rect(active).microns(), "ring_um": placed.ring.microns(),
-                "ring_width_um": mos.RING_WIDTH / 1000}
 
     def extent(self):
         shapes = [rect for items in self.wires.shapes.values() for rect, _ in items]
