@@ -4,11 +4,7 @@
 The reference current is drawn from vdd, so the supply current includes it.
 """
 
-import json
-import os
-import subprocess
-import sys
-from pathlib import Path
+import bench
 
 DECK = """ff_opamp open loop at {corner}
 .include {header}
@@ -44,46 +40,19 @@ print noise_nv
 NAMES = ("i_supply_ua", "out_cm_v", "dc_gain_db", "ugf_hz", "phase_ugf_deg", "gain_if_db", "noise_nv")
 
 
-def fail(message):
-    print(f"opamp_open_loop: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def main():
+    env = bench.environment("opamp_open_loop")
+    design = bench.design("opamp_open_loop")
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, ValueError) as error:
-        fail(f"sign-off's environment is incomplete: {error}")
+        iref, load = design["ff_opamp"]["iref_a"], design["opamp"]["load_f"]
+        frequency = design["target"]["if_hz"]
+    except KeyError as error:
+        bench.fail("opamp_open_loop", f"no op-amp in build/design.json: {error}")
 
-    try:
-        design = json.loads(Path("build/design.json").read_text())
-        cell, targets = design["ff_opamp"], design["opamp"]
-        iref, load, frequency = cell["iref_a"], targets["load_f"], design["target"]["if_hz"]
-    except (OSError, ValueError, KeyError) as error:
-        fail(f"no op-amp in build/design.json: {error}")
-
-    deck = DECK.format(corner=corner, header=header, netlist=netlist, vdd=vdd, vcm=vdd / 2, iref=iref, load=load,
-                       frequency=frequency)
-    (folder / "opamp_open_loop.spice").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "opamp_open_loop.spice"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = run.stdout + run.stderr
-    (folder / "opamp_open_loop.log").write_text(log)
-    values = {}
-    for line in log.splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if name in NAMES:
-            try:
-                values[name] = float(value.split()[0])
-            except (ValueError, IndexError):
-                fail(f"unparsed line {line!r}, see {folder / 'opamp_open_loop.log'}")
-    if run.returncode != 0 or "error" in log.lower() or set(values) != set(NAMES):
-        fail(f"ngspice failed or printed too little, see {folder / 'opamp_open_loop.log'}")
+    vdd = env["vdd"]
+    deck = DECK.format(corner=env["corner"], header=env["header"], netlist=env["netlist"], vdd=vdd, vcm=vdd / 2,
+                       iref=iref, load=load, frequency=frequency)
+    values = bench.run("opamp_open_loop", env["folder"], deck, NAMES)
 
     print(f"dc_gain_db = {values['dc_gain_db']:.2f}")
     print(f"gain_if_db = {values['gain_if_db']:.2f}")

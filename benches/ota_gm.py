@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Feedback OTA transconductance at 800 kHz, on the netlist that sign-off hands over."""
 
-import json
-import os
-import subprocess
-import sys
-from pathlib import Path
+import bench
 
 R1_NOMINAL_CORNER = "tt_27c"
 DECK = """fb_ota transconductance at {corner}
@@ -33,48 +29,22 @@ print gm_s
 """
 
 
-def fail(message):
-    print(f"ota_gm: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        process, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        fail(f"sign-off's environment is incomplete: {error}")
-
-    try:
-        design = json.loads(Path("build/design.json").read_text())
-    except (OSError, ValueError) as error:
-        fail(f"no readable build/design.json: {error}")
+    env = bench.environment("ota_gm")
+    design = bench.design("ota_gm")
+    temp = env["temp"]
     label = f"m{-temp:.0f}c" if temp < 0 else f"{temp:.0f}c"
     corners = design["ota"]["corners"]
-    corner = f"{process}_{label}"
+    corner = f"{env['process']}_{label}"
     if corner not in corners:
-        fail(f"sizing has no corner {corner}")
+        bench.fail("ota_gm", f"sizing has no corner {corner}")
     r1_unit = design["passives"]["r1_unit"]
     width = {1.41: "1p41", 0.35: "0p35", 0.69: "0p69", 2.85: "2p85", 5.73: "5p73"}[r1_unit["w_um"]]
 
-    deck = DECK.format(corner=corner, header=header, netlist=netlist, vdd=vdd,
+    deck = DECK.format(corner=corner, header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
                        iref=corners[corner]["iref_a"], r1_width=width, r1_length=r1_unit["l_um"],
                        frequency=design["target"]["if_hz"])
-    (folder / "ota_gm.spice").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "ota_gm.spice"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = run.stdout + run.stderr
-    (folder / "ota_gm.log").write_text(log)
-    values = {}
-    for line in log.splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() in ("i_supply_ma", "r1_unit_ohm", "gm_s"):
-            values[name.strip()] = float(value)
-    if run.returncode != 0 or "error" in log.lower() or len(values) != 3:
-        fail(f"ngspice failed or printed too little, see {folder / 'ota_gm.log'}")
+    values = bench.run("ota_gm", env["folder"], deck, ("i_supply_ma", "r1_unit_ohm", "gm_s"))
 
     r1 = design["network"]["r1_ohm"] * values["r1_unit_ohm"] / design["passives"]["corners"][R1_NOMINAL_CORNER]["r1_unit_ohm"]
     print(f"gm_ms = {values['gm_s'] * 1e3:.4f}")

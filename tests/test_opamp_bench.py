@@ -71,12 +71,11 @@ def test_bench_reads_the_known_gain_gbw_noise_and_current(tmp_path):
     assert figures["out_cm_mv"] == pytest.approx(1650.0, abs=1.0)
 
 
-def test_bench_with_the_outputs_swapped_reads_no_margin(tmp_path):
+def test_bench_with_the_outputs_swapped_fails_or_reads_no_margin(tmp_path):
+    # with the sense swapped the gain starts at 180 degrees, so the bench must not read a healthy margin
     result = _bench(tmp_path, _project(tmp_path, swapped=True))
-    if result.returncode != 0:
-        return
-    figures = _figures(result.stdout)
-    assert not figures["phase_margin_deg"] == pytest.approx(90.0, abs=45.0)
+    margin = _figures(result.stdout).get("phase_margin_deg") if result.returncode == 0 else None
+    assert margin is None or abs(margin - 90.0) > 45.0, margin
 
 
 def test_bench_fails_without_sign_off_environment(tmp_path):
