@@ -279,7 +279,10 @@ Other settings were tried by changing the target file and rerunning
 worst differential margin rises to 35.9 degrees, but the loop gain falls to
 23.0 dB at ss 125 C. Moving the zero to 0.5, 0.7 or 1.5 times p2 at tt 27 C
 (``zero_over_p2``) gives worst differential margins of 9.8, 21.7 and 16.9
-degrees, so the zero stays on p2. A bias that holds gm constant tracks
+degrees, so the zero stays on p2. A wider M5, sized for an output gm/ID of
+10 or 12 at ff 125 C (``[opamp] output_gm_id``), moves p2 and the zero up
+together and lowers the worst differential margin to 20.3 and 16.4 degrees.
+A bias that holds gm constant tracks
 1/(R Cc), whose corner spread is nearly as wide. The GBW would track the
 network if Cc were a bank on the same trim code and the pair's gm followed
 1/R, because the trimmed network's poles are then fixed in frequency. That
