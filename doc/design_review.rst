@@ -406,6 +406,77 @@ sensitivities.
      - Recorded as out of reach with DR14.
      - ``subris:review:dr14``.
 
+Fifth review: the op-amp
+------------------------
+
+A fresh reviewer with only the specification, the architecture's sections on
+the circuit, its stability, the op-amp and the known hazards, the op-amp
+note and the cell's netlist worked cases through the op-amp in its own
+ngspice runs (its own corner sections with the R and C corners paired as the
+project pairs them, loop gains by double injection, 40 fixed-seed mismatch
+samples at tt 27 C). It did not run the block, the extracted cell or PSRR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The CMFB's loop, broken at Riso with R1 closed, has 33.7 to 36.4
+       degrees at ff, and a 20 uA common-mode step with a 1 ns edge rings at
+       about 20 MHz, 2.4 to 4 mV under its final value. The 76 kohm sense
+       node with the gates on it puts a pole in the loop.
+     - serious
+     - Two MIM units (0.41 pF) across each sense resistor (CS_p, CS_n). The
+       reviewer read 51.1 degrees at ff -40 C with 0.3 pF.
+     - ``tests/test_opamp.py``: the step with a 1 ns edge swings back at most
+       13 % of its peak against a bound of 23 %, where the cell without CS
+       reads 12 to 34 %. ``subris check-op`` reads the CMFB's own margin at
+       49.3 to 65.3 degrees.
+   * - R5.2
+     - The op-amp's model in the block has no common-mode part of its own, so
+       the block's common-mode margins came from the co-design's assumed
+       CMFB. The cell's input common mode reaches the outputs with a gain of
+       +0.008 to +0.010 with its CMFB closed, of the sign that raises them.
+     - serious
+     - Sizing gives the full model the cell's CMFB (its scale on the main
+       path and the pole at its control node) and the common-mode gain
+       through the tail, and ``subris check-op`` holds both against the
+       simulation.
+     - The block's model reads 55.1 to 70.4 degrees common mode with the
+       cell (the op-amp note). The block's common-mode step is not run yet
+       (``subris:bench:loopgain:cm_step``).
+   * - R5.3
+     - Without the start-up path, an operating point searched from the
+       outputs and inputs at vss stays there at -40 and 27 C, held by the
+       wrong-sign common-mode loop, so the note's claim that the op-amp leaves
+       vss anyway was wrong and its test asserted the wrong thing.
+     - minor
+     - The start-up test searches the operating point from the latch, and
+       the deliberate test bug that removes the path must make it fail.
+     - ``tests/test_opamp.py``: the cell leaves the latch at five corners,
+       and without the path it stays there.
+   * - R5.4
+     - A Monte Carlo run on the netlist reads the output offset 2.8 times
+       too large (5.73 mV against 2.03 mV), because the kit scales mismatch
+       by ``mult``, which the netlist leaves at 1 beside ``m``.
+     - minor
+     - None yet. The offset bench must set ``mult`` with ``m`` once it is
+       shown that LVS takes it.
+     - ``subris:bench:offset``.
+   * - R5.5
+     - The cell's 437 to 446 uA and 16.2 nV/rtHz are over the architecture's
+       0.3 mA and 15 nV/rtHz for the op-amp.
+     - minor
+     - The co-design's budget replaces the architecture's, and the op-amp
+       note now says why (the output stages' drive into the C2 coupling, and
+       the noise left after the rest of the block).
+     - The op-amp note.
+
 Found while sizing the OTA with the network
 -------------------------------------------
 

@@ -24,7 +24,16 @@ The CMFB senses both pins through RS_p and RS_n, compares their midpoint
 MC2, and drives the gates of the first-stage loads from the diode MC3. When the
 outputs sit high the loads carry more current, the first-stage drains rise and
 the second stages pull the outputs down. The loads are therefore set by the
-output common mode and the first stage needs no CMFB of its own.
+output common mode and the first stage needs no CMFB of its own. CS_p and
+CS_n (two MIM units each) bridge the sense resistors, because the pole that
+the 76 kohm sense node made with the gates on it left the common-mode loop
+34 degrees at ff -40 C (fifth review, R5.1).
+
+The common mode also has a loop of the wrong sign. With R1 closed, the inputs
+follow the outputs, the tail follows the inputs, and the tail's output
+conductance turns that into first-stage current in the sense that raises the
+outputs again (a loop gain of about +20 to +40). Only the CMFB holds the
+output common mode against it.
 
 The bias comes into ``iref`` as one current, which the diode MB turns into the
 gate voltage of MT, M6 and the CMFB's tail MCT. The bias cell sources it, so
@@ -34,7 +43,9 @@ The start-up path (R2.1) is MSD, MSL and the followers MSX_p and MSX_n. While
 the sensed common mode is below the threshold of MSD, the long PMOS MSL pulls
 ``su`` up and the followers lift both inputs until the pair conducts. In
 normal operation ``su`` sits near vss and the followers are off by about
-1.6 V.
+1.6 V. Without the path the cell has a second operating point with its
+outputs and inputs at vss: the pair is off, the CMFB holds the loads off, and
+the wrong-sign loop keeps it there.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -62,7 +73,8 @@ Sizing
 noise tables and one ngspice run per corner for the resistors, the Cc unit
 and the pull-up current. The target's ``[opamp_cell]`` section holds the
 choices that sizing does not search (lengths, finger width, reference
-current, tail current and the resistors). The steps are:
+current, tail current, the sense capacitors and the resistors). The steps
+are:
 
 1. Mirror ratios follow the currents: the tail 120 uA, each sink the
    co-design's output-stage current (140 uA after rounding to whole fingers),
@@ -74,13 +86,21 @@ current, tail current and the resistors). The steps are:
    together, fits 90 % of the noise share at ff 125 C. The loads' noise is
    referred to the input by gm3 over gm1.
 4. Cc takes the whole number of 10 um MIM units that puts the GBW at its
-   target at the corner where it is least (``gbw_at = "least"``), so every
-   corner has at least 22 MHz.
+   target at the corner where it is least (``gbw_at = "least"``).
 5. Rz puts the compensation zero on p2 at tt 27 C.
 
 Each corner's operating point comes from the tables with both stages at the
 common mode. The mirrors copy the reference diode's VGS at their own drain
-voltage, which puts their currents about 2 % over the ratios.
+voltage, which puts their currents about 2 % over the ratios. The CMFB's loop
+is the main path scaled by gm3 gm_c / (2 gm_c3 gm1), with one more pole where
+MC3 drives the loads' gates, and the input common mode reaches the outputs
+through the tail's output conductance over twice gm1.
+
+Every transistor that sizing predicts uses 10 um fingers, the width of the
+tables, because the kit's models are binned in W as well as L. With 5 um
+fingers the simulated GBW fell 8 to 12 % under sizing, where it now falls 4
+to 6 %. Riso takes the least length of 0.51 um: the kit's generator draws a
+0.5 um res_high_po with a 0.34 um body, which Magic's rules refuse.
 
 The sized cell (``make size``):
 
@@ -114,9 +134,12 @@ The sized cell (``make size``):
    * - CC_p, CC_n
      - cap_mim_m3_1
      - 19 units of 10 by 10 um, 3.9 pF
+   * - CS_p, CS_n
+     - cap_mim_m3_1
+     - 2 units of 10 by 10 um, 0.41 pF
    * - RZ_p, RZ_n
      - res_high_po_1p41
-     - one segment of 4.14 um, 1.23 kohm
+     - one segment of 4.48 um, 1.31 kohm
    * - RISO_p, RISO_n
      - res_high_po_5p73
      - one segment of 0.51 um, 102 ohm
@@ -124,18 +147,12 @@ The sized cell (``make size``):
      - res_high_po_0p35
      - 3 and 10 segments of 50 um, 152 and 507 kohm
 
-Every transistor that sizing predicts uses 10 um fingers, the width of the
-tables, because the kit's models are binned in W as well as L. With 5 um
-fingers the simulated GBW fell 8 to 12 % under sizing, where it now falls 4
-to 5 %. Riso takes the least length of 0.51 um: the kit's generator draws a
-0.5 um res_high_po with a 0.34 um body, which Magic's rules refuse.
-
 Figures per corner
 ------------------
 
 Sizing's prediction at 3.3 V (``make size``), with the unity-gain frequency
-and margin of the two-pole model with its zero and third pole, and the
-differential input noise at 800 kHz:
+and margin of the two-pole model with its zero and third pole, the
+differential input noise at 800 kHz, and the CMFB's own loop:
 
 .. list-table::
    :header-rows: 1
@@ -148,67 +165,90 @@ differential input noise at 800 kHz:
      - PM (deg)
      - noise (nV/rtHz)
      - current (uA)
+     - CMFB UGF (MHz)
+     - CMFB PM (deg)
    * - tt 27 C
      - 70.2
      - 33.1
-     - 78.4
-     - 84.8
-     - 86.6
+     - 67.7
+     - 72.9
+     - 86.4
      - 13.41
      - 437
+     - 18.0
+     - 62.7
    * - ss 125 C
      - 67.9
      - 22.5
-     - 66.5
-     - 63.0
-     - 89.5
+     - 56.4
+     - 54.1
+     - 89.3
      - 16.24
      - 438
+     - 12.6
+     - 68.0
    * - ff 125 C
      - 65.9
      - 29.9
-     - 68.7
-     - 176.2
-     - 75.4
+     - 60.4
+     - 138.7
+     - 75.2
      - 16.18
      - 442
+     - 15.6
+     - 55.0
    * - ff -40 C
      - 71.6
      - 47.6
-     - 90.7
-     - 118.5
-     - 82.2
+     - 79.8
+     - 101.6
+     - 82.1
      - 11.46
      - 438
+     - 24.9
+     - 56.0
 
 Against its targets the cell holds a DC gain of at least 65.9 dB (60 dB),
 16.18 nV/rtHz at ff 125 C against its 20.3 nV/rtHz share (the pair 10.4 and
 the loads 4.8 nV/rtHz per device), and at most 442 uA against the
 co-design's 448 uA estimate. The GBW runs from 22.5 MHz at ss 125 C to
-47.6 MHz at ff -40 C, and the zero from 0.6 times p2 (ss -40 C) to 2.6 times
+47.6 MHz at ff -40 C, and the zero from 0.6 times p2 (ss -40 C) to 2.3 times
 (ff 125 C). The pair's input capacitance is 0.15 pF, far under the 3 pF that
 the co-design assumed at X.
+
+These are the co-design's budgets, not the op-amp section of the
+architecture, which asked for at most 0.3 mA and 15 nV/rtHz. The co-design
+replaced both: its output stages must carry their peak drive into the C2
+coupling (DR13), and the noise share is what the block's 4 pA/rtHz leaves
+after R1, R2, Rd and the OTA at ff 125 C (the design-point note).
 
 Characterisation
 ----------------
 
 ``subris check-op`` runs the op-amp open loop (inputs at vdd/2, the
-co-design's load capacitance at each pin) at the nine table corners and holds
-each figure against sizing. The tolerances are 3 dB of DC gain, 30 % of GBW,
-10 degrees of margin, 25 % of noise and 10 % of current. The second pole sits
+co-design's load capacitance at each pin) at the nine table corners, and a
+second time on a copy whose CMFB inputs are a port of their own, for the
+CMFB's loop gain and the gain from the input common mode. It holds each
+figure against sizing. The tolerances are 3 dB of DC gain, 30 % of GBW,
+10 degrees of either margin, 25 % of noise, 10 % of current and 40 % of the
+CMFB's unity-gain frequency and of the common-mode gain. The second pole sits
 under its zero, so the two are held through the margin: p2 halved under the
-same zero takes 16 degrees at 22 MHz. Every figure holds at every corner.
-The simulation reads the DC gain within 0.04 dB of sizing, the GBW 4.0 to
-5.4 % under, the margin 0.4 to 2.1 degrees under, the noise within 0.4 % and
-the current within 0.01 %.
+same zero takes 16 degrees at 22 MHz. Every figure holds at every corner. The
+simulation reads the DC gain within 0.04 dB of sizing, the GBW 4.1 to 6.0 %
+under, the margin 0.5 to 2.4 degrees under, the noise within 0.4 %, the
+current within 0.01 %, the CMFB's unity-gain frequency 21 to 29 % under and
+its margin 5.0 to 6.5 degrees under, and the common-mode gain 19 to 29 %
+over. The CMFB's control node rolls off above 10 MHz faster than its one
+modelled pole, and the sense node's own pole and zero, which CS places
+within 6 % of each other near 2.5 MHz, are not in the model.
 
 Sign-off runs ``benches/opamp_open_loop.py`` on the extracted cell at every
 corner of the specification and holds its DC gain at 60 dB or more
 (``opamp_dc_gain``). Its other figures are printed and not judged. In the
 run of ``make check`` the extracted cell reads 65.3 to 74.0 dB of DC gain,
-20.0 MHz of GBW at ss 125 C and 3.0 V up to 41.2 MHz at ff -40 C and 3.6 V,
+20.0 MHz of GBW at ss 125 C and 3.0 V up to 40.8 MHz at ff -40 C and 3.6 V,
 16.3 nV/rtHz at the hot corners and at most 446 uA (ff 125 C, 3.6 V), with
-its output common mode within 1 mV of vdd/2. The cell is 44,153 um2 by
+its output common mode within 1 mV of vdd/2. The cell is 47,983 um2 by
 sign-off's area figure, and clean in DRC, LVS and extraction.
 
 Layout
@@ -220,9 +260,9 @@ middle column, each common-centroid in its own tap ring with dummy columns at
 both row ends and the p side's wires leaving on the left. The input pair's
 sources are on ``tail``, inside one continuous substrate ring. The bias and
 start-up arrays and the resistor chains, each in its own ring, fill the side
-columns, and Cc_p and Cc_n form one MIM bank with dummy units on top. Every
-port is labelled in the top cell, and ``o_p`` and ``o_n`` carry plain labels
-on Riso's wires next to ``out_p`` and ``out_n``. The manifest lists all 18
+columns, and CC and CS form one MIM bank with dummy units on top. Every port
+is labelled in the top cell, and ``o_p`` and ``o_n`` carry plain labels on
+Riso's wires next to ``out_p`` and ``out_n``. The manifest lists all 18
 rings, and the rule script passes them. The fault "input-pair guard ring
 removed" is a patch to the ring writer, and sign-off's faults check shows the
 rule script failing on ``input_pair`` alone with it.
@@ -230,9 +270,10 @@ rule script failing on ``input_pair`` alone with it.
 In the block
 ------------
 
-Sizing puts the cell's per-corner model (GBW, DC gain, p2, zero, p3, Riso and
-the pair's capacitance) into the co-design's full model with the chosen
-network and OTA at its operating gm R1 of 112.59.
+Sizing puts the cell's per-corner model (GBW, DC gain, p2, zero, p3, Riso,
+the pair's capacitance, the CMFB's scale and pole and the common-mode gain)
+into the co-design's full model with the chosen network and OTA at its
+operating gm R1 of 112.59.
 
 .. list-table::
    :header-rows: 1
@@ -245,48 +286,71 @@ network and OTA at its operating gm R1 of 112.59.
    * - tt 27 C
      - 29.79
      - 36.2
-     - 47.5
-     - 109.86
+     - 62.0
+     - 109.88
    * - ss 125 C
      - 26.41
-     - 51.5
-     - 56.9
+     - 51.0
+     - 65.7
      - 107.59
    * - ff 125 C
      - 28.96
-     - 29.0
-     - 53.6
-     - 109.07
+     - 31.2
+     - 55.1
+     - 109.15
    * - ff -40 C
      - 32.99
-     - 22.6
-     - 32.5
-     - 110.84
+     - 23.3
+     - 57.4
+     - 110.85
 
-The loop gain at 800 kHz holds 25 dB at every corner (26.41 dB at ss 125 C,
-and 26.01 dB with each corner's GBW scaled to the simulated one). The zero
-ratio holds, because the least gm R1 with this op-amp is 110.87 (tt -40 C),
-under the operating 112.59. Every closed-loop pole stays in the left half
-plane. The margins do not hold 45 degrees. The differential margin is 22.6
-degrees at ff -40 C and the common-mode margin 32.5 degrees, both at the fast
-end of the GBW's spread. This is the fourth review's case R4.1 with the real
-op-amp. The point needs the GBW within about 21 to 22.2 MHz, and a constant
-reference current moves it by a factor of 2.1 from ss 125 C to ff -40 C,
-mostly with the pair's gm/ID over temperature.
+With each corner's GBW and CMFB scaled to the simulated ones the loop gain at
+800 kHz reads 25.99 dB at ss 125 C, the differential margin 24.8 degrees and
+the common-mode margin 59.8 degrees at their worst. The loop gain holds 25 dB
+and the zero ratio holds, because the least gm R1 with this op-amp is 110.85
+(tt -40 C), under the operating 112.59. Every closed-loop pole stays in the
+left half plane, and the common-mode margin holds 45 degrees in the model,
+which reads the CMFB's own margin 5 to 6.5 degrees over the simulation.
+
+The differential margin does not hold 45 degrees: it is 23.3 degrees at
+ff -40 C, at the fast end of the GBW's spread. This is the fourth review's
+case R4.1 with the real op-amp. The point needs the GBW within about 21 to
+22.2 MHz, and a constant reference current moves it by a factor of 2.1 from
+ss 125 C to ff -40 C, mostly with the pair's gm/ID over temperature.
 
 Other settings were tried by changing the target file and rerunning
-``make size``. With Cc set for 22 MHz at tt 27 C (``gbw_at = "tt_27c"``) the
-worst differential margin rises to 35.9 degrees, but the loop gain falls to
-23.0 dB at ss 125 C. Moving the zero to 0.5, 0.7 or 1.5 times p2 at tt 27 C
-(``zero_over_p2``) gives worst differential margins of 9.8, 21.7 and 16.9
-degrees, so the zero stays on p2. A wider M5, sized for an output gm/ID of
-10 or 12 at ff 125 C (``[opamp] output_gm_id``), moves p2 and the zero up
-together and lowers the worst differential margin to 20.3 and 16.4 degrees.
-A bias that holds gm constant tracks
-1/(R Cc), whose corner spread is nearly as wide. The GBW would track the
-network if Cc were a bank on the same trim code and the pair's gm followed
-1/R, because the trimmed network's poles are then fixed in frequency. That
-changes the architecture and is left for its own review.
+``make size``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - worst PM dm (deg)
+     - least loop gain at 800 kHz (dB)
+   * - Cc for 22 MHz at tt 27 C (``gbw_at = "tt_27c"``)
+     - 36.6
+     - 23.0
+   * - zero at 0.5 times p2 (``zero_over_p2``)
+     - 6.6
+     - 26.4
+   * - zero at 0.7 times p2
+     - 19.1
+     - 26.4
+   * - zero at 1.5 times p2
+     - 18.1
+     - 26.4
+   * - M5 for an output gm/ID of 10 (``[opamp] output_gm_id``)
+     - 20.9
+     - 26.4
+   * - M5 for an output gm/ID of 12
+     - 16.9
+     - 26.4
+
+A bias that holds gm constant tracks 1/(R Cc), whose corner spread is nearly
+as wide. The GBW would track the network if Cc were a bank on the same trim
+code and the pair's gm followed 1/R, because the trimmed network's poles are
+then fixed in frequency. That changes the architecture and is left for its
+own review.
 
 The same cell also closes the plain first-order TIA (R1 in parallel with C1,
 from ``targets/first_order.toml``). With ideal R1 and C1 around it,
@@ -300,22 +364,24 @@ Start-up and common mode
 ``tests/test_opamp.py`` closes the op-amp around R1 with no input and ramps
 vdd from 0 V in 10 us and in 1 ms, at tt 27 C, ss and ff at -40 and 125 C.
 A third case holds both outputs at vss through a switch until 30 us and then
-lets them go. In all 15 runs the output common mode settles within 4 mV of
-vdd/2 and the differential output at 0 V.
+lets them go, and a fourth searches the operating point from the latch
+(outputs and inputs at vss, first-stage drains at vdd) with the supply up. In
+all 20 runs the output common mode settles within 1 mV of vdd/2 and the
+differential output at 0 V.
 
 The deliberate test bug ``tests/faults/opamp_startup_removed.patch`` removes
-the start-up path. The op-amp still leaves vss in every case, which the
-second review's case R2.1 did not expect. While the outputs are held low the
-CMFB sees a low common mode and turns the first-stage loads off (``cmc``
-within 0.7 V of vdd), so the pair's leakage holds the second-stage gates low
-and the output devices on. The latch needs loads that stay on, and this CMFB
-never leaves them on with the outputs at vss. The test asserts that reading,
-and the start-up path stays in the cell for a reference that comes up before
-the CMFB does.
+the start-up path, and the same search from the latch then stays there at
+tt 27 C or ss -40 C, which the test requires. A supply ramp alone does not
+find the latch, because the first-stage drains start low and turn the second
+stages on.
 
-A common-mode step of 20 uA into both inputs, with the op-amp closed around
-R1, moves the inputs by 174 mV while the output common mode peaks at 10 to
-15 mV and settles within 2 mV, with no undershoot, at all nine corners. The
+A common-mode step of 20 uA with a 1 ns edge into both inputs, with the
+op-amp closed around R1, moves the inputs by 174 mV. The output common mode
+peaks 7.5 to 12.4 mV above its final value and settles within 2 mV of where
+it started, at all nine corners. Its swing back under the final value is at
+most 13 % of that peak, where the test allows 23 %, the ringing of a loop with
+45 degrees. Without CS it swings back 12 to 34 %, over the bound at tt 125 C
+and at ff at every temperature (review case R5.1). The
 block's own common-mode step, with C2 and the OTA, is not run yet.
 
 Known limits
@@ -324,5 +390,9 @@ Known limits
 - The kit's pfet_g5v0d10v5 reads drain noise under 2qI in weak and moderate
   inversion, so the loads' noise share (4.8 nV/rtHz at ff 125 C) may be
   optimistic by up to a factor of 1.4.
+- The kit scales each device's mismatch by its own ``mult`` parameter, which
+  the netlist does not set, so a Monte Carlo run on it treats each device as
+  one finger. On this cell that reads the output offset 2.8 times too large
+  (fifth review, R5.4), and the offset bench must set it.
 - The op-amp's figures come from a constant reference current. The bias cell
   is not built yet.

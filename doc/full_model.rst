@@ -41,9 +41,15 @@ DR1 test below caught this: with an ideal source the model put the loop's pole
 
 The op-amp is fully differential. In the common-mode half its first stage
 sees X through ``cm_input_gain`` (0 when the input pair rejects its common
-mode, 1 for two single-ended op-amps), and a CMFB of two poles senses the pin.
-The op-amp is not designed yet, so these are inputs of the model, and the
-common-mode results below hold only for the values named with them.
+mode, 1 for two single-ended op-amps, negative where the common mode raises
+the outputs), and a CMFB of two poles senses the pin. The co-design takes
+these as inputs, and the common-mode results below hold only for the values
+named with them. The sized op-amp's CMFB acts through its own second stages,
+so its model gives the CMFB as ``cmfb_scale`` times the main path A(s), with
+one more pole (``cmfb_pole_hz``) at its control node, in place of the two
+poles. ``tests/test_full_model.py`` holds that form equal to the two-pole one
+with the same gain and poles, and the extra pole's division of the loop gain
+exact.
 
 The op-amp's loop gain T is read with the loop broken at the op-amp's side of
 Riso, where the extracted netlist will be broken too: a unit source drives

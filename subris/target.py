@@ -40,7 +40,7 @@ SECTIONS = {
             "input_pair_a", "cmfb_a", "class_a_ratio", "output_gm_id", "output_own_f", "dc_gain_db", "cx_f",
             "riso_ohm", "cmfb_gain_db", "cmfb_p2_hz", "p3_hz")}, {"output_devices": WHOLE}),
         "opamp_cell": ({key: POSITIVE for key in (
-            "finger_w_um", "iref_a", "tail_a", "zero_over_p2", "reference_fingers", "pair_l_um", "load_l_um", "output_l_um", "bias_l_um",
+            "finger_w_um", "iref_a", "tail_a", "zero_over_p2", "sense_cap_units", "reference_fingers", "pair_l_um", "load_l_um", "output_l_um", "bias_l_um",
             "cmfb_fingers", "cmfb_load_fingers", "cc_unit_um", "noise_fraction", "most_fingers", "res_w_um",
             "res_segment_l_um", "sense_segments", "divider_segments", "rz_w_um", "riso_w_um", "least_res_l_um",
             "pullup_w_um", "pullup_l_um", "follower_w_um", "follower_l_um", "detector_w_um", "detector_l_um")}

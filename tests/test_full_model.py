@@ -379,3 +379,34 @@ def test_fourier_hd3_equals_an_fft_of_the_same_waveform(hd3):
     spectrum = np.abs(np.fft.rfft(vod))
     fft_hd3 = 20 * math.log10(spectrum[3 * HD3_PERIODS] / spectrum[HD3_PERIODS])
     assert 20 * math.log10(out[2] / out[0]) == pytest.approx(fft_hd3, abs=0.5)
+
+
+# a sized cell's CMFB, which acts through the main path
+
+CELL_OPAMP = fm.OpAmp(gbw_hz=25e6, p2_hz=80e6, dc_gain=3e3, cx=0.15e-12, riso=100.0, cm_input_gain=0.0)
+
+
+def test_a_cmfb_through_the_main_path_equals_its_own_two_poles(design):
+    ota = fm.Ota.from_sizing(design["ota"]["corners"]["tt_27c"])
+    network = _network(design, 200.0)
+    scale = 0.8
+    through = replace(CELL_OPAMP, cmfb_scale=scale)
+    own = replace(CELL_OPAMP, cmfb_gain=scale * CELL_OPAMP.dc_gain, cmfb_gbw_hz=scale * CELL_OPAMP.gbw_hz,
+                  cmfb_p2_hz=CELL_OPAMP.p2_hz)
+    first = np.sort_complex(fm.closed_loop_poles(network, ota, through, BENCH, "cm"))
+    second = np.sort_complex(fm.closed_loop_poles(network, ota, own, BENCH, "cm"))
+    assert first == pytest.approx(second, rel=1e-6)
+
+
+def test_the_cmfb_control_pole_divides_its_loop_gain(design):
+    ota = fm.Ota.from_sizing(design["ota"]["corners"]["tt_27c"])
+    network = _network(design, 200.0)
+    freq = np.array([1e6, 20e6, 100e6])
+    plain = replace(CELL_OPAMP, cmfb_scale=0.8)
+    slow = replace(plain, cmfb_pole_hz=30e6)
+    _, without = fm.loop_gain(network, ota, plain, BENCH, "cm", freq)
+    _, with_pole = fm.loop_gain(network, ota, slow, BENCH, "cm", freq)
+    assert with_pole / without == pytest.approx(1 / (1 + 1j * freq / 30e6), rel=1e-9)
+    # and the elements put the same pole in: one more closed-loop pole
+    assert len(fm.closed_loop_poles(network, ota, slow, BENCH, "cm")) == \
+        len(fm.closed_loop_poles(network, ota, plain, BENCH, "cm")) + 1

@@ -60,10 +60,11 @@ def test_gain_above_10_ghz_fails():
 
 def test_figures_by_hand():
     point = {"gm1_s": 1e-3, "gds1_s": 5e-6, "gds3_s": 5e-6, "gm5_s": 2e-3, "gds5_s": 2e-5, "gds6_s": 2e-5,
-             "c_d1_f": 0.2e-12, "c_own_f": 0.5e-12}
+             "c_d1_f": 0.2e-12, "c_own_f": 0.5e-12, "gm3_s": 0.5e-3, "gm_c_s": 0.2e-3, "gm_c3_s": 0.1e-3,
+             "gds_t_s": 4e-6, "c_cmc_f": 0.5e-12}
     units = {"mim_f": 0.25e-12, "res": {0.35: {"per_um": 1000.0, "ends": 0.0}, 1.41: {"per_um": 230.0, "ends": 0.0},
                                         5.73: {"per_um": 56.0, "ends": 72.0}}}
-    cell = {"cc": {"units": 20}, "resistors": {
+    cell = {"cc": {"units": 20}, "cs": {"units": 2}, "resistors": {
         "sense": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 2},
         "rz": {"w_um": 1.41, "segment_l_um": 5.0, "segments": 1},
         "riso": {"w_um": 5.73, "segment_l_um": 0.5, "segments": 1}}}
@@ -75,14 +76,20 @@ def test_figures_by_hand():
     assert row["riso_ohm"] == pytest.approx(100.0)
     assert row["zero_hz"] == pytest.approx(1 / (2 * math.pi * 5e-12 * 650.0), rel=1e-12)
     assert row["p3_hz"] == pytest.approx(1 / (2 * math.pi * 1150.0 * 0.2e-12), rel=1e-12)
+    # the CMFB: 0.5 mS times 0.2 mS over twice 0.1 mS times 1 mS, its pole at 0.1 mS over 0.5 pF
+    assert row["cmfb_scale"] == pytest.approx(0.5)
+    assert row["cmfb_pole_hz"] == pytest.approx(0.1e-3 / (2 * math.pi * 0.5e-12))
+    # the input common mode through the tail's 4 uS, in the sense that raises the outputs
+    assert row["cm_input_gain"] == pytest.approx(-0.002)
 
 
 def test_a_nulling_resistor_under_1_over_gm_puts_the_zero_in_the_right_half_plane():
     point = {"gm1_s": 1e-3, "gds1_s": 5e-6, "gds3_s": 5e-6, "gm5_s": 2e-3, "gds5_s": 2e-5, "gds6_s": 2e-5,
-             "c_d1_f": 0.2e-12, "c_own_f": 0.5e-12}
+             "c_d1_f": 0.2e-12, "c_own_f": 0.5e-12, "gm3_s": 0.5e-3, "gm_c_s": 0.2e-3, "gm_c3_s": 0.1e-3,
+             "gds_t_s": 4e-6, "c_cmc_f": 0.5e-12}
     units = {"mim_f": 0.25e-12, "res": {0.35: {"per_um": 1000.0, "ends": 0.0}, 1.41: {"per_um": 50.0, "ends": 0.0},
                                         5.73: {"per_um": 56.0, "ends": 72.0}}}
-    cell = {"cc": {"units": 20}, "resistors": {
+    cell = {"cc": {"units": 20}, "cs": {"units": 2}, "resistors": {
         "sense": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 2},
         "rz": {"w_um": 1.41, "segment_l_um": 5.0, "segments": 1},
         "riso": {"w_um": 5.73, "segment_l_um": 0.5, "segments": 1}}}
@@ -242,18 +249,22 @@ def test_simulation_holds_every_figure_against_sizing(op_check):
 
 def _prediction():
     return {"ff_opamp": {"corners": {"tt_27c": {"dc_gain_db": 70.0, "ugf_hz": 30e6, "pm_deg": 80.0,
-                                                "noise_total_v": 15e-9, "current_a": 440e-6}}}}
+                                                "noise_total_v": 15e-9, "current_a": 440e-6, "cmfb_ugf_hz": 15e6,
+                                                "cmfb_pm_deg": 60.0, "cm_gain": 25.0}}}}
 
 
 def _simulated(**changes):
-    values = {"dc_gain_db": 70.0, "gbw_hz": 30e6, "pm_deg": 80.0, "noise_v": 15e-9, "current_a": 440e-6}
+    values = {"dc_gain_db": 70.0, "gbw_hz": 30e6, "pm_deg": 80.0, "noise_v": 15e-9, "current_a": 440e-6,
+              "cmfb_ugf_hz": 15e6, "cmfb_pm_deg": 60.0, "cm_gain": 25.0}
     values.update(changes)
     return {"tt_27c": values}
 
 
 @pytest.mark.parametrize("key, value", [("gbw_hz", 60e6), ("gbw_hz", 15e6), ("noise_v", 30e-9), ("noise_v", 7.5e-9),
                                         ("current_a", 880e-6), ("current_a", 220e-6), ("dc_gain_db", 64.0),
-                                        ("pm_deg", 64.0)])
+                                        ("pm_deg", 64.0), ("cmfb_ugf_hz", 30e6), ("cmfb_ugf_hz", 7.5e6),
+                                        ("cmfb_pm_deg", 44.0), ("cm_gain", 50.0), ("cm_gain", 12.5),
+                                        ("cm_gain", -25.0)])
 def test_a_factor_of_2_or_a_sixth_of_the_gain_fails_the_comparison(key, value):
     report = opamp_check.compare(_prediction(), _simulated(**{key: value}))
     assert not report["tt_27c"][key]["holds"]
@@ -262,7 +273,9 @@ def test_a_factor_of_2_or_a_sixth_of_the_gain_fails_the_comparison(key, value):
 
 @pytest.mark.parametrize("key, inside, outside", [("gbw_hz", 30e6 * 1.29, 30e6 * 1.31),
                                                   ("current_a", 440e-6 * 0.91, 440e-6 * 0.89),
-                                                  ("dc_gain_db", 67.1, 66.9), ("pm_deg", 89.9, 90.1)])
+                                                  ("dc_gain_db", 67.1, 66.9), ("pm_deg", 89.9, 90.1),
+                                                  ("cmfb_pm_deg", 50.1, 49.9), ("cm_gain", 25.0 * 1.39, 25.0 * 1.41),
+                                                  ("cmfb_ugf_hz", 15e6 * 0.61, 15e6 * 0.59)])
 def test_comparison_just_inside_and_just_past_each_tolerance(key, inside, outside):
     assert opamp_check.compare(_prediction(), _simulated(**{key: inside}))["tt_27c"][key]["holds"]
     assert not opamp_check.compare(_prediction(), _simulated(**{key: outside}))["tt_27c"][key]["holds"]
@@ -278,12 +291,33 @@ def test_comparison_of_a_garbled_figure_fails():
         opamp_check.compare(_prediction(), _simulated(noise_v=float("nan")))
 
 
+NETLIST = """.subckt ff_opamp in_p in_n out_p out_n iref vdd vss
+XMC1 cmc cms ctail vss model w=10 l=1 m=2
+XMSD su cms vss vss model w=1 l=1 m=1
+XRS_p_0 out_p cms vss res l=50
+.ends ff_opamp
+"""
+
+
+def test_the_broken_copy_moves_every_gate_on_the_sense_node_and_no_resistor():
+    text = opamp_check.broken(NETLIST, "ff_opamp")
+    assert ".subckt ff_opamp_broken in_p in_n out_p out_n iref vdd vss cmt cms" in text
+    assert "XMC1 cmc cmt ctail" in text and "XMSD su cmt vss" in text
+    assert "XRS_p_0 out_p cms vss" in text and ".ends ff_opamp_broken" in text
+
+
+def test_a_netlist_with_no_gate_on_the_sense_node_cannot_be_broken():
+    with pytest.raises(opamp_check.CheckError):
+        opamp_check.broken(NETLIST.replace(" cms ctail", " cmx ctail").replace("su cms", "su cmx"), "ff_opamp")
+
+
 def test_a_run_missing_a_measure_fails(tmp_path, monkeypatch):
     def fake(runs, root, jobs=None):
         return [spice.Run(run.name, run.deck, log="dc_gain_db = 70\n") for run in runs]
     monkeypatch.setattr(opamp_check.spice, "run_all", fake)
     design = {"ff_opamp": {"cell": "ff_opamp", "iref_a": 5e-6}, "opamp": {"load_f": 2e-12},
               "target": {"vdd": 3.3, "if_hz": 800e3}}
+    (tmp_path / "ff_opamp.spice").write_text(NETLIST)
     with pytest.raises(spice.SpiceError):
         opamp_check.run(design, tmp_path / "ff_opamp.spice", tmp_path, [Corner("tt", 27)])
 
@@ -291,14 +325,17 @@ def test_a_run_missing_a_measure_fails(tmp_path, monkeypatch):
 # start-up from a supply ramp, closed around R1 with no input
 
 STARTUP_CORNERS = [Corner("tt", 27), Corner("ss", -40), Corner("ss", 125), Corner("ff", -40), Corner("ff", 125)]
-# ramp time, and when the outputs are let go after being held at vss (0 for never held)
-STARTUP_CASES = [(10e-6, 0.0), (1e-3, 0.0), (10e-6, 30e-6)]
+# ramp time (0 for the supply up from the start and the operating point searched from the latch), and when
+# the outputs are let go after being held at vss (0 for never held)
+STARTUP_CASES = [(10e-6, 0.0), (1e-3, 0.0), (10e-6, 30e-6), (0.0, 0.0)]
+LATCH = [(0.0, 0.0)]
 SETTLE = 40e-6
 WINDOW = 5e-6
 
 
 def _startup_runs(design, netlist, corners, cases):
-    template = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
+    template = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined,
+                                  trim_blocks=True, lstrip_blocks=True)
     template = template.get_template("opamp_startup.spice.j2")
     vdd = design["target"]["vdd"]
     runs = []
@@ -309,7 +346,7 @@ def _startup_runs(design, netlist, corners, cases):
                                    models=spice.model_lines(corner.process, corner.rescap, corner.rescap),
                                    netlist=Path(netlist).resolve(), iref=design["ff_opamp"]["iref_a"],
                                    r1=design["network"]["r1_ohm"], ramp=ramp, delay=0.0, release=release,
-                                   step=ramp / 500, stop=stop, window=WINDOW, probes=release > 0)
+                                   step=(ramp or SETTLE) / 500, stop=stop, window=WINDOW)
             runs.append(spice.Run(f"startup_{corner.name}_{ramp:g}_{release:g}", deck))
     return runs
 
@@ -325,25 +362,27 @@ def _startup(design, netlist, root, corners=STARTUP_CORNERS, cases=STARTUP_CASES
     return found
 
 
-def test_output_common_mode_settles_from_a_supply_ramp_at_five_corners(design, tmp_path):
+def _settled(values, vdd):
+    return abs(values["out_cm_v"] - vdd / 2) <= 0.05 and abs(values["out_dm_v"]) <= 0.05
+
+
+def test_output_common_mode_settles_from_a_supply_ramp_and_from_the_latch_at_five_corners(design, tmp_path):
     netlist = BUILD / "netlist" / f"{design['ff_opamp']['cell']}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run `make netlist` first")
     vdd = design["target"]["vdd"]
     for name, values in _startup(design, netlist, tmp_path).items():
-        assert abs(values["out_cm_v"] - vdd / 2) <= 0.05, name
-        assert abs(values["out_dm_v"]) <= 0.05, name
+        assert _settled(values, vdd), (name, values)
         assert values["supply_a"] <= 1.2 * design["ff_opamp"]["targets"]["current_a"]["greatest"], name
 
 
-def test_without_the_start_up_path_the_cmfb_still_lifts_held_outputs(design, tmp_path):
-    """The deliberate test bug removes the start-up path; the op-amp leaves vss anyway.
+def test_without_the_start_up_path_the_op_amp_stays_latched(design, tmp_path):
+    """The deliberate test bug removes the start-up path, and the start-up test must then fail.
 
-    While both outputs are held at vss the CMFB sees a low common mode and
-    turns the first-stage loads off, so the pair's leakage holds the
-    second-stage gates low and the output devices are on. The latch of the
-    second review's case needs loads that stay on, which this CMFB never
-    leaves them.
+    With the outputs and inputs at vss and the first-stage drains at vdd, the
+    pair is off and the CMFB holds the loads off, and a positive common-mode
+    loop (R1, the inputs, the tail's output conductance and the second stages)
+    keeps the state, so the operating point can be found there.
     """
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "subris", copy / "subris")
@@ -357,11 +396,8 @@ def test_without_the_start_up_path_the_cmfb_still_lifts_held_outputs(design, tmp
     text = netlist.read_text()
     assert "XMSX_p" not in text and "XMSL" not in text, "the patch left the start-up path in"
     vdd = design["target"]["vdd"]
-    found = _startup(design, netlist, tmp_path / "runs", [Corner("tt", 27), Corner("ss", -40)], [(10e-6, 30e-6)])
-    for name, values in found.items():
-        assert values["cmc_held_v"] >= vdd - 0.7, name
-        assert values["d1_held_v"] <= vdd / 2, name
-        assert abs(values["out_cm_v"] - vdd / 2) <= 0.05, name
+    found = _startup(design, netlist, tmp_path / "runs", [Corner("tt", 27), Corner("ss", -40)], LATCH)
+    assert not all(_settled(values, vdd) for values in found.values()), found
 
 
 # the CMFB senses on the pin side of Riso, and its loop settles
@@ -376,7 +412,7 @@ def test_cmfb_sense_and_miller_capacitor_sit_on_either_side_of_riso():
 
 
 CM_STEP_A = 20e-6
-CM_START, CM_STOP = 1e-6, 6e-6
+CM_START, CM_STOP, CM_EDGE = 1e-6, 6e-6, 1e-9
 
 
 def test_a_common_mode_step_settles_at_every_corner(design, tmp_path):
@@ -392,16 +428,22 @@ def test_a_common_mode_step_settles_at_every_corner(design, tmp_path):
                                vdd=design["target"]["vdd"], netlist=netlist.resolve(),
                                models=spice.model_lines(corner.process, corner.rescap, corner.rescap),
                                iref=design["ff_opamp"]["iref_a"], r1=design["network"]["r1_ohm"],
-                               load_f=design["opamp"]["load_f"], step=CM_STEP_A, start=CM_START, stop=CM_STOP)
+                               load_f=design["opamp"]["load_f"], step=CM_STEP_A, start=CM_START, stop=CM_STOP,
+                               edge=CM_EDGE)
         runs.append(spice.Run(f"cm_step_{corner.name}", deck))
     for run in spice.run_all(runs, tmp_path):
         values = spice.measures(run.log)
-        missing = {"before_v", "peak_v", "dip_v", "settled_v", "late_high_v", "late_low_v", "x_cm_v"} - set(values)
+        missing = {"before_v", "peak_v", "dip_v", "settled_v", "late_high_v", "late_low_v", "x_cm_v",
+                   "after_peak_v"} - set(values)
         if missing:
             pytest.fail(f"{run.name}: no value for {', '.join(sorted(missing))}")
         # the inputs move by the step through R1, and the CMFB brings the outputs back
         assert values["x_cm_v"] - values["before_v"] == pytest.approx(CM_STEP_A * design["network"]["r1_ohm"], rel=0.1)
         assert abs(values["settled_v"] - values["before_v"]) <= 5e-3, run.name
         assert values["peak_v"] - values["before_v"] <= 30e-3, run.name
-        assert values["before_v"] - values["dip_v"] <= 5e-3, run.name
+        # The swing back under the final value may be at most 23 % of the peak over it, which is the
+        # ringing of a loop with 45 degrees (damping 0.42). Without the sense capacitors it is 12 to
+        # 34 %, over the bound at four corners (review case R5.1).
+        excursion = values["peak_v"] - values["settled_v"]
+        assert values["settled_v"] - values["after_peak_v"] <= 0.23 * excursion, run.name
         assert values["late_high_v"] - values["late_low_v"] <= 1e-3, run.name

@@ -73,6 +73,11 @@ class OpAmp:
     # a Miller nulling resistor's left-half-plane zero, and the pole it brings
     zero_hz: float = math.inf
     p3_hz: float = math.inf
+    # A sized cell's CMFB, which acts through the main path: cmfb_scale times
+    # A(s), with one pole more at its control node. It takes the place of the
+    # CMFB's own two poles above.
+    cmfb_scale: float | None = None
+    cmfb_pole_hz: float = math.inf
 
     @classmethod
     def ideal(cls):
@@ -134,14 +139,14 @@ def elements(network, ota, opamp, extras=Extras(), mode="dm", loop_broken=False,
         input_gain = 1.0 if mode == "dm" else opamp.cm_input_gain
         stages, last = _two_poles("", sense, input_gain, opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz,
                                   opamp.zero_hz, opamp.p3_hz)
-        cmfb = mode == "cm" and opamp.cmfb_gbw_hz is not None
+        cmfb = mode == "cm" and (opamp.cmfb_gbw_hz is not None or opamp.cmfb_scale is not None)
         if cmfb:
-            stages += _two_poles("c", "out", 1.0, opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz)[0]
+            correction = _cmfb_path(opamp, stages)
         found.extend(stages)
         # the output stage adds the CMFB's correction to the main path
         add("buffer", "E", ("sum" if cmfb else drive, GROUND, last, GROUND), 1.0)
         if cmfb:
-            add("cmfb", "E", (drive, "sum", "cm2", GROUND), 1.0)
+            add("cmfb", "E", (drive, "sum", correction, GROUND), 1.0)
     capacitor("load", "out", GROUND, extras.load)
 
     # the network
@@ -224,6 +229,34 @@ def _two_poles(prefix, sense, input_gain, dc_gain, gbw_hz, p2_hz, zero_hz=math.i
     return stages, lead
 
 
+def _cmfb_path(opamp, stages):
+    """The CMFB's elements, sensing the pin, added to stages; returns the node of its correction."""
+    if opamp.cmfb_scale is None:
+        found, node = _two_poles("c", "out", 1.0, opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz)
+        stages += found
+        return node
+    found, node = _two_poles("c", "out", opamp.cmfb_scale, opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz,
+                             opamp.zero_hz, opamp.p3_hz)
+    stages += found
+    if not math.isfinite(opamp.cmfb_pole_hz):
+        return node
+    series = 1e3
+    stages += [Element("cbuf", "E", ("cfq", GROUND, node, GROUND), 1.0),
+               Element("crp", "R", ("cfq", "cfp"), series),
+               Element("ccp", "C", ("cfp", GROUND), 1 / (2 * math.pi * opamp.cmfb_pole_hz * series))]
+    return "cfp"
+
+
+def cmfb_gain(opamp, freq_hz):
+    """The CMFB's path from the pin to the output stage, without its sign."""
+    if opamp.cmfb_scale is None:
+        return amplifier(opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz, freq_hz)
+    gain = opamp.cmfb_scale * amplifier(opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz, freq_hz, opamp.zero_hz, opamp.p3_hz)
+    if math.isfinite(opamp.cmfb_pole_hz):
+        gain = gain / (1 + 2j * np.pi * np.asarray(freq_hz, dtype=float) / (2 * math.pi * opamp.cmfb_pole_hz))
+    return gain
+
+
 def amplifier(dc_gain, gbw_hz, p2_hz, freq_hz, zero_hz=math.inf, p3_hz=math.inf):
     """A(jw) of one path."""
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
@@ -294,8 +327,8 @@ def loop_gain(network, ota, opamp, extras=Extras(), mode="dm", freq_hz=None):
     input_gain = 1.0 if mode == "dm" else opamp.cm_input_gain
     loop = input_gain * amplifier(opamp.dc_gain, opamp.gbw_hz, opamp.p2_hz, freq_hz, opamp.zero_hz,
                                   opamp.p3_hz) * nodes["x"]
-    if mode == "cm" and opamp.cmfb_gbw_hz is not None:
-        loop = loop + amplifier(opamp.cmfb_gain, opamp.cmfb_gbw_hz, opamp.cmfb_p2_hz, freq_hz) * nodes["out"]
+    if mode == "cm" and (opamp.cmfb_gbw_hz is not None or opamp.cmfb_scale is not None):
+        loop = loop + cmfb_gain(opamp, freq_hz) * nodes["out"]
     return freq_hz, loop
 
 

@@ -20,7 +20,7 @@ PAIRS = [("sink_pair", "M6_p", "M6_n"), ("cmfb_pair", "MC1", "MC2"), ("input_pai
 BIAS = ["MB", "MT", "MCT", "MC3", "MC4"]
 STARTUP = ["MSD", "MSX_p", "MSX_n", "MSL"]
 CHAINS = [("RZ_p", "RZ_n"), ("RISO_p", "RISO_n"), ("RS_p", "RS_n"), ("RV_t", "RV_b")]
-CAPS = ("CC_p", "CC_n")
+CAPS = ("CC_p", "CC_n", "CS_p", "CS_n")
 CHANNELS = ("left_outer", "left_inner", "right_inner", "right_outer")
 
 DUMMY_FINGERS = 2
@@ -53,7 +53,10 @@ def device_table(opamp):
         _same(devices, a, b, ("model", "w", "l", "m", "s", "b"))
     for a, b in CHAINS:
         _same(devices, a, b, ("model", "w", "l", "segments"))
-    _same(devices, *CAPS, ("w", "l", "m"))
+    _same(devices, "CC_p", "CC_n", ("w", "l", "m"))
+    _same(devices, "CS_p", "CS_n", ("w", "l", "m"))
+    if len({(devices[name]["w"], devices[name]["l"]) for name in CAPS}) != 1:
+        raise LayoutError("the MIM bank needs one unit for every capacitor")
     cap = devices[CAPS[0]]
     if cap["w"] != cap["l"]:
         raise LayoutError(f"the MIM bank needs a square unit, not {cap['w']} by {cap['l']} um")
@@ -477,7 +480,7 @@ class Builder:
     def bank_groups(self):
         devices = self.devices
         return [passives.Group(name, devices[name]["top"], devices[name]["bottom"], devices[name]["m"], fill)
-                for name, fill in zip(CAPS, ("left", "right"))]
+                for name, fill in zip(CAPS, ("left", "right", "left", "right"))]
 
     def band_routes(self, exits, levels):
         """Shapes of the bank's runs: each exit down to its level and along to the nearest spine of its net."""

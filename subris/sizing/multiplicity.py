@@ -152,10 +152,13 @@ def opamp_devices(opamp):
     devices.append(_res("RV_t", resistors["divider"], "vdd", "cmr"))
     devices.append(_res("RV_b", resistors["divider"], "cmr", "vss"))
 
-    cc = opamp["cc"]
+    cc, cs = opamp["cc"], opamp["cs"]
     units = _whole(cc["units"], "cc units")
+    sense_units = _whole(cs["units"], "cs units")
     for half in ("p", "n"):
-        # bottom plate on the output stage's drain, which is driven hard
+        # bottom plates on the nets that are driven hard
         devices.append({"name": f"CC_{half}", "kind": "mim", "model": MIM, "top": f"zc_{half}", "bottom": f"o_{half}",
                         "w": cc["unit_um"], "l": cc["unit_um"], "m": units})
+        devices.append({"name": f"CS_{half}", "kind": "mim", "model": MIM, "top": "cms", "bottom": f"out_{half}",
+                        "w": cs["unit_um"], "l": cs["unit_um"], "m": sense_units})
     return devices

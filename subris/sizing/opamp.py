@@ -33,6 +33,7 @@ def settings_of(data):
         "noise_fraction": cell["noise_fraction"], "most_fingers": cell["most_fingers"],
         "output_corner": cell["output_corner"], "gbw_at": cell["gbw_at"],
         "output_gm_id": data["opamp"]["output_gm_id"], "tail_a": cell["tail_a"], "zero_over_p2": cell["zero_over_p2"],
+        "sense_cap_units": cell["sense_cap_units"],
         "fets": {
             "M1": {"l_um": cell["pair_l_um"]}, "M3": {"l_um": cell["load_l_um"]},
             "M5": {"l_um": cell["output_l_um"]}, "M6": dict(bias), "MT": dict(bias), "MB": dict(bias),
@@ -166,8 +167,10 @@ def operating_point(cell, corner, tabs, units, vdd):
         cmfb = mirrored("MCT", max(cmfb_source, 0.05))
         mc = nfet.at_density(fets["MC1"]["l_um"], cmfb / 2 / width("MC1"), vds=1.0, vsb=min(max(cmfb_source, 0.0), 1.5))
         cmfb_source = vcm - mc["vgs"]
+    mc3 = pfet.at_density(fets["MC3"]["l_um"], cmfb / 2 / width("MC3"), vds=m3["vgs"])
+    mt = nfet.at_vgs(fets["MT"]["l_um"], gate, vds=max(source, 0.05))
     m6 = nfet.at_density(fets["M6"]["l_um"], sink / width("M6"), vds=vcm)
-    scale = {name: width(name) for name in ("M1", "M3", "M5", "M6")}
+    scale = {name: width(name) for name in ("M1", "M3", "M5", "M6", "MC1", "MC3", "MT")}
     return {
         "tail_a": tail, "sink_a": sink, "cmfb_a": cmfb, "iref_a": iref,
         "v_tail": source, "v_d1": d1, "v_iref": gate, "vcm": vcm,
@@ -178,6 +181,9 @@ def operating_point(cell, corner, tabs, units, vdd):
         "c_d1_f": m5["cgg_w"] * scale["M5"] + m1["cdd_w"] * scale["M1"] + m3["cdd_w"] * scale["M3"],
         "c_own_f": m5["cdd_w"] * scale["M5"] + m6["cdd_w"] * scale["M6"],
         "c_in_f": m1["cgg_w"] * scale["M1"],
+        "gm_c_s": mc["gm"] * scale["MC1"], "gm_c3_s": mc3["gm"] * scale["MC3"], "gds_t_s": mt["gds"] * scale["MT"],
+        "c_cmc_f": 2 * m3["cgg_w"] * scale["M3"] + (mc3["cgg_w"] + mc3["cdd_w"]) * scale["MC3"]
+        + mc["cdd_w"] * scale["MC1"],
     }
 
 
@@ -204,13 +210,19 @@ def figures(cell, corner, point, units, load_f):
     rz = resistance(units, resistors["rz"])
     first = point["gm1_s"] / (point["gds1_s"] + point["gds3_s"])
     second = point["gm5_s"] / (point["gds5_s"] + point["gds6_s"] + 1 / sense)
-    c_out = load_f + point["c_own_f"]
+    c_out = load_f + point["c_own_f"] + cell["cs"]["units"] * units["mim_f"]
     c_d1 = point["c_d1_f"]
     gm5 = point["gm5_s"]
     p2 = gm5 * cc / (2 * math.pi * (c_d1 * c_out + cc * (c_d1 + c_out)))
     lead = rz - 1 / gm5
     zero = 1 / (2 * math.pi * cc * lead) if lead > 0 else -1 / (2 * math.pi * cc * -lead)
+    # The CMFB moves both loads' current by gm3 gm_c / (2 gm_c3) per volt at the pins, which the second
+    # stages turn into output as they do the pair's gm1. The input common mode reaches the first-stage
+    # drains only through the tail's output conductance, in the sense that raises the outputs.
+    cmfb_scale = point["gm3_s"] * point["gm_c_s"] / (2 * point["gm_c3_s"] * point["gm1_s"])
     return {
+        "cmfb_scale": cmfb_scale, "cmfb_pole_hz": point["gm_c3_s"] / (2 * math.pi * point["c_cmc_f"]),
+        "cm_input_gain": -point["gds_t_s"] / (2 * point["gm1_s"]),
         "dc_gain_db": 20 * math.log10(first * second), "first_gain": first, "second_gain": second,
         "gbw_hz": point["gm1_s"] / (2 * math.pi * cc), "p2_hz": p2, "zero_hz": zero,
         "p3_hz": 1 / (2 * math.pi * rz * c_d1), "cc_f": cc, "rz_ohm": rz, "c_out_f": c_out,
@@ -231,18 +243,24 @@ def response(row, freqs):
     return values
 
 
-def unity(row):
-    """Unity-gain frequency and phase margin of the model, by bisection on a log scale."""
+def cmfb_response(row, freqs):
+    """The CMFB's loop in the open op-amp: its scale times the main path, with its control node's pole."""
+    return [row["cmfb_scale"] * gain / (1 + 1j * f / row["cmfb_pole_hz"])
+            for f, gain in zip(freqs, response(row, freqs))]
+
+
+def unity(row, path=response):
+    """Unity-gain frequency and phase margin of a path of the model, by bisection on a log scale."""
     low, high = 1e3, 1e10
-    if abs(response(row, [high])[0]) > 1:
+    if abs(path(row, [high])[0]) > 1:
         raise SizingError("the op-amp model has gain above 10 GHz")
     for _ in range(100):
         middle = math.sqrt(low * high)
-        if abs(response(row, [middle])[0]) > 1:
+        if abs(path(row, [middle])[0]) > 1:
             low = middle
         else:
             high = middle
-    gain = response(row, [low])[0]
+    gain = path(row, [low])[0]
     lag = -math.degrees(math.atan2(gain.imag, gain.real))
     lag = lag % 360
     return low, 180 - lag
@@ -290,6 +308,7 @@ def build_cell(settings, targets, counts, m1, m5, cc_units, rz_l_um, riso_l_um):
                    "cmfb_tail": counts["MCT"] / counts["MB"], "load": counts["M3"] / counts["MC3"]},
         "fets": fets, "counts": {**counts, "M1": m1, "M5": m5},
         "resistors": resistors, "cc": {"unit_um": settings["cc_unit_um"], "units": cc_units},
+        "cs": {"unit_um": settings["cc_unit_um"], "units": settings["sense_cap_units"]},
     }
 
 
@@ -349,7 +368,7 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
     cell = cell_with(m1, m5, cc_units)
     nominal = points[NOMINAL]
     cc = cc_units * units[NOMINAL]["mim_f"]
-    c_out = targets["load_f"] + nominal["c_own_f"]
+    c_out = targets["load_f"] + nominal["c_own_f"] + settings["sense_cap_units"] * units[NOMINAL]["mim_f"]
     rz = (1 + c_out / (settings["zero_over_p2"] * cc)) / nominal["gm5_s"]
     rz_l = length_for(units[NOMINAL], settings["resistors"]["rz"]["w_um"], rz, rz0)
     cell = cell_with(m1, m5, cc_units, rz_l)
@@ -359,6 +378,8 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
         row = {**points[c], **figures(cell, c, points[c], units[c], targets["load_f"])}
         row.update({f"noise_{k}": v for k, v in noise(cell, c, noise_tabs, points[c]).items()})
         row["ugf_hz"], row["pm_deg"] = unity(row)
+        row["cmfb_ugf_hz"], row["cmfb_pm_deg"] = unity(row, cmfb_response)
+        row["cm_gain"] = -row["cm_input_gain"] * 10 ** (row["dc_gain_db"] / 20)
         row["current_a"] = current(cell, points[c], units[c], vdd)
         rows[c] = row
     cell["corners"] = rows
@@ -386,10 +407,11 @@ def targets_check(cell, targets, noise_corner):
 
 
 def macromodel(base, row, cx_f=None):
-    """The full model's op-amp at one corner from the sized cell's figures."""
+    """The full model's op-amp at one corner from the sized cell's figures, its CMFB and common mode too."""
     return replace(base, gbw_hz=row["gbw_hz"], dc_gain=10 ** (row["dc_gain_db"] / 20), p2_hz=row["p2_hz"],
                    zero_hz=row["zero_hz"], p3_hz=row["p3_hz"], cx=cx_f if cx_f is not None else base.cx,
-                   riso=row["riso_ohm"])
+                   riso=row["riso_ohm"], cm_input_gain=row["cm_input_gain"], cmfb_scale=row["cmfb_scale"],
+                   cmfb_pole_hz=row["cmfb_pole_hz"])
 
 
 def table(cell):
