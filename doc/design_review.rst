@@ -465,9 +465,11 @@ samples at tt 27 C). It did not run the block, the extracted cell or PSRR.
        too large (5.73 mV against 2.03 mV), because the kit scales mismatch
        by ``mult``, which the netlist leaves at 1 beside ``m``.
      - minor
-     - None yet. The offset bench must set ``mult`` with ``m`` once it is
-       shown that LVS takes it.
-     - ``subris:bench:offset``.
+     - Both netlist templates set ``mult`` equal to ``m`` on every
+       transistor and MIM. LVS takes it, and the op-amp's characterisation
+       reads the same figures to the last digit with it.
+     - ``tests/test_netlist.py``. The offset bench itself is not written yet
+       (``subris:bench:offset``).
    * - R5.5
      - The cell's 437 to 446 uA and 16.2 nV/rtHz are over the architecture's
        0.3 mA and 15 nV/rtHz for the op-amp.

@@ -390,9 +390,9 @@ Known limits
 - The kit's pfet_g5v0d10v5 reads drain noise under 2qI in weak and moderate
   inversion, so the loads' noise share (4.8 nV/rtHz at ff 125 C) may be
   optimistic by up to a factor of 1.4.
-- The kit scales each device's mismatch by its own ``mult`` parameter, which
-  the netlist does not set, so a Monte Carlo run on it treats each device as
-  one finger. On this cell that reads the output offset 2.8 times too large
-  (fifth review, R5.4), and the offset bench must set it.
+- The kit scales each device's mismatch by its own ``mult`` parameter, not
+  by ``m``, so the netlist sets both. Without it a Monte Carlo run read the
+  output offset 2.8 times too large (fifth review, R5.4). No offset bench has
+  run on the cell yet.
 - The op-amp's figures come from a constant reference current. The bias cell
   is not built yet.

@@ -58,3 +58,13 @@ def test_mim_top_plate_comes_first(lines):
     mims = {l[0][1:]: l for l in lines if l[3] == MIM}
     assert mims["CLS_p"][1] == "gp_p" and mims["CLS_p"][2] == "in_p"
     assert mims["CC"][1] == "iref" and mims["CC"][2] == "vdd"
+
+
+@pytest.mark.parametrize("render", [writer.ota_netlist, writer.opamp_netlist], ids=["fb_ota", "ff_opamp"])
+def test_every_multiplied_device_carries_mult_for_its_mismatch(design, render):
+    # review case R5.4: the kit scales mismatch by mult, so a device of m fingers needs mult = m too
+    body = [l.split() for l in render(design).splitlines() if l.startswith("X")]
+    multiplied = [_params(words) for words in body if "m" in _params(words)]
+    assert multiplied
+    for params in multiplied:
+        assert params["mult"] == params["m"]

@@ -58,17 +58,21 @@ def test_gain_above_10_ghz_fails():
         opamp.unity(_row(gbw_hz=1e11))
 
 
-def test_figures_by_hand():
+def _hand_case(rz_per_um):
     point = {"gm1_s": 1e-3, "gds1_s": 5e-6, "gds3_s": 5e-6, "gm5_s": 2e-3, "gds5_s": 2e-5, "gds6_s": 2e-5,
              "c_d1_f": 0.2e-12, "c_own_f": 0.5e-12, "gm3_s": 0.5e-3, "gm_c_s": 0.2e-3, "gm_c3_s": 0.1e-3,
              "gds_t_s": 4e-6, "c_cmc_f": 0.5e-12}
-    units = {"mim_f": 0.25e-12, "res": {0.35: {"per_um": 1000.0, "ends": 0.0}, 1.41: {"per_um": 230.0, "ends": 0.0},
+    units = {"mim_f": 0.25e-12, "res": {0.35: {"per_um": 1000.0, "ends": 0.0}, 1.41: {"per_um": rz_per_um, "ends": 0.0},
                                         5.73: {"per_um": 56.0, "ends": 72.0}}}
     cell = {"cc": {"units": 20}, "cs": {"units": 2}, "resistors": {
         "sense": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 2},
         "rz": {"w_um": 1.41, "segment_l_um": 5.0, "segments": 1},
         "riso": {"w_um": 5.73, "segment_l_um": 0.5, "segments": 1}}}
-    row = opamp.figures(cell, "tt_27c", point, units, 2.0e-12)
+    return opamp.figures(cell, "tt_27c", point, units, 2.0e-12)
+
+
+def test_figures_by_hand():
+    row = _hand_case(230.0)
     # 100 times 1/(4e-5 + 1e-5) * 2e-3 = 100 * 40
     assert row["dc_gain_db"] == pytest.approx(20 * math.log10(100 * 40), abs=1e-9)
     assert row["gbw_hz"] == pytest.approx(1e-3 / (2 * math.pi * 5e-12), rel=1e-12)
@@ -84,16 +88,7 @@ def test_figures_by_hand():
 
 
 def test_a_nulling_resistor_under_1_over_gm_puts_the_zero_in_the_right_half_plane():
-    point = {"gm1_s": 1e-3, "gds1_s": 5e-6, "gds3_s": 5e-6, "gm5_s": 2e-3, "gds5_s": 2e-5, "gds6_s": 2e-5,
-             "c_d1_f": 0.2e-12, "c_own_f": 0.5e-12, "gm3_s": 0.5e-3, "gm_c_s": 0.2e-3, "gm_c3_s": 0.1e-3,
-             "gds_t_s": 4e-6, "c_cmc_f": 0.5e-12}
-    units = {"mim_f": 0.25e-12, "res": {0.35: {"per_um": 1000.0, "ends": 0.0}, 1.41: {"per_um": 50.0, "ends": 0.0},
-                                        5.73: {"per_um": 56.0, "ends": 72.0}}}
-    cell = {"cc": {"units": 20}, "cs": {"units": 2}, "resistors": {
-        "sense": {"w_um": 0.35, "segment_l_um": 50.0, "segments": 2},
-        "rz": {"w_um": 1.41, "segment_l_um": 5.0, "segments": 1},
-        "riso": {"w_um": 5.73, "segment_l_um": 0.5, "segments": 1}}}
-    assert opamp.figures(cell, "tt_27c", point, units, 2.0e-12)["zero_hz"] < 0
+    assert _hand_case(50.0)["zero_hz"] < 0
 
 
 class _Noise:

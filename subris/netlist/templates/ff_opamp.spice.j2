@@ -1,9 +1,10 @@
 * {{ cell }}: two-stage Miller feed-forward op-amp with continuous-time CMFB
 * written by subris.netlist from build/design.json; do not edit
+* mult repeats m because the kit scales each device's mismatch by mult alone
 
 .subckt {{ cell }} in_p in_n out_p out_n iref vdd vss
 {% for d in devices if d.kind == "fet" %}
-X{{ d.name }} {{ d.d }} {{ d.g }} {{ d.s }} {{ d.b }} {{ d.model }} w={{ d.w }} l={{ d.l }} m={{ d.m }}
+X{{ d.name }} {{ d.d }} {{ d.g }} {{ d.s }} {{ d.b }} {{ d.model }} w={{ d.w }} l={{ d.l }} m={{ d.m }} mult={{ d.m }}
 {% endfor %}
 {% for d in devices if d.kind == "res" %}
 {% for k in range(d.segments) %}
@@ -11,6 +12,6 @@ X{{ d.name }}_{{ k }} {{ d.a if k == 0 else d.name ~ "_" ~ k }} {{ d.b if k == d
 {% endfor %}
 {% endfor %}
 {% for d in devices if d.kind == "mim" %}
-X{{ d.name }} {{ d.top }} {{ d.bottom }} {{ d.model }} w={{ d.w }} l={{ d.l }} m={{ d.m }}
+X{{ d.name }} {{ d.top }} {{ d.bottom }} {{ d.model }} w={{ d.w }} l={{ d.l }} m={{ d.m }} mult={{ d.m }}
 {% endfor %}
 .ends {{ cell }}
