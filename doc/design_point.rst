@@ -246,7 +246,9 @@ The block's current
      - 1.800 mA
 
 The worst corner is ff 125 C with 1.800 mA, 20 % over the specification's
-1.5 mA. The OTA's halves alone take 1.233 mA there against their 1.10 mA
+1.5 mA. The co-design chose the point with this estimate. Since the op-amp is
+sized (the op-amp note), ``subris size`` prints the block's table with the
+cell's own current, 0.434 to 0.442 mA, and the block at 1.795 mA at ff 125 C. The OTA's halves alone take 1.233 mA there against their 1.10 mA
 share. Both stay listed as unmet (``filtering_tia:spec:quiescent_current``
 and ``subris:sizing:ota:current_budget``). The reasons and the attempts are
 below.
