@@ -30,6 +30,18 @@ def built():
     return read
 
 
+@pytest.fixture(scope="session")
+def provisional_build(tmp_path_factory):
+    """Both cells of tests/cases/design_provisional.json laid out once by Magic; the build folder."""
+    import shutil
+    from subris.layout import __main__ as layout_cli
+    assert shutil.which("magic"), "magic is not on PATH"
+    folder = tmp_path_factory.mktemp("provisional")
+    design = Path(__file__).resolve().parent / "cases" / "design_provisional.json"
+    assert layout_cli.main(["--design", str(design), "--out", str(folder / "build")]) == 0
+    return folder / "build"
+
+
 def _misses():
     listed = {}
     for number, line in enumerate(MISSES.read_text().splitlines(), 1):

@@ -149,15 +149,13 @@ def test_command_fails_without_magic(tmp_path, monkeypatch):
     assert not (tmp_path / "build" / "gds" / "fb_ota.gds").exists()
 
 
-def test_magic_writes_the_gds_and_the_manifest(tmp_path):
-    assert shutil.which("magic"), "magic is not on PATH"
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps(PROVISIONAL))
-    assert cli.main(["--design", str(path), "--out", str(tmp_path / "build")]) == 0
-    gds = tmp_path / "build" / "gds" / "fb_ota.gds"
-    assert gds.stat().st_size > 100_000
-    manifest = json.loads((tmp_path / "build" / "layout" / "fb_ota.guard.json").read_text())
+def test_magic_writes_both_cells_and_their_manifests(provisional_build):
+    for cell in ("fb_ota", "ff_opamp"):
+        assert (provisional_build / "gds" / f"{cell}.gds").stat().st_size > 100_000, cell
+    manifest = json.loads((provisional_build / "layout" / "fb_ota.guard.json").read_text())
     assert [ring["name"] for ring in manifest["rings"]] == ["n_pair", "p_pair", "bias_p", "bias_n", "RDC_p", "RDC_n", "RB_p", "RB_n"]
+    manifest = json.loads((provisional_build / "layout" / "ff_opamp.guard.json").read_text())
+    assert manifest["cell"] == "ff_opamp" and manifest["rings"][2]["name"] == "input_pair"
 
 
 # bank rows against the spines
@@ -319,13 +317,3 @@ def test_a_design_without_the_opamp_lays_out_the_ota_alone(tmp_path, capsys):
     assert "only fb_ota" in capsys.readouterr().out
     assert (tmp_path / "build" / "gds" / "fb_ota.gds").is_file()
     assert not (tmp_path / "build" / "gds" / "ff_opamp.gds").exists()
-
-
-def test_magic_writes_the_opamp_gds_and_its_manifest(tmp_path):
-    assert shutil.which("magic"), "magic is not on PATH"
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps(PROVISIONAL))
-    assert cli.main(["--design", str(path), "--out", str(tmp_path / "build")]) == 0
-    assert (tmp_path / "build" / "gds" / "ff_opamp.gds").stat().st_size > 100_000
-    manifest = json.loads((tmp_path / "build" / "layout" / "ff_opamp.guard.json").read_text())
-    assert manifest["cell"] == "ff_opamp" and manifest["rings"][2]["name"] == "input_pair"

@@ -85,6 +85,7 @@ def test_figures_by_hand():
     assert row["cmfb_pole_hz"] == pytest.approx(0.1e-3 / (2 * math.pi * 0.5e-12))
     # the input common mode through the tail's 4 uS, in the sense that raises the outputs
     assert row["cm_input_gain"] == pytest.approx(-0.002)
+    assert row["cm_gain"] == pytest.approx(0.002 * 100 * 40)
 
 
 def test_a_nulling_resistor_under_1_over_gm_puts_the_zero_in_the_right_half_plane():

@@ -1,17 +1,14 @@
 import importlib.util
 import json
-import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from subris.layout import __main__ as layout_cli
 from subris.rules import guard_ring
 from subris.rules.guard_ring import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
-PROVISIONAL = ROOT / "tests" / "cases" / "design_provisional.json"
 
 _spec = importlib.util.spec_from_file_location("rules_draw", ROOT / "tests" / "cases" / "rules" / "draw.py")
 draw = importlib.util.module_from_spec(_spec)
@@ -376,11 +373,16 @@ def test_the_command_needs_a_manifest_for_each_gds(argv):
 # the feedback OTA
 
 @pytest.fixture(scope="module")
-def fb_ota(tmp_path_factory):
-    assert shutil.which("magic"), "magic is not on PATH"
-    folder = tmp_path_factory.mktemp("fb_ota")
-    assert layout_cli.main(["--design", str(PROVISIONAL), "--out", str(folder / "build")]) == 0
-    return folder / "build" / "gds" / "fb_ota.gds", folder / "build" / "layout" / "fb_ota.guard.json"
+def fb_ota(provisional_build):
+    return provisional_build / "gds" / "fb_ota.gds", provisional_build / "layout" / "fb_ota.guard.json"
+
+
+def test_every_ring_of_the_op_amp_passes(provisional_build):
+    cell, found = guard_ring.check_cell(provisional_build / "gds" / "ff_opamp.gds",
+                                        provisional_build / "layout" / "ff_opamp.guard.json")
+    assert cell == "ff_opamp" and len(found) == 18
+    failures = [f"{name}: {message}" for name, passed, message in found if not passed]
+    assert not failures, failures
 
 
 def test_every_ring_of_the_feedback_ota_passes(fb_ota):

@@ -1,11 +1,9 @@
 """Input-referred noise at 800 kHz of the thick-oxide devices, with its lookup."""
 
-import argparse
 import bisect
 import math
 import re
 import sys
-import time
 from pathlib import Path
 
 import jinja2
@@ -14,8 +12,8 @@ from scipy.interpolate import PchipInterpolator
 
 from subris import BUILD
 from subris.gmid.lookup import DEVICES, TableError, load_checked, read_archive, table_name, temp_label
-from subris.gmid.sweep import LENGTHS_UM, POLARITY, PROCESSES, TEMPS, TEMPLATES, Point, SweepError
-from subris.spice import Run, SpiceError, model_lines, run_all
+from subris.gmid.sweep import LENGTHS_UM, POLARITY, PROCESSES, TEMPS, TEMPLATES, Point, SweepError, command
+from subris.spice import Run, model_lines, run_all
 
 NOISE_HZ = 800e3
 VDS = 1.5
@@ -393,21 +391,8 @@ class NoiseTable:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m subris.gmid.noise",
-                                     description="Build the 800 kHz noise tables from ngspice.")
-    parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="table folder")
-    parser.add_argument("--runs", type=Path, default=DEFAULT_RUNS, help="run folder root")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time")
-    args = parser.parse_args(argv)
-
-    start = time.monotonic()
-    try:
-        written = build(args.out, args.runs, jobs=args.jobs)
-    except (SpiceError, SweepError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
-    print(f"wrote {len(written)} noise tables to {args.out} in {time.monotonic() - start:.1f} s")
-    return 0
+    return command(argv, "python -m subris.gmid.noise", "Build the 800 kHz noise tables from ngspice.", build,
+                   "noise tables")
 
 
 if __name__ == "__main__":

@@ -217,22 +217,26 @@ def build(out=DEFAULT_OUT, runs_root=DEFAULT_RUNS, devices=tuple(DEVICES), proce
     return [entry[0] for entry in tables]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m subris.gmid.sweep",
-                                     description="Build the gm/ID tables from ngspice sweeps.")
+def command(argv, prog, description, builder, what):
+    """The command line of a table build: folders, jobs, and one line for what it wrote."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="table folder")
-    parser.add_argument("--runs", type=Path, default=DEFAULT_RUNS, help="run folder root")
+    parser.add_argument("--runs", type=Path, help="run folder root")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     try:
-        written = build(args.out, args.runs, jobs=args.jobs)
+        written = builder(args.out, args.runs, jobs=args.jobs) if args.runs else builder(args.out, jobs=args.jobs)
     except (SpiceError, SweepError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    print(f"wrote {len(written)} tables to {args.out} in {time.monotonic() - start:.1f} s")
+    print(f"wrote {len(written)} {what} to {args.out} in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def main(argv=None):
+    return command(argv, "python -m subris.gmid.sweep", "Build the gm/ID tables from ngspice sweeps.", build, "tables")
 
 
 if __name__ == "__main__":

@@ -224,6 +224,7 @@ def figures(cell, corner, point, units, load_f):
         "cmfb_scale": cmfb_scale, "cmfb_pole_hz": point["gm_c3_s"] / (2 * math.pi * point["c_cmc_f"]),
         "cm_input_gain": -point["gds_t_s"] / (2 * point["gm1_s"]),
         "dc_gain_db": 20 * math.log10(first * second), "first_gain": first, "second_gain": second,
+        "cm_gain": point["gds_t_s"] / (2 * point["gm1_s"]) * first * second,
         "gbw_hz": point["gm1_s"] / (2 * math.pi * cc), "p2_hz": p2, "zero_hz": zero,
         "p3_hz": 1 / (2 * math.pi * rz * c_d1), "cc_f": cc, "rz_ohm": rz, "c_out_f": c_out,
         "riso_ohm": resistance(units, resistors["riso"]), "sense_ohm": sense,
@@ -294,7 +295,7 @@ def counts_for(settings, targets):
     return counts
 
 
-def build_cell(settings, targets, counts, m1, m5, cc_units, rz_l_um, riso_l_um):
+def build_cell(settings, counts, m1, m5, cc_units, rz_l_um, riso_l_um):
     fets = {name: dict(spec) for name, spec in settings["fets"].items()}
     fets["M1"]["fingers"], fets["M5"]["fingers"] = m1, m5
     resistors = {name: {k: v for k, v in spec.items() if k != "least_l_um"}
@@ -330,7 +331,7 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
                         settings["resistors"]["riso"]["least_l_um"])
 
     def cell_with(m1, m5, cc_units=1, rz_l=rz0):
-        return build_cell(settings, targets, counts, m1, m5, cc_units, rz_l, riso_l)
+        return build_cell(settings, counts, m1, m5, cc_units, rz_l, riso_l)
 
     # output device for its gm/ID where current costs most
     current_corner = settings["output_corner"]
@@ -367,9 +368,8 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
     cc_units = max(1, math.floor(gm_per_unit / targets["gbw_hz"]))
     cell = cell_with(m1, m5, cc_units)
     nominal = points[NOMINAL]
-    cc = cc_units * units[NOMINAL]["mim_f"]
-    c_out = targets["load_f"] + nominal["c_own_f"] + settings["sense_cap_units"] * units[NOMINAL]["mim_f"]
-    rz = (1 + c_out / (settings["zero_over_p2"] * cc)) / nominal["gm5_s"]
+    shape = figures(cell, NOMINAL, nominal, units[NOMINAL], targets["load_f"])
+    rz = (1 + shape["c_out_f"] / (settings["zero_over_p2"] * shape["cc_f"])) / nominal["gm5_s"]
     rz_l = length_for(units[NOMINAL], settings["resistors"]["rz"]["w_um"], rz, rz0)
     cell = cell_with(m1, m5, cc_units, rz_l)
 
@@ -379,7 +379,6 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
         row.update({f"noise_{k}": v for k, v in noise(cell, c, noise_tabs, points[c]).items()})
         row["ugf_hz"], row["pm_deg"] = unity(row)
         row["cmfb_ugf_hz"], row["cmfb_pm_deg"] = unity(row, cmfb_response)
-        row["cm_gain"] = -row["cm_input_gain"] * 10 ** (row["dc_gain_db"] / 20)
         row["current_a"] = current(cell, points[c], units[c], vdd)
         rows[c] = row
     cell["corners"] = rows
