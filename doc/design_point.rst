@@ -248,7 +248,9 @@ The block's current
 The worst corner is ff 125 C with 1.800 mA, 20 % over the specification's
 1.5 mA. The co-design chose the point with this estimate. Since the op-amp is
 sized (the op-amp note), ``subris size`` prints the block's table with the
-cell's own current, 0.434 to 0.442 mA, and the block at 1.795 mA at ff 125 C. The OTA's halves alone take 1.233 mA there against their 1.10 mA
+cell's own current, now 0.443 to 0.452 mA with the lag pair of its CMFB, and
+the block at 1.805 mA at ff 125 C (the table in "On the transistor loop"
+below). The OTA's halves alone take 1.233 mA there against their 1.10 mA
 share. Both stay listed as unmet (``filtering_tia:spec:quiescent_current``
 and ``subris:sizing:ota:current_budget``). The reasons and the attempts are
 below.
@@ -512,14 +514,18 @@ On the transistor loop
 
 The search above holds 45 degrees of margin in the two-pole model, which the
 loop-gain bench has since shown to read the differential margin about 33
-degrees low (the loop-gain note). On transistors, with the CMFB pair
-degenerated, the point holds 58.2 degrees or more differential and 58.6 or
-more common mode at the 13 corners of the specification on both sides of each
-code's residual, and 50.8 and 55.5 with sign-off's extracted cells.
+degrees low (the loop-gain note). On transistors, with the op-amp's CMFB of
+a degenerated pair and a lag pair and Cc of 17 units, the point holds 54.6
+degrees or more differential and 66.9 or more common mode at the 13 corners
+of the specification on both sides of each code's residual, and 45.7 and
+63.4 with sign-off's extracted cells. Its loop gain at 800 kHz is 25.9 dB or
+more, and 25.4 dB extracted.
 
 The search was run again with the margins and the loop gain read on the
 sized op-amp's own circuit (``OpAmpCell``) at each corner, its current fixed
-at 0.442 mA, and the zero ratio still on the two-pole model:
+at 0.442 mA, and the zero ratio still on the two-pole model. That run took
+the op-amp as it stood before the lag pair, with the degenerated CMFB pair
+alone and Cc of 19 units, and it has not been repeated on the present cell:
 
 .. code-block:: text
 
@@ -570,19 +576,93 @@ but its differential margin of 49.6 degrees in the model would fall under 45
 on extracted cells. The point has not been moved. Moving it means solving the
 network again without Rd, sizing the op-amp again for its new load, taking
 the OTA to 80 fingers through layout and sign-off, and reading the bench at
-13 corners, which the next issue on this point must do.
+13 corners.
+
+The point was run again through sizing with the corrected op-amp, and it
+was not moved. The search's least current (1.716 mA at C2 40 pF with Rd 0
+and 80 OTA fingers) was found on the op-amp before the lag pair and the
+change of Cc, and ``subris size`` still searches on the two-pole model, so a
+point without Rd needs a search on the op-amp's own circuit inside sizing
+and the bench at 13 corners on it. The next round on this point solves the network on whole MIM units
+of the banks (DR17), which moves C1 and C2 in any case, and the search on
+the cell model belongs there. The saving at stake is 0.079 mA, 4 % of the
+block, and no candidate reaches 1.5 mA.
 
 Whether the op-amp must follow the trim code was read from the same bench.
-Over its GBW spread on a constant reference current (20.0 MHz at ss 125 C and
-3.0 V to 40.8 MHz at ff -40 C and 3.6 V on the extracted cell) both modes
-hold 45 degrees at every corner, so the margins do not need Cc on the code
-(DR15, DR16's op-amp part, DR18 and DR20 then apply only to the loop gain).
-The loop gain at 800 kHz does not quite hold: 24.9 dB at ss 125 C and 3.0 V
-on its best code (code 1), 0.1 dB under the op-amp's 25 dB target, and
-24.5 dB with the extracted cells. That shortfall comes from the GBW at the
-slowest corner, and the next op-amp issue must close it, by a larger pair
-current or a smaller Cc there, or by tracking.
+Over its GBW spread on a constant reference current (22.3 MHz at ss 125 C
+and 3.0 V to 45.1 MHz at ff -40 C and 3.6 V on the extracted cell, 25.2 to
+53.3 MHz in sizing at 3.3 V) both modes hold 45 degrees at every corner, and
+the loop gain at 800 kHz holds 25 dB at the slowest corner, 25.9 dB on the
+schematic and 25.4 dB extracted at ss 125 C and 3.0 V on its best code. The
+op-amp therefore does not need Cc on the code, and DR15, the op-amp's part
+of DR16, DR18 and DR20 close as not needed (``subris loopgain`` and
+``subris loopgain --netlists build/signoff/filtering_tia/netlists`` on the
+present sizing). The margin that this leaves is thin in one place: the
+extracted differential margin is 45.7 degrees at ss -40 C and 3.6 V. The
+earlier op-amp, with Cc of 19 units, missed the loop gain (24.9 dB, 24.5
+extracted), and Cc is now sized for the GBW target raised by the 0.8 dB that
+extraction took there.
 
-The degenerated CMFB changes no DC current (the split tails carry the same
-20 uA, and RG carries none at balance), so the block's current table above
-stands.
+The block's current at 3.3 V from ``subris size`` on this point, with the
+op-amp's sized current and the bias share of the co-design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA
+     - op-amp
+     - bias
+     - block
+   * - tt -40 C
+     - 0.730 mA
+     - 0.445 mA
+     - 0.060 mA
+     - 1.235 mA
+   * - tt 27 C
+     - 0.889 mA
+     - 0.447 mA
+     - 0.060 mA
+     - 1.396 mA
+   * - tt 125 C
+     - 1.088 mA
+     - 0.450 mA
+     - 0.060 mA
+     - 1.598 mA
+   * - ss -40 C
+     - 0.638 mA
+     - 0.443 mA
+     - 0.060 mA
+     - 1.141 mA
+   * - ss 27 C
+     - 0.776 mA
+     - 0.445 mA
+     - 0.060 mA
+     - 1.281 mA
+   * - ss 125 C
+     - 0.950 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.458 mA
+   * - ff -40 C
+     - 0.865 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.373 mA
+   * - ff 27 C
+     - 1.055 mA
+     - 0.449 mA
+     - 0.060 mA
+     - 1.564 mA
+   * - ff 125 C
+     - 1.292 mA
+     - 0.452 mA
+     - 0.060 mA
+     - 1.805 mA
+
+The worst corner is ff 125 C with 1.805 mA, 0.010 mA more than before the
+lag pair, which took the CMFB's tail from 20 to 30 uA. The block misses the
+specification's 1.5 mA by 20 %, and the row stays listed as unmet
+(``filtering_tia:spec:quiescent_current``). The bias share is still the
+co-design's 0.06 mA, because the OTA's own reference, built in the banks and
+bias round, is not in this table yet.

@@ -441,7 +441,11 @@ code, which the transistor loop decides.
      - serious
      - One common MIM unit of about 10 um for every bank, so that Cc stays
        near 4 pF.
-     - Not built yet (``subris:review:dr15``).
+     - Closed as not needed. On transistors both modes hold 45 degrees and
+       the loop gain at 800 kHz holds 25 dB over the op-amp's GBW spread on
+       a constant reference current, so Cc is not on the code
+       (``subris loopgain``, schematic and extracted, the design-point
+       note). The banks still take one 10 um unit.
    * - DR16
      - One constant-gm reference cannot hold both the OTA's gm R1 and the
        pair's gm times R: copying the pair leaves the OTA 9 % low at ss
@@ -449,7 +453,8 @@ code, which the transistor loop decides.
      - serious
      - Two references, one on a replica of the OTA half, each with
        res_high_po of R1's width.
-     - Not built yet (``subris:review:dr16``).
+     - The op-amp's part closes as not needed with DR15. The OTA's
+       reference is open (``subris:review:dr16``).
    * - DR17
      - With the 20 um unit C1's LSB is 0.69 of a unit and C2's 2.30, so the
        banks cannot be built from whole units.
@@ -462,7 +467,8 @@ code, which the transistor loop decides.
        common mode 117 mV at ff 125 C.
      - minor
      - The CMFB's tail on the pair's reference.
-     - Not built yet (``subris:review:dr18``).
+     - Closed as not needed with DR15: the pair's tail stays on the
+       constant reference current with the CMFB's.
    * - DR19
      - A beta-multiplier has no flat branch for the output stages.
      - minor
@@ -474,7 +480,7 @@ code, which the transistor loop decides.
      - minor
      - Ron held small against Rz at ss -40 C and 3.0 V, or a slice of Rz in
        each branch, with the spread budgeted.
-     - Not built yet (``subris:review:dr20``).
+     - Closed as not needed with DR15: there is no Cc bank.
    * - DR21
      - The order of work laid out the op-amp before the unit, the fraction
        and the references that set its Cc and tail.
@@ -489,14 +495,110 @@ code, which the transistor loop decides.
      - serious
      - The loop-gain bench on transistors first, and the model held to it
        within 3 degrees in both modes before its margins are used.
-     - Partly. ``subris loopgain`` reads 58.2 to 79.6 degrees differential
-       at 13 corners on both sides of the residual, and with the CMFB pair
-       degenerated (F10) 58.6 to 73.7 common mode. The model with the
-       op-amp's own small-signal circuit (``OpAmpCell``) agrees within 3
-       degrees in both modes at 22 of 26 rows (+4.2 differential at ss
-       -40 C and 3.6 V), and reads the extracted cells' differential margin
-       7 to 13 degrees high (``tests/test_loopgain.py``, listed misses;
-       ``subris:review:dr22``).
+     - Partly. ``subris loopgain`` reads 54.6 to 76.7 degrees differential
+       at 13 corners on both sides of the residual, and with the CMFB's
+       degenerated and lag pairs 66.9 to 80.8 common mode (45.7 and 63.4
+       or more with the extracted cells). The model with the op-amp's own
+       small-signal circuit (``OpAmpCell``) agrees within 3 degrees in both
+       modes at 20 of 26 rows (up to +4.5 at the 3.6 V rows at -40 C,
+       ``tests/test_loopgain.py``, listed misses; ``subris:review:dr22``).
+
+Seventh review: the lag pair and the smaller Cc
+-----------------------------------------------
+
+A fresh reviewer with only the specification, a description of the change
+(the CMFB's lag pair, Cc from 19 to 17 units, the loop-gain bench's start
+from vdd/2) and the two cells' netlists worked cases through the op-amp
+closed around 10 kohm per side in its own ngspice runs: supply ac and steps,
+supply ramps of 10 us to 1 ms, overloads, common-mode steps, 40 fixed-seed
+mismatch samples at three corners, noise, and the differential margin
+against load. It did not run the OTA, the network, the block's 13 corners or
+the extracted cells. The description it reviewed had the lag's resistor at
+1 Mohm and the lag pair's reference straight on the divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7.1
+     - MC2L's gate sat on the divider unfiltered while MC1L saw the sense
+       node through the low-pass, so supply ripple reached the output common
+       mode at +11.5 to +16.4 dB from 300 kHz to 1 MHz where it should be
+       -6 dB, and a 100 mV supply step moved it 347 to 470 mV.
+     - serious
+     - Half of the lag's resistor on each input and CL between the two
+       gates, so both inputs see one low-pass. The CMFB's margin in the
+       op-amp's characterisation then agrees with sizing within 0.8 degrees
+       (6.2 to 9.0 under before), and the block's common-mode margin rose
+       about 6 degrees.
+     - ``tests/test_opamp.py``: supply ripple to the output common mode at
+       or under 0 dB at 100 kHz, 300 kHz and 1 MHz at three corners (-6.0
+       to -6.5 dB at 300 kHz, -2.6 to -4.7 dB at 1 MHz); the earlier cell
+       read +13 to +16 dB in the same deck.
+   * - R7.2
+     - The lag pair steers about 10 uA into the diode, the degenerated pair
+       about 5 uA, so once the lag's node is more than about 55 mV off the
+       outputs sit at a rail until CL follows. Supply ramps faster than
+       about 130 us put the outputs at the upper rail during start-up (they
+       recover), and after a 150 uA overload for 20 us the output common
+       mode took 5.0 us to come back within 10 mV (1 Mohm lag).
+     - serious
+     - Not fixed. A lag tail at most the fast pair's current shares the
+       authority but costs the DC gain that the mismatch needs (a trial at
+       10 uA with the filtered reference read the same recovery of 8 to
+       14 us with 2 Mohm, one run of our own, not kept). The block's ramp
+       and overload benches must read the recovery.
+     - ``tests/test_opamp.py`` holds that the output common mode comes back
+       and prints when: 8.0 to 13.8 us after the release with the 2 Mohm
+       lag. ``subris:sizing:opamp`` names it.
+   * - R7.3
+     - The description's gain ratio was wrong: the lag pair moves the
+       output common mode 8.3 times as much as the degenerated pair, not
+       4.5, so the lag's zero sits near 300 to 350 kHz, 5 to 6 times under
+       the crossing.
+     - minor
+     - The lag's resistor doubled to 2 Mohm, which halves the pole and the
+       zero, and the reference filtered (R7.1).
+     - The op-amp note and the loop-gain note.
+   * - R7.4
+     - The 35.8 mA state at ss -40 C and 3.0 V is a real second operating
+       point of the stand-in block, and R7.2's rail excursions are the
+       conditions that could reach it.
+     - minor
+     - The block's start-up bench from 10 us and 1 ms ramps and from an
+       overload, at that corner.
+     - ``subris:bench:startup:block_ramp``. Our own 10 us ramp of the
+       stand-in at that corner settled at 1.068 mA (one run on the cell
+       before this change, not kept).
+   * - R7.5
+     - With Cc at 17 units the differential margin of the op-amp closed
+       around R1 at ff -40 C and 3.6 V falls 3 to 4 degrees, to 40.8 with
+       10 pF per output, and 2 pF at each input with 10 pF loads leaves
+       2.6 degrees.
+     - minor
+     - The block's bench has 2 pF of source and 2 pF of load capacitance,
+       as the specification's bench does, and holds 54.6 degrees on the
+       schematic and 45.7 extracted. A larger source capacitance is a case
+       for the block's own bench.
+     - The loop-gain note.
+   * - R7.6
+     - The common mode has an inner positive loop through R1, the inputs,
+       the tail's output conductance and the first stage (about -96 at DC by
+       a probe at ``cms``). Stable, with clean steps.
+     - note
+     - Known, and stated in the op-amp note. A longer or cascoded tail
+       would remove it.
+     - The op-amp note.
+
+It found sound: the 20 uA common-mode step (1 % in 1.2 to 1.8 us at five
+corners), the start-up from 10 us, 100 us and 1 ms ramps of the op-amp
+alone (no latch), the mismatch (sigma 4.8 to 5.2 mV, worst 17.7 mV, none
+outside 20 mV), and the lag resistor's noise (0.1 nV/rtHz at the output).
 
 Sixth review: the degenerated CMFB
 ----------------------------------
@@ -529,15 +631,12 @@ the cause was not found.
        and none before. A current error on MC1's side now reaches cms as
        delta (R + 2/gm) rather than delta 2/gm, about 5.3 times more.
      - serious
-     - None yet. A flat cut of the CMFB's gain raises the offset by the
-       same factor, so the fix is a lag: full DC gain and the cut only at
-       high frequency, for example an undegenerated pair in parallel fed
-       through a low-pass. The reviewer's prototype with an ideal 2 Mohm and
-       2 pF held 58.6 degrees and brought the sigma to 7.7 mV, and needs a
-       real filter of the allowed devices.
-     - ``tests/test_opamp.py``: 40 fixed-seed samples at tt 27 C read a
-       sigma of 31.4 mV and 18 outside 20 mV, a listed miss
-       (``subris:review:dr18``).
+     - A lag: the degenerated pair at 10 uA for high frequencies and an
+       undegenerated lag pair at 20 uA behind 2 Mohm of res_high_po and
+       4.1 pF of MIM (the op-amp note), 10 uA more in all.
+     - ``tests/test_opamp.py``: 40 fixed-seed samples at each of tt 27 C,
+       ff 125 C and ss -40 C read a sigma of 5.8 to 6.2 mV, worst 17.5 mV,
+       none outside 20 mV.
    * - R6.2
      - The common-mode DC loop gain fell 16 dB, so 37 uA of common-mode
        input current per input moves the output common mode by 20 mV (over
@@ -545,13 +644,15 @@ the cause was not found.
        such current.
      - minor
      - The fix of R6.1.
-     - ``tests/test_opamp.py`` (the common-mode step, a listed miss).
+     - ``tests/test_opamp.py``: the 20 uA common-mode step settles within
+       5 mV at every table corner.
    * - R6.3
      - The nominal output common-mode error grew from 0.9 to 5.0 mV (ss
        125 C, 3.0 V), inside 20 mV.
      - minor
      - The fix of R6.1.
-     - The op-amp note (the extracted cell reads 5.2 mV).
+     - The op-amp note: the extracted cell reads its output common mode
+       within 1.5 mV of vdd/2 at every corner of the specification.
    * - R6.4
      - At ss -40 C and 3.0 V, 11 of 80 mismatch samples converged without
        a warning to a state of 280 to 292 mA, and at tt -40 C and 3.0 V a

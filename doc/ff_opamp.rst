@@ -29,22 +29,52 @@ CS_n (two MIM units each) bridge the sense resistors, because the pole that
 the 76 kohm sense node made with the gates on it left the common-mode loop
 34 degrees at ff -40 C (fifth review, R5.1).
 
-The CMFB pair is degenerated. Its tail is split in two, MCT_a under MC1 and
-MCT_b under MC2, and RG_a and RG_b (25 um of 0.35 um res_high_po each, about
-50 kohm in all) join the two sources. No DC current flows in them when the
-pins sit at vdd/2, so they cost no headroom, and the pair's transconductance
-falls to gm / (1 + gm R / 2), about a fifth. The block's common-mode loop
-then crosses near 2 MHz instead of 6 to 9 MHz, where the network's common-mode
-phase still leaves room (the loop-gain note). Without it the transistor bench
-read the common-mode margin at 38.1 to 49.0 degrees. Because gm R / 2 is
-about 4, the CMFB's gain also depends little on the pair's own gm, which the
-tables read about 20 % high. The flat cut has a cost. A current error on
-MC1's side reaches ``cms`` about five times larger, so under mismatch the
-output common mode has a sigma near 30 mV (sixth review, R6.1; 31.4 mV over
-40 fixed-seed samples at tt 27 C in ``tests/test_opamp.py``), and a
-common-mode input current moves it five times more. Cutting the CMFB's gain
-at high frequency only would keep both, and that is the next change to the
-CMFB.
+The CMFB has two pairs into the same diodes MC3 and MC4. The fast pair, MC1
+and MC2, is degenerated. Its tail is split in two, MCT_a under MC1 and MCT_b
+under MC2, and RG_a and RG_b (25 um of 0.35 um res_high_po each, about 52
+kohm in all) join the two sources. No DC current flows in them when the pins
+sit at vdd/2, so they cost no headroom, and the pair's transconductance falls
+to gm / (1 + (gm + gmbs) R / 2), about a third, because each source follows
+its gate and the body effect adds to the degeneration. This pair sets the
+CMFB's gain above a few hundred kHz, and it keeps the block's common-mode
+loop crossing near 1 to 2 MHz, where the network's common-mode phase still
+leaves room (the loop-gain note). With the first, undegenerated CMFB the
+transistor bench read the common-mode margin at 38.1 to 49.0 degrees.
+
+The lag pair, MC1L and MC2L on their own tail MCTL, is not degenerated and
+takes two thirds of the CMFB's 30 uA. It compares ``cms`` with ``cmr``
+through one low-pass: RL_a (20 segments of 50 um of 0.35 um res_high_po)
+from ``cms`` to MC1L's gate, RL_b (the same) from ``cmr`` to MC2L's gate,
+and CL (20 units, 4.1 pF) between the two gates, a pole near 19 kHz at tt.
+The reference side must be filtered as well. With MC2L straight on the
+divider, supply ripple reached the lag pair unfiltered while the sense side
+was held back, and the output common mode rose 12 to 16 dB over vdd from
+300 kHz to 1 MHz where it should fall 6 dB (seventh review). The divider's
+254 kohm also let the loop move ``cmr`` through MC2L's gate, which cost the
+block's common-mode margin about 6 degrees. At DC it adds about eight
+times the fast pair's gm, which gives the CMFB its gain against mismatch
+back, and it has dropped out long before the common-mode crossing. With the
+fast pair alone the output common mode under mismatch had a sigma of 31.4 mV
+over 40 fixed-seed samples at tt 27 C, 18 of them outside 20 mV (sixth
+review, R6.1), and a 20 uA common-mode step settled 9.3 to 11.8 mV off. With
+the lag pair the sigma is 5.8 to 6.2 mV at tt 27 C, ff 125 C and ss -40 C
+(worst 17.5 mV, none outside 20 mV) and the step settles within 5 mV at every
+table corner, and supply ripple reaches the output common mode at -6.0 to
+-6.5 dB at 100 and 300 kHz and -2.6 to -4.7 dB at 1 MHz (``tests/test_opamp.py``).
+The lag's resistor was first 1 Mohm with the reference unfiltered, which left
+the extracted block's common-mode margin at 40.4 degrees. The lag pair and
+its low-pass cost 10 uA and the growth of the cell from 55,539 to 79,474 um2
+(``signoff run``), most of it the bank's 20 more units and the cell's taller
+columns.
+
+The lag has a price in large signals. Through an overload the lag pair keeps
+its filtered error, and because it steers more current than the degenerated
+pair, the outputs stay near a rail until CL has followed. After 150 uA of
+opposite input currents for 20 us the output common mode comes back within
+10 mV of vdd/2 8.0 to 13.8 us after the release (tt 27 C, ff -40 C, ss 125 C,
+``tests/test_opamp.py``). A lag pair on at most the fast pair's current would
+share the authority, at the cost of the DC gain that the mismatch needs, and
+has not been tried on the block.
 
 The common mode also has a loop of the wrong sign. With R1 closed, the inputs
 follow the outputs, the tail follows the inputs, and the tail's output
@@ -53,7 +83,7 @@ outputs again (a loop gain of about +20 to +40). Only the CMFB holds the
 output common mode against it.
 
 The bias comes into ``iref`` as one current, which the diode MB turns into the
-gate voltage of MT, M6 and the CMFB's tail MCT. The bias cell sources it, so
+gate voltage of MT, M6 and the CMFB's tails MCT_a, MCT_b and MCTL. The bias cell sources it, so
 it flows into the pin (the feedback OTA's ``iref`` is the other way round).
 
 The start-up path (R2.1) is MSD, MSL and the followers MSX_p and MSX_n. While
@@ -95,22 +125,26 @@ are:
 
 1. Mirror ratios follow the currents: the tail 120 uA, each sink the
    co-design's output-stage current (140 uA after rounding to whole fingers),
-   the CMFB's tail 20 uA. The loads mirror MC3 by the tail over the CMFB's
-   tail.
+   the CMFB's tail 30 uA, two thirds of it under the lag pair. The loads
+   mirror MC3 by the tail over the CMFB's whole tail.
 2. M5 takes the fewest fingers whose gm/ID at ff 125 C reaches the
    co-design's output gm/ID (8).
 3. The pair takes the fewest fingers whose differential noise, pair and loads
    together, fits 90 % of the noise share at ff 125 C. The loads' noise is
    referred to the input by gm3 over gm1.
 4. Cc takes the whole number of 10 um MIM units that puts the GBW at its
-   target at the corner where it is least (``gbw_at = "least"``).
+   target, raised by the loop-gain allowance of 0.8 dB, at the corner where
+   it is least (``gbw_at = "least"``). The allowance is what the extracted
+   block read under the cell model in the loop gain at 800 kHz at ss 125 C
+   and 3.0 V (24.5 against 25.27 dB, the loop-gain note's earlier run), where
+   the block had missed its 25 dB.
 5. Rz puts the compensation zero on p2 at tt 27 C.
 
 Each corner's operating point comes from the tables with both stages at the
 common mode. The mirrors copy the reference diode's VGS at their own drain
 voltage, which puts their currents about 2 % over the ratios. The CMFB's loop
 is the main path scaled by gm3 gm_c / (2 gm_c3 gm1), with one more pole where
-MC3 drives the loads' gates, and the input common mode reaches the outputs
+MC3 drives the loads' gates and the lag pair's gm added through its low-pass, and the input common mode reaches the outputs
 through the tail's output conductance over twice gm1.
 
 Every transistor that sizing predicts uses 10 um fingers, the width of the
@@ -139,30 +173,45 @@ The sized cell (``make size``):
    * - M6_p, M6_n
      - nfet_g5v0d10v5
      - 28 fingers of 10/1 um
-   * - MT, MCT, MB
+   * - MT, MB
      - nfet_g5v0d10v5
-     - 24, 4 and 1 fingers of 10/1 um
-   * - MC1, MC2 and MC3, MC4
-     - nfet and pfet_g5v0d10v5
-     - 2 fingers of 10/1 um each
+     - 24 and 1 fingers of 10/1 um
+   * - MCT_a, MCT_b and MCTL
+     - nfet_g5v0d10v5
+     - 1, 1 and 4 fingers of 10/1 um
+   * - MC1, MC2 and MC1L, MC2L
+     - nfet_g5v0d10v5
+     - 1 and 4 fingers of 10/1 um each
+   * - MC3, MC4
+     - pfet_g5v0d10v5
+     - 3 fingers of 10/1 um each
    * - MSD, MSL, MSX
      - nfet, pfet, nfet_g5v0d10v5
      - 1/1, 0.42/20 and 5/0.5 um
    * - CC_p, CC_n
      - cap_mim_m3_1
-     - 19 units of 10 by 10 um, 3.9 pF
+     - 17 units of 10 by 10 um, 3.5 pF
    * - CS_p, CS_n
      - cap_mim_m3_1
      - 2 units of 10 by 10 um, 0.41 pF
+   * - CL
+     - cap_mim_m3_1
+     - 20 units of 10 by 10 um, 4.1 pF
    * - RZ_p, RZ_n
      - res_high_po_1p41
-     - one segment of 4.48 um, 1.31 kohm
+     - one segment of 4.77 um
    * - RISO_p, RISO_n
      - res_high_po_5p73
      - one segment of 0.51 um, 102 ohm
    * - RS_p, RS_n and RV_t, RV_b
      - res_high_po_0p35
      - 3 and 10 segments of 50 um, 152 and 507 kohm
+   * - RG_a, RG_b
+     - res_high_po_0p35
+     - one segment of 25 um each
+   * - RL_a, RL_b
+     - res_high_po_0p35
+     - 20 segments of 50 um each, about 2 Mohm in all
 
 Figures per corner
 ------------------
@@ -186,51 +235,52 @@ differential input noise at 800 kHz, and the CMFB's own loop:
      - CMFB PM (deg)
    * - tt 27 C
      - 70.2
-     - 33.1
-     - 67.7
-     - 72.9
-     - 86.4
+     - 37.0
+     - 67.4
+     - 72.8
+     - 86.0
      - 13.41
-     - 437
-     - 18.0
-     - 62.7
+     - 447
+     - 1.99
+     - 83.4
    * - ss 125 C
      - 67.9
-     - 22.5
-     - 56.4
-     - 54.1
-     - 89.3
+     - 25.2
+     - 56.2
+     - 53.9
+     - 89.1
      - 16.24
-     - 438
-     - 12.6
-     - 68.0
+     - 448
+     - 1.46
+     - 84.2
    * - ff 125 C
      - 65.9
-     - 29.9
-     - 60.4
-     - 138.7
-     - 75.2
+     - 33.5
+     - 60.2
+     - 131.2
+     - 74.4
      - 16.18
-     - 442
-     - 15.6
-     - 55.0
+     - 452
+     - 2.22
+     - 82.4
    * - ff -40 C
      - 71.6
-     - 47.6
-     - 79.8
-     - 101.6
-     - 82.1
+     - 53.3
+     - 79.4
+     - 101.2
+     - 81.4
      - 11.46
-     - 438
-     - 24.9
-     - 56.0
+     - 448
+     - 2.72
+     - 82.5
 
 Against its targets the cell holds a DC gain of at least 65.9 dB (60 dB),
 16.18 nV/rtHz at ff 125 C against its 20.3 nV/rtHz share (the pair 10.4 and
-the loads 4.8 nV/rtHz per device), and at most 442 uA against the
-co-design's 448 uA estimate. The GBW runs from 22.5 MHz at ss 125 C to
-47.6 MHz at ff -40 C, and the zero from 0.6 times p2 (ss -40 C) to 2.3 times
-(ff 125 C). The pair's input capacitance is 0.15 pF, far under the 3 pF that
+the loads 4.8 nV/rtHz per device), and at most 452 uA against the
+co-design's 458 uA estimate. The GBW runs from 25.2 MHz at ss 125 C to
+53.3 MHz at ff -40 C, and the zero from 0.6 times p2 (ss -40 C) to 2.2 times
+(ff 125 C). With the lag pair the CMFB's own loop crosses at 1.5 to 2.7 MHz,
+where the main path's dominant pole sets its slope. The pair's input capacitance is 0.15 pF, far under the 3 pF that
 the co-design assumed at X.
 
 These are the co-design's budgets, not the op-amp section of the
@@ -251,37 +301,42 @@ figure against sizing. The tolerances are 3 dB of DC gain, 30 % of GBW,
 CMFB's unity-gain frequency and of the common-mode gain. The second pole sits
 under its zero, so the two are held through the margin: p2 halved under the
 same zero takes 16 degrees at 22 MHz. Every figure holds at every corner. The
-simulation (``subris check-op`` on the degenerated cell) reads the DC gain
-within 0.04 dB of sizing, the GBW 4.1 to 6.0 % under, the margin 0.5 to 2.4
-degrees under, the noise within 0.4 %, the current within 0.01 %, the CMFB's
-unity-gain frequency 20.7 to 22.1 % under and its margin 1.1 to 2.4 degrees
-under, and the common-mode gain 19 to 30 % over. The CMFB's control node rolls off above 10 MHz faster than its one
-modelled pole, and the sense node's own pole and zero, which CS places
-within 6 % of each other near 2.5 MHz, are not in the model.
+simulation (``subris check-op``) reads the DC gain within 0.04 dB of sizing,
+the GBW 4.1 to 6.3 % under, the margin 0.5 to 2.3 degrees under, the noise
+within 0.4 %, the current within 0.01 %, the CMFB's unity-gain frequency 6.3
+to 10.3 % under and its margin 0.4 to 0.8 degrees over, and the common-mode
+gain 19 to 30 % over. With the lag pair's reference still on the divider the
+CMFB's margin read 6.2 to 9.0 degrees under sizing, because the loop moved
+``cmr`` through the divider's 254 kohm, and sizing takes ``cmr`` as quiet.
+The sense node's own pole and zero, which CS places within 6 % of each other
+near 2.5 MHz, are not in the model.
 
 Sign-off runs ``benches/opamp_open_loop.py`` on the extracted cell at every
 corner of the specification and holds its DC gain at 60 dB or more
 (``opamp_dc_gain``). Its other figures are printed and not judged. In the
-run of ``signoff run signoff/filtering_tia.toml`` on the degenerated cell the
-extracted cell reads 65.3 to 74.0 dB of DC gain, 20.0 MHz of GBW at ss 125 C
-and 3.0 V up to 40.8 MHz at ff -40 C and 3.6 V, 16.3 nV/rtHz at the hot
-corners and at most 446 uA (ff 125 C, 3.6 V), with its output common mode
-within 5.2 mV of vdd/2 (1 mV before the CMFB was degenerated). The cell is
-55,539 um2 by sign-off's area figure (47,983 before), and clean in DRC, LVS
-and extraction.
+run of ``signoff run signoff/filtering_tia.toml`` the extracted cell reads
+65.3 to 74.0 dB of DC gain, 22.3 MHz of GBW at ss 125 C and 3.0 V up to
+45.1 MHz at ff -40 C and 3.6 V, 16.3 nV/rtHz at the hot corners and at most
+456 uA (ff 125 C, 3.6 V), with its output common mode within 1.5 mV of vdd/2
+(5.2 mV with the degenerated pair alone). The cell is 79,474 um2 by
+sign-off's area figure (55,539 with the degenerated pair alone, 47,983 with
+the first CMFB), and clean in DRC, LVS and extraction.
 
 Layout
 ------
 
-``subris.layout.ff_opamp`` writes the cell as Magic Tcl. The five matched
-pairs (sinks, CMFB pair, input pair, loads, second stages) stand in the
+``subris.layout.ff_opamp`` writes the cell as Magic Tcl. The six matched
+pairs (sinks, lag pair, CMFB pair, input pair, loads, second stages) stand in the
 middle column, each common-centroid in its own tap ring with dummy columns at
 both row ends and the p side's wires leaving on the left. The input pair's
 sources are on ``tail``, inside one continuous substrate ring. The CMFB pair
 keeps its common-centroid array with each device's source on its own net,
 leaving on its own side. The bias and start-up arrays and the resistor chains
-(RG_a and RG_b among them), each in its own ring, fill the side columns, and
-CC and CS form one MIM bank with dummy units on top. Every port is labelled in
+(RG_a, RG_b, RL_a and RL_b among them), each in its own ring, fill the side
+columns, and CC, CS and CL form one MIM bank with dummy units on top. The
+bank's ten plate runs take their levels by a search that stops at the first
+order in which no two runs clash, because the permutations of ten runs would
+take hours. Every port is labelled in
 the top cell, and ``o_p`` and ``o_n`` carry plain labels on Riso's wires next
 to ``out_p`` and ``out_n``. The manifest lists all 20 rings, and the rule
 script passes them. The fault "input-pair guard ring
@@ -308,33 +363,34 @@ prints the table below for all nine corners.
      - PM cm (deg)
      - least gm R1
    * - tt 27 C
-     - 28.62
-     - 71.4
-     - 65.2
-     - 109.88
+     - 29.54
+     - 68.3
+     - 74.5
+     - 110.71
    * - ss 125 C
-     - 25.27
-     - 82.7
-     - 68.5
-     - 107.59
+     - 26.20
+     - 80.1
+     - 77.8
+     - 108.89
    * - ff 125 C
-     - 27.41
-     - 66.2
-     - 59.4
-     - 109.15
+     - 28.30
+     - 64.3
+     - 70.0
+     - 109.97
    * - ff -40 C
-     - 31.72
-     - 60.1
-     - 61.9
-     - 110.85
+     - 32.63
+     - 56.9
+     - 70.4
+     - 111.41
 
-The zero ratio holds, because the least gm R1 with this op-amp is 110.85
+The zero ratio holds, because the least gm R1 with this op-amp is 111.60
 (tt -40 C), under the operating 112.59, and every closed-loop pole stays in
-the left half plane. With the degenerated CMFB the model's common-mode margins
-agree with the transistor bench within 2.3 degrees. On transistors the block
-holds 58.2 degrees or more differential and 58.6 or more common mode, and its
-loop gain at 800 kHz is 24.9 dB at ss 125 C and 3.0 V, just under the 25 dB
-target (the loop-gain note).
+the left half plane. The model's margins agree with the transistor bench
+within 3 degrees in both modes except at the 3.6 V rows at -40 C (up to 4.5
+degrees high). On transistors the block holds 54.6 degrees or more
+differential and 66.9 or more common mode, and its loop gain at 800 kHz is
+25.9 dB or more (45.7, 63.4 and 25.4 dB with the extracted cells, the
+loop-gain note).
 
 Before the loop-gain bench existed, sizing read the block with the cell's
 two-pole model behind an ideal source at Riso. That model put the
@@ -405,9 +461,11 @@ stages on.
 
 A common-mode step of 20 uA with a 1 ns edge into both inputs, with the
 op-amp closed around R1, moves the inputs by 174 mV. The output common mode
-peaks 7.5 to 12.4 mV above its final value and settles within 2 mV of where
-it started, at all nine corners. Its swing back under the final value is at
-most 13 % of that peak, where the test allows 23 %, the ringing of a loop with
+settles within the test's 5 mV of where it started at all nine corners (with
+the degenerated pair alone it settled 9.3 to 11.8 mV off). The figures of
+the first CMFB were a peak of 7.5 to 12.4 mV and a settling within 2 mV.
+The swing back under the final value stays under the test's 23 % of the
+peak, the ringing of a loop with
 45 degrees. Without CS it swings back 12 to 34 %, over the bound at tt 125 C
 and at ff at every temperature (review case R5.1). The
 block's own common-mode step, with C2 and the OTA, is not run yet.

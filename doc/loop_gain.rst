@@ -109,59 +109,66 @@ Thirteen corners
 ----------------
 
 Made by ``.venv/bin/python -m subris.cli loopgain`` on the sizing of
-``make size`` (the design point of the design-point note, with the CMFB pair
-degenerated as the op-amp note describes), 104 runs in 37 s on 8 cores. Each
-corner is listed at both codes around its ideal k, and the corner's best code
-carries a star. Phase margins are in degrees with their crossing frequencies
-in MHz, gain margins and T(IF) in dB, and I is the supply current of the
-stand-in with its ideal bias sources.
+``make size`` (the design point of the design-point note, with the op-amp's
+CMFB of a degenerated pair and a lag pair as the op-amp note describes), 104
+runs in 52 s on 5 workers. Each corner is listed at both codes around its
+ideal k, and the corner's best code carries a star. Phase margins are in
+degrees with their crossing frequencies in MHz, gain margins and T(IF) in dB,
+and I is the supply current of the stand-in with its ideal bias sources.
 
 ::
 
     corner        code  side   PM dm  at MHz   PM cm  at MHz  GM dm  GM cm  T(IF)   I mA
-    tt               6  low*    68.6    62.8    65.1     2.1   15.4   26.1   28.6  1.326
-    tt               7  high    68.1    63.3    64.9     2.1   15.3   26.0   28.4  1.326
-    tt_m40c_3v0      7  low*    63.1    86.5    68.8     2.3   13.0   25.3   30.2  1.161
-    tt_m40c_3v0      8  high    62.6    87.0    68.6     2.3   12.9   25.2   30.1  1.161
-    tt_m40c_3v6      7  low*    61.6    92.1    65.6     2.3   12.6   25.8   30.6  1.169
-    tt_m40c_3v6      8  high    61.1    92.7    65.3     2.3   12.5   25.8   30.4  1.169
-    tt_125c_3v0      5  low*    72.1    43.0    65.5     1.9   18.1   26.6   26.1  1.525
-    tt_125c_3v0      6  high    71.5    43.4    65.2     1.9   18.0   26.5   25.9  1.525
-    tt_125c_3v6      5  low*    71.9    45.1    63.5     1.9   17.7   26.8   26.4  1.531
-    tt_125c_3v6      6  high    71.3    45.5    63.2     1.9   17.6   26.8   26.2  1.531
-    ss_m40c_3v0      2  low*    62.9    93.1    73.7     2.0   11.8   26.0   29.2  1.067
-    ss_m40c_3v0      3  high    62.2    93.9    73.5     2.0   11.7   26.0   29.0  1.067
-    ss_m40c_3v6      2  low*    60.6    99.4    70.0     2.0   11.3   26.7   29.6  1.075
-    ss_m40c_3v6      3  high    59.8   100.3    69.6     2.0   11.2   26.6   29.3  1.075
-    ss_125c_3v0      0   low    79.6    41.9    70.2     1.7   17.1   27.3   25.2  1.385
-    ss_125c_3v0      1 high*    78.7    42.6    69.9     1.7   16.9   27.2   24.9  1.385
-    ss_125c_3v6      0   low    79.2    44.3    68.0     1.7   16.7   27.5   25.5  1.391
-    ss_125c_3v6      1 high*    78.3    45.0    67.6     1.7   16.5   27.4   25.2  1.391
-    ff_m40c_3v0     14  low*    59.1    81.8    63.4     2.6   14.4   24.6   31.4  1.299
-    ff_m40c_3v0     15  high    58.8    82.1    63.3     2.6   14.4   24.5   31.2  1.299
-    ff_m40c_3v6     14  low*    58.5    86.4    60.7     2.6   14.0   25.0   31.7  1.307
-    ff_m40c_3v6     15  high    58.2    86.7    60.6     2.6   14.0   25.0   31.6  1.307
-    ff_125c_3v0     11   low    64.4    44.7    60.5     2.2   18.5   26.1   27.3  1.731
-    ff_125c_3v0     12 high*    64.1    44.9    60.4     2.1   18.4   26.1   27.1  1.731
-    ff_125c_3v6     11   low    64.3    46.5    58.8     2.2   18.3   26.3   27.6  1.738
-    ff_125c_3v6     12 high*    63.9    46.8    58.6     2.2   18.3   26.3   27.4  1.738
+    tt               6  low*    65.2    69.8    72.8     1.3   14.3   27.3   29.5  1.336
+    tt               7  high    64.7    70.3    72.5     1.3   14.3   27.2   29.3  1.336
+    tt_m40c_3v0      7  low*    58.7    95.4    76.5     1.4   12.1   26.4   31.2  1.171
+    tt_m40c_3v0      8  high    58.2    96.0    76.3     1.4   12.0   26.3   31.0  1.171
+    tt_m40c_3v6      7  low*    57.1   101.5    71.7     1.5   11.6   26.8   31.5  1.179
+    tt_m40c_3v6      8  high    56.6   102.1    71.4     1.5   11.5   26.8   31.3  1.179
+    tt_125c_3v0      5  low*    69.7    47.9    74.6     1.2   17.0   27.8   27.0  1.535
+    tt_125c_3v0      6  high    69.2    48.4    74.4     1.1   16.9   27.8   26.8  1.535
+    tt_125c_3v6      5  low*    69.4    50.2    71.6     1.2   16.7   28.0   27.3  1.541
+    tt_125c_3v6      6  high    68.8    50.6    71.3     1.2   16.6   28.0   27.1  1.541
+    ss_m40c_3v0      2  low*    57.6   102.7    80.8     1.2   10.8   26.8   30.1  1.077
+    ss_m40c_3v0      3  high    56.8   103.5    80.7     1.2   10.7   26.8   29.9  1.077
+    ss_m40c_3v6      2  low*    55.4   108.4    75.4     1.3   10.4   27.2   30.5  1.085
+    ss_m40c_3v6      3  high    54.6   109.3    75.0     1.3   10.3   27.1   30.2  1.085
+    ss_125c_3v0      0   low    76.7    47.5    78.5     1.0   16.0   28.6   26.1  1.395
+    ss_125c_3v0      1 high*    75.8    48.3    78.2     1.0   15.9   28.5   25.9  1.395
+    ss_125c_3v6      0   low    75.9    50.0    75.3     1.0   15.7   28.6   26.4  1.401
+    ss_125c_3v6      1 high*    75.0    50.7    74.9     1.0   15.5   28.5   26.2  1.401
+    ff_m40c_3v0     14  low*    55.9    90.0    71.2     1.7   13.4   25.8   32.3  1.308
+    ff_m40c_3v0     15  high    55.6    90.3    71.1     1.7   13.4   25.7   32.1  1.308
+    ff_m40c_3v6     14  low*    55.1    95.0    67.1     1.7   13.0   26.2   32.6  1.317
+    ff_m40c_3v6     15  high    54.8    95.4    66.9     1.7   13.0   26.2   32.5  1.317
+    ff_125c_3v0     11   low    62.4    49.2    70.0     1.3   17.7   27.3   28.2  1.741
+    ff_125c_3v0     12 high*    62.0    49.5    69.9     1.3   17.6   27.2   28.0  1.741
+    ff_125c_3v6     11   low    62.4    51.5    67.5     1.4   17.4   27.6   28.5  1.748
+    ff_125c_3v6     12 high*    62.0    51.8    67.2     1.4   17.3   27.6   28.3  1.748
 
-Every differential margin holds 58.2 degrees or more and every common-mode
-margin 58.6 or more, each with one unity crossing and at least 11.2 dB of
+Every differential margin holds 54.6 degrees or more and every common-mode
+margin 66.9 or more, each with one unity crossing and at least 10.3 dB of
 gain margin. The side of the residual moves either margin by less than 1
-degree, and going from 3.0 to 3.6 V at -40 C lowers the differential margin
-by 1.5 to 2.3 degrees. The differential loop gain at 800 kHz is 24.9 dB at
-ss 125 C and 3.0 V on its best code, just under the op-amp's 25 dB target.
+degree. Going from 3.0 to 3.6 V at -40 C lowers the differential margin by
+0.8 to 2.2 degrees and the common-mode margin by 4.1 to 5.4. The differential
+loop gain at 800 kHz is 25.9 dB or more, least at ss 125 C and 3.0 V on its
+best code, over the op-amp's 25 dB target.
 
-The first bench of the cells as they stood before read the same differential
-margins, but the common-mode margin at 38.1 to 49.0 degrees, under 45 at 20
-of the 26 rows (worst at ff 125 C and 3.6 V, code 11), with the common-mode
-loop crossing at 5.3 to 8.5 MHz. The CMFB's gain put the crossing where the
-network's common-mode phase had fallen to about -140 degrees. Degenerating
-the CMFB pair lowers that gain about five times, and the loop now crosses at
-1.7 to 2.6 MHz. Its common-mode loop gain at 800 kHz falls from about 25 dB
-to 10 dB, and the extracted op-amp's output common mode sits within 5.2 mV of
-vdd/2 (the op-amp note).
+Three states of the op-amp were read on this bench. As first built, the CMFB
+left the common-mode margin at 38.1 to 49.0 degrees, under 45 at 20 of the
+26 rows, with the loop crossing at 5.3 to 8.5 MHz where the network's
+common-mode phase had fallen to about -140 degrees. Degenerating the CMFB
+pair cut its gain about five times, and the margin rose to 58.6 degrees or
+more, but the output common mode under mismatch then spread with a sigma of
+31.4 mV (the op-amp note). The present CMFB keeps the degenerated pair for
+high frequencies and adds a lag pair that sees the sense node against the
+divider through 2 Mohm and 4.1 pF, which restores the DC gain. With the lag's
+resistor at 1 Mohm and its reference straight on the divider the common-mode
+margin read 54.2 degrees on the schematic and 40.4 extracted. Doubling the
+resistor gave 60.9 and 50.1, and filtering the reference side as well
+(seventh review) gave the table's figures. The same change of Cc from 19 to 17 units took
+the least differential margin from 58.2 to 54.6 degrees and raised the loop
+gain at 800 kHz at ss 125 C and 3.0 V from 24.9 to 25.9 dB.
 
 With the extracted cells
 ------------------------
@@ -169,47 +176,52 @@ With the extracted cells
 The same bench runs on the cells that sign-off extracted, with
 ``.venv/bin/python -m subris.cli loopgain --netlists
 build/signoff/filtering_tia/netlists`` after ``signoff run
-signoff/filtering_tia.toml`` (161 s on 8 cores). The network is still the
+signoff/filtering_tia.toml`` (62 s on 7 workers). The network is still the
 ideal stand-in.
 
 ::
 
     corner        code  side   PM dm  at MHz   PM cm  at MHz  GM dm  GM cm  T(IF)   I mA
-    tt               6  low*    61.3    55.1    62.5     1.9   13.0   30.5   28.1  1.326
-    tt               7  high    60.7    55.5    62.3     1.8   12.9   30.5   27.8  1.326
-    tt_m40c_3v0      7  low*    55.0    74.4    66.3     2.0   10.7   30.6   29.7  1.161
-    tt_m40c_3v0      8  high    54.4    74.9    66.2     2.0   10.7   30.5   29.5  1.161
-    tt_m40c_3v6      7  low*    53.4    78.9    63.1     2.0   10.3   32.4   30.1  1.169
-    tt_m40c_3v6      8  high    52.9    79.4    62.8     2.0   10.2   32.4   29.9  1.169
-    tt_125c_3v0      5  low*    66.1    38.3    62.7     1.7   15.6   29.8   25.6  1.525
-    tt_125c_3v0      6  high    65.5    38.7    62.5     1.7   15.5   29.7   25.4  1.525
-    tt_125c_3v6      5  low*    65.7    40.1    60.7     1.7   15.3   30.5   25.9  1.531
-    tt_125c_3v6      6  high    65.1    40.5    60.4     1.7   15.2   30.4   25.7  1.531
-    ss_m40c_3v0      2  low*    54.6    78.7    71.5     1.8    9.5   36.2   28.7  1.067
-    ss_m40c_3v0      3  high    53.8    79.4    71.3     1.7    9.4   36.1   28.5  1.067
-    ss_m40c_3v6      2  low*    52.2    83.7    67.7     1.8    9.1   41.6   29.1  1.075
-    ss_m40c_3v6      3  high    51.3    84.5    67.4     1.8    9.0   41.5   28.9  1.075
-    ss_125c_3v0      0   low    72.8    37.3    67.7     1.5   14.8   32.8   24.8  1.385
-    ss_125c_3v0      1 high*    71.8    37.8    67.4     1.5   14.7   32.7   24.5  1.385
-    ss_125c_3v6      0   low    72.2    39.3    65.5     1.5   14.4   33.8   25.1  1.391
-    ss_125c_3v6      1 high*    71.2    39.9    65.1     1.5   14.3   33.7   24.8  1.391
-    ff_m40c_3v0     14  low*    51.9    71.4    60.6     2.3   12.0   27.3   30.8  1.299
-    ff_m40c_3v0     15  high    51.6    71.7    60.5     2.2   12.0   27.3   30.7  1.299
-    ff_m40c_3v6     14  low*    51.1    75.2    57.8     2.3   11.6   28.2   31.2  1.307
-    ff_m40c_3v6     15  high    50.8    75.5    57.7     2.3   11.6   28.2   31.0  1.307
-    ff_125c_3v0     11   low    59.6    39.7    57.4     1.9   15.8   27.8   26.7  1.731
-    ff_125c_3v0     12 high*    59.2    40.0    57.2     1.9   15.7   27.8   26.5  1.731
-    ff_125c_3v6     11   low    59.3    41.4    55.6     1.9   15.6   28.3   27.0  1.738
-    ff_125c_3v6     12 high*    58.9    41.6    55.5     1.9   15.5   28.2   26.8  1.738
+    tt               6  low*    57.5    60.7    69.4     1.2   12.0   34.2   29.0  1.336
+    tt               7  high    56.9    61.2    69.2     1.2   11.9   34.2   28.7  1.336
+    tt_m40c_3v0      7  low*    50.2    81.4    72.9     1.3    9.7   35.2   30.6  1.171
+    tt_m40c_3v0      8  high    49.7    81.9    72.8     1.3    9.6   35.1   30.4  1.171
+    tt_m40c_3v6      7  low*    48.5    86.1    68.3     1.3    9.3   38.3   31.0  1.179
+    tt_m40c_3v6      8  high    47.9    86.8    68.1     1.3    9.2   38.6   30.8  1.179
+    tt_125c_3v0      5  low*    63.2    42.4    71.2     1.1   14.6   32.7   26.5  1.535
+    tt_125c_3v0      6  high    62.6    42.8    71.1     1.0   14.5   32.6   26.3  1.535
+    tt_125c_3v6      5  low*    62.7    44.3    68.4     1.1   14.2   33.6   26.8  1.541
+    tt_125c_3v6      6  high    62.1    44.7    68.2     1.1   14.1   33.5   26.6  1.541
+    ss_m40c_3v0      2  low*    48.8    86.2    77.2     1.1    8.5   41.3   29.7  1.077
+    ss_m40c_3v0      3  high    48.0    86.9    77.2     1.1    8.4   41.3   29.4  1.077
+    ss_m40c_3v6      2  low*    46.5    90.8    72.0     1.2    8.1   40.9   30.0  1.085
+    ss_m40c_3v6      3  high    45.7    91.5    71.8     1.2    8.0   40.9   29.8  1.085
+    ss_125c_3v0      0   low    69.3    41.8    75.2     0.9   13.7   38.3   25.7  1.395
+    ss_125c_3v0      1 high*    68.3    42.5    75.0     0.9   13.6   38.2   25.4  1.395
+    ss_125c_3v6      0   low    68.4    43.8    72.2     1.0   13.4   39.5   26.0  1.401
+    ss_125c_3v6      1 high*    67.4    44.5    71.9     0.9   13.2   39.4   25.7  1.401
+    ff_m40c_3v0     14  low*    48.3    77.9    67.6     1.5   11.0   29.8   31.7  1.308
+    ff_m40c_3v0     15  high    48.0    78.3    67.5     1.5   10.9   29.8   31.5  1.308
+    ff_m40c_3v6     14  low*    47.3    82.0    63.6     1.6   10.6   31.1   32.0  1.317
+    ff_m40c_3v6     15  high    47.0    82.4    63.4     1.5   10.5   31.1   31.9  1.317
+    ff_125c_3v0     11   low    57.2    43.5    66.6     1.2   14.9   29.6   27.6  1.741
+    ff_125c_3v0     12 high*    56.7    43.8    66.5     1.2   14.8   29.5   27.4  1.741
+    ff_125c_3v6     11   low    56.9    45.5    64.2     1.3   14.7   30.3   27.9  1.748
+    ff_125c_3v6     12 high*    56.5    45.7    64.0     1.2   14.6   30.3   27.7  1.748
 
-Extraction lowers the differential margin by 5 to 8.5 degrees, to 50.8 at
-ff -40 C and 3.6 V, and the common-mode margin by up to 3.2 degrees, to 55.5 at
-ff 125 C and 3.6 V. The loop gain at 800 kHz falls to 24.5 dB at ss 125 C and
-3.0 V.
+Extraction lowers the differential margin by 5.2 to 8.9 degrees, to 45.7 at
+ss -40 C and 3.6 V (code 3), and the common-mode margin by 3.0 to 3.6
+degrees, to 63.4 at ff -40 C and 3.6 V. The loop gain at 800 kHz is 25.4 dB
+or more, and the least gain margin is 8.0 dB. The differential margin of the extracted cells is 0.7 degrees over
+45 at its worst row, which is the margin that a larger Cc would buy back at
+the cost of the loop gain at 800 kHz (Cc of 18 units reads about 24.9 dB
+extracted there).
 
 Second readings at the worst corner of each mode come from
 ``block_bench.closed_loop_deck`` (an ac sweep of the closed loop and a 2 uA
-input step with a 1 ns edge), on the schematic. At ff -40 C and 3.6 V
+input step with a 1 ns edge), on the schematic of the op-amp with its
+degenerated CMFB pair alone, before the lag pair and the present Cc, and they
+were not taken again on the present cells. At ff -40 C and 3.6 V
 (code 15) Vod/Id has no bump above 5 MHz (0.02 dB), and the differential step
 overshoots by 16.7 %, the Q = 1 pair's own 16.3 %, so the loop adds no
 ringing. At ff 125 C and 3.6 V (code 12) the common-mode step at the pins
@@ -223,7 +235,8 @@ The model held to the bench
 The co-design's full model took the op-amp as a two-pole macromodel whose
 output is an ideal source behind Riso, with its loop broken by driving that
 node. Read by the same probe as the bench, it gives 25.4 to 47.6 degrees
-differential against 58.2 to 79.6 on the transistors. The ideal source hides
+differential against 58.2 to 79.6 on the transistors of the first CMFB
+(the earlier run of this note). The ideal source hides
 how the network loads the output stage. At high frequency each pin sees Rd in
 series with a large C2, about 300 ohm with Riso, which the class-A output
 stage of 1.3 mS cannot drive at full gain, so the real loop has less gain and
@@ -234,7 +247,7 @@ The full model now has the op-amp as its own small-signal circuit
 stage with Cc and Rz driving ``o`` through its own conductance and
 capacitance, Riso to the pin, the sense resistors with their capacitors, and
 in the common-mode half the sense node, the CMFB pair with its degeneration,
-its diode node and the loads' gates. The loads' and output devices'
+the lag pair behind its low-pass, its diode node and the loads' gates. The loads' and output devices'
 gate-drain capacitances and the CMFB pair's gate capacitance come from the
 tables (sizing writes them as ``cgd3_f``, ``cgd5_f`` and ``c_cms_f``).
 ``full_model.probe_loop`` reads it by the bench's own double injection, and
@@ -244,44 +257,48 @@ first table):
 ::
 
     corner        code bench dm   cell 2-pole bench cm   cell 2-pole dm err cm err
-    tt               6     68.6   71.0   35.9     65.1   65.1   86.7   +2.4   -0.0
-    tt               7     68.1   70.5   35.3     64.9   64.9   86.8   +2.4   +0.1
-    tt_m40c_3v0      7     63.1   65.0   27.5     68.8   66.8   88.3   +2.0   -2.0
-    tt_m40c_3v0      8     62.6   64.5   27.0     68.6   66.7   88.4   +2.0   -1.9
-    tt_m40c_3v6      7     61.6   65.0   27.5     65.6   66.8   88.3   +3.4   +1.2
-    tt_m40c_3v6      8     61.1   64.5   27.0     65.3   66.7   88.4   +3.5   +1.3
-    tt_125c_3v0      5     72.1   74.0   41.4     65.5   64.1   85.2   +2.0   -1.4
-    tt_125c_3v0      6     71.5   73.5   40.9     65.2   63.9   85.3   +2.0   -1.3
-    tt_125c_3v6      5     71.9   74.0   41.4     63.5   64.1   85.2   +2.1   +0.6
-    tt_125c_3v6      6     71.3   73.5   40.9     63.2   63.9   85.3   +2.1   +0.7
-    ss_m40c_3v0      2     62.9   64.8   26.2     73.7   71.4   91.0   +1.8   -2.3
-    ss_m40c_3v0      3     62.2   64.0   25.5     73.5   71.2   91.1   +1.9   -2.3
-    ss_m40c_3v6      2     60.6   64.8   26.2     70.0   71.4   91.0   +4.2   +1.5
-    ss_m40c_3v6      3     59.8   64.0   25.5     69.6   71.2   91.1   +4.2   +1.5
-    ss_125c_3v0      0     79.6   81.4   47.6     70.2   68.7   87.8   +1.8   -1.5
-    ss_125c_3v0      1     78.7   80.5   46.7     69.9   68.3   87.9   +1.8   -1.5
-    ss_125c_3v6      0     79.2   81.4   47.6     68.0   68.7   87.8   +2.2   +0.7
-    ss_125c_3v6      1     78.3   80.5   46.7     67.6   68.3   87.9   +2.2   +0.7
-    ff_m40c_3v0     14     59.1   61.4   25.7     63.4   61.9   84.8   +2.3   -1.5
-    ff_m40c_3v0     15     58.8   61.1   25.4     63.3   61.8   84.9   +2.3   -1.5
-    ff_m40c_3v6     14     58.5   61.4   25.7     60.7   61.9   84.8   +2.9   +1.2
-    ff_m40c_3v6     15     58.2   61.1   25.4     60.6   61.8   84.9   +2.9   +1.2
-    ff_125c_3v0     11     64.4   66.5   32.4     60.5   59.4   81.8   +2.1   -1.1
-    ff_125c_3v0     12     64.1   66.1   32.0     60.4   59.3   81.8   +2.1   -1.0
-    ff_125c_3v6     11     64.3   66.5   32.4     58.8   59.4   81.8   +2.2   +0.6
-    ff_125c_3v6     12     63.9   66.1   32.0     58.6   59.3   81.8   +2.2   +0.7
+    tt               6     65.2   67.8   31.6     72.8   74.5   97.1   +2.6   +1.7
+    tt               7     64.7   67.3   31.1     72.5   74.3   97.3   +2.6   +1.8
+    tt_m40c_3v0      7     58.7   60.8   22.8     76.5   75.2   98.5   +2.1   -1.3
+    tt_m40c_3v0      8     58.2   60.4   22.4     76.3   75.0   98.8   +2.2   -1.3
+    tt_m40c_3v6      7     57.1   60.8   22.8     71.7   75.2   98.5   +3.8   +3.4
+    tt_m40c_3v6      8     56.6   60.4   22.4     71.4   75.0   98.8   +3.8   +3.6
+    tt_125c_3v0      5     69.7   71.8   37.9     74.6   74.3   95.9   +2.1   -0.3
+    tt_125c_3v0      6     69.2   71.2   37.3     74.4   74.1   96.1   +2.1   -0.2
+    tt_125c_3v6      5     69.4   71.8   37.9     71.6   74.3   95.9   +2.4   +2.7
+    tt_125c_3v6      6     68.8   71.2   37.3     71.3   74.1   96.1   +2.4   +2.8
+    ss_m40c_3v0      2     57.6   59.9   21.3     80.8   79.1  100.0   +2.3   -1.7
+    ss_m40c_3v0      3     56.8   59.2   20.6     80.7   78.9  100.3   +2.3   -1.8
+    ss_m40c_3v6      2     55.4   59.9   21.3     75.4   79.1  100.0   +4.5   +3.7
+    ss_m40c_3v6      3     54.6   59.2   20.6     75.0   78.9  100.3   +4.5   +3.9
+    ss_125c_3v0      0     76.7   78.5   43.1     78.5   77.9   96.9   +1.8   -0.5
+    ss_125c_3v0      1     75.8   77.6   42.2     78.2   77.7   97.2   +1.9   -0.5
+    ss_125c_3v6      0     75.9   78.5   43.1     75.3   77.9   96.9   +2.5   +2.6
+    ss_125c_3v6      1     75.0   77.6   42.2     74.9   77.7   97.2   +2.6   +2.8
+    ff_m40c_3v0     14     55.9   58.3   21.8     71.2   70.3   96.5   +2.4   -0.9
+    ff_m40c_3v0     15     55.6   58.0   21.5     71.1   70.2   96.7   +2.4   -0.9
+    ff_m40c_3v6     14     55.1   58.3   21.8     67.1   70.3   96.5   +3.2   +3.3
+    ff_m40c_3v6     15     54.8   58.0   21.5     66.9   70.2   96.7   +3.2   +3.3
+    ff_125c_3v0     11     62.4   64.6   29.8     70.0   70.0   94.2   +2.2   +0.0
+    ff_125c_3v0     12     62.0   64.2   29.4     69.9   69.9   94.3   +2.2   +0.0
+    ff_125c_3v6     11     62.4   64.6   29.8     67.5   70.0   94.2   +2.2   +2.6
+    ff_125c_3v6     12     62.0   64.2   29.4     67.2   69.9   94.3   +2.2   +2.7
 
-The corrected model agrees with the bench within 3 degrees in both modes at
-22 of the 26 rows. The other four are the 3.6 V corners at -40 C of tt (+3.4
-and +3.5 differential) and ss (+4.2 at both codes), where the model, which
-has no supply of its own and takes each corner's sizing at 3.3 V, misses what
-the supply moves. Its loop gain at 800 kHz is within 0.1 dB of the bench at
-tt 27 C. The differential margin of the extracted cells is 7 to 13 degrees
-below the model, so the model's margins hold for the schematic only.
+The model agrees with the bench within 3 degrees in both modes at 20 of the
+26 rows. The other six are the 3.6 V rows at -40 C of tt (+3.8 differential,
++3.4 and +3.6 common mode), ss (+4.5 and +3.7 to +3.9) and ff (+3.2 and
++3.3), where the model, which has no supply of its own and takes each
+corner's sizing at 3.3 V, misses what the supply moves.
 
-Before the CMFB was degenerated the model read the common-mode margin 7.5 to
-11.7 degrees above the bench at every row. Node ratios of the bench's voltage
-injection at tt 27 C showed the network, the OTA, Riso and the sense network
-agreeing to 0.1 dB, and the CMFB pair's gain into its diode node 5.4 dB below
-what the tables give. With the degeneration the pair's gain is set by RG
-rather than by its own gm, and the model came within 2.3 degrees.
+With the lag pair's reference straight on the divider the model read the
+common-mode margin 3.4 to 9.9 degrees above the bench, and the op-amp's own
+characterisation read the CMFB loop's margin 6.2 to 9.0 degrees under
+sizing's. The divider's 254 kohm let the loop move ``cmr`` through the lag
+pair's gate, which the model takes as a quiet node. With the lag's resistor
+split between the two inputs and CL between them the CMFB's margin agrees
+within 0.8 degrees (``subris check-op``), and the model's common-mode
+margins within 1.8 degrees at 3.0 and 3.3 V. Taking the degenerated pair's
+body effect into sizing's gm closed a further 2 to 3 degrees.
+
+The differential margin of the extracted cells is 7.4 to 13.5 degrees below the
+model, so the model's margins hold for the schematic only.

@@ -174,6 +174,8 @@ Xdut {ports} {cell}"""
 # level shift, can take more than the default 100 Newton steps from zero. Where ngspice then gives
 # up on gmin and source stepping it settles a transient op that stops short of equilibrium (states
 # of 31 and 58 mA were seen), so the direct solve gets 1000 steps and a transient op fails the run.
+# The pins start from vdd/2 by .nodeset, because from zero the solve also found a 35.8 mA state
+# at ss_m40c_3v0 that the block never reaches from a 10 us supply ramp (1.068 mA there).
 DECK = """loop gain of {cell} by double injection at Riso ({name})
 {header}
 {netlist}
@@ -183,6 +185,7 @@ Vlgvn lg_v_n 0 dc 0 ac {vn}
 Vlgip lg_i_p 0 dc 0 ac {ip}
 Vlgin lg_i_n 0 dc 0 ac {in_}
 .options itl1=1000
+.nodeset v(inp)={half} v(inn)={half} v(outp)={half} v(outn)={half}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -219,7 +222,7 @@ def deck(header, netlist, vdd, code, name, cell="filtering_tia", sweep=SWEEP):
     other = "1 180" if mode == "dm" else "1"
     vp, vn, ip, in_ = ("1", other, "0", "0") if kind == "v" else ("0", "0", "1", other)
     return DECK.format(cell=cell, name=name, header=header, netlist=netlist.rstrip("\n"),
-                       bench=bench(vdd, code, cell), sweep=sweep, vp=vp, vn=vn, ip=ip, in_=in_)
+                       bench=bench(vdd, code, cell), sweep=sweep, vp=vp, vn=vn, ip=ip, in_=in_, half=vdd / 2)
 
 
 def runs(prefix, header, netlist, vdd, code, cell="filtering_tia"):

@@ -43,8 +43,9 @@ SECTIONS = {
             "finger_w_um", "iref_a", "tail_a", "zero_over_p2", "sense_cap_units", "reference_fingers", "pair_l_um", "load_l_um", "output_l_um", "bias_l_um",
             "cmfb_fingers", "cmfb_load_fingers", "cc_unit_um", "noise_fraction", "most_fingers", "res_w_um",
             "res_segment_l_um", "sense_segments", "divider_segments", "cmfb_degeneration_l_um", "rz_w_um", "riso_w_um", "least_res_l_um",
-            "pullup_w_um", "pullup_l_um", "follower_w_um", "follower_l_um", "detector_w_um", "detector_l_um")}
-            | {"cell": NAME, "output_corner": NAME, "gbw_at": NAME}, {}),
+            "pullup_w_um", "pullup_l_um", "follower_w_um", "follower_l_um", "detector_w_um", "detector_l_um",
+            "lag_fingers", "lag_share", "lag_segments", "lag_cap_units")}
+            | {"cell": NAME, "output_corner": NAME, "gbw_at": NAME, "loop_gain_allowance_db": NON_NEGATIVE}, {}),
         "codesign": ({"l_um": POSITIVE_LIST, "fingers": WHOLE_LIST, "cls_units": WHOLE_LIST,
                       "gp_dm_s": NON_NEGATIVE_LIST, "gbw_hz": POSITIVE_LIST, "p2_hz": POSITIVE_LIST,
                       "zero_at": NON_NEGATIVE_LIST, "cmfb_gbw_hz": POSITIVE_LIST,

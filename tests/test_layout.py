@@ -155,7 +155,7 @@ def test_magic_writes_both_cells_and_their_manifests(provisional_build):
     manifest = json.loads((provisional_build / "layout" / "fb_ota.guard.json").read_text())
     assert [ring["name"] for ring in manifest["rings"]] == ["n_pair", "p_pair", "bias_p", "bias_n", "RDC_p", "RDC_n", "RB_p", "RB_n"]
     manifest = json.loads((provisional_build / "layout" / "ff_opamp.guard.json").read_text())
-    assert manifest["cell"] == "ff_opamp" and manifest["rings"][2]["name"] == "input_pair"
+    assert manifest["cell"] == "ff_opamp" and manifest["rings"][3]["name"] == "input_pair"
 
 
 # bank rows against the spines
@@ -233,7 +233,7 @@ def test_the_manifest_lists_the_input_pair_on_its_tail():
     assert (entry["kind"], entry["devices"], entry["ring"], entry["net"]) == ("pair", ["M1_p", "M1_n"], "substrate", "vss")
     table = {device["name"]: device for device in opamp_devices(PROVISIONAL["ff_opamp"])}
     assert {table[name]["s"] for name in entry["devices"]} == {"tail"}
-    assert len(manifest["rings"]) == len({ring["name"] for ring in manifest["rings"]}) == 20
+    assert len(manifest["rings"]) == len({ring["name"] for ring in manifest["rings"]}) == 23
 
 
 def test_unequal_input_devices_are_refused(monkeypatch):

@@ -1,5 +1,6 @@
 """Loop-gain bench: double injection at Riso against a macromodel of known margin, and on the transistor block."""
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -364,6 +365,36 @@ def test_the_cells_open_loop_gain_is_its_two_stages_by_hand(design):
     magnitude = np.abs(nodal.solve_numeric(found, freq)["oi"])
     unity = freq[np.argmax(magnitude < 1)]
     assert unity == pytest.approx(cell.gm1 / (2 * math.pi * cell.cc), rel=0.15)
+
+
+def test_the_lag_pair_adds_its_gm_at_dc_and_drops_out_above_its_pole(design):
+    # the cmc node's voltage from a unit drive at cms: the two pairs into the diode at DC, the
+    # degenerated pair alone well above the lag's pole
+    row = design["ff_opamp"]["corners"]["tt_27c"]
+    cell = fm.OpAmpCell.from_sizing(row, 0.4e-12)
+    plain = dataclasses.replace(cell, gm_lag=0.0)
+
+    def cmc(model, freq):
+        found = []
+
+        def add(name, kind, nodes, value=None):
+            found.append(nodal.Element(name, kind, nodes, value))
+
+        def capacitor(name, a, b, value):
+            if value > 0:
+                add(name, "C", (a, b), value)
+
+        add("vin", "V", ("x", GROUND), 0.0)
+        add("vsense", "V", ("cms_drive", GROUND), 1.0)
+        fm._cell_stages(model, "cm", "x", "oi", add, capacitor)
+        # the sense node driven through a tiny resistor, so the lag's resistor still loads it
+        add("rdrive", "R", ("cms_drive", "cms"), 1e-3)
+        add("ro", "R", ("out", GROUND), 1.0)
+        return nodal.solve_numeric(found, [freq])["cmc"][0]
+
+    pole = 1 / (2 * math.pi * cell.r_lag * cell.c_lag)
+    assert abs(cmc(cell, pole / 100) / cmc(plain, pole / 100)) == pytest.approx(1 + cell.gm_lag / cell.gm_c, rel=1e-3)
+    assert abs(cmc(cell, pole * 1e3) / cmc(plain, pole * 1e3)) == pytest.approx(1.0, abs=0.01)
 
 
 @pytest.fixture(scope="module")

@@ -380,7 +380,7 @@ def fb_ota(provisional_build):
 def test_every_ring_of_the_op_amp_passes(provisional_build):
     cell, found = guard_ring.check_cell(provisional_build / "gds" / "ff_opamp.gds",
                                         provisional_build / "layout" / "ff_opamp.guard.json")
-    assert cell == "ff_opamp" and len(found) == 20
+    assert cell == "ff_opamp" and len(found) == 23
     failures = [f"{name}: {message}" for name, passed, message in found if not passed]
     assert not failures, failures
 

@@ -120,6 +120,10 @@ class OpAmpCell:
     # node capacitances above include as if they went to ground
     cgd3: float = 0.0
     cgd5: float = 0.0
+    # the lag pair's transconductance behind its low-pass from the sense node
+    gm_lag: float = 0.0
+    r_lag: float = 0.0
+    c_lag: float = 0.0
 
     @classmethod
     def from_sizing(cls, row, c_sense):
@@ -128,7 +132,8 @@ class OpAmpCell:
                    riso=row["riso_ohm"], cx=row["c_in_f"], cm_input_gain=row["cm_input_gain"], gm_c=row["gm_c_eff_s"],
                    gm_c3=row["gm_c3_s"], gm3=row["gm3_s"], c_cmc=row["c_cmc_f"], r_sense=row["sense_ohm"],
                    c_sense=c_sense, c_cms=row["c_cms_f"], cgd3=row["cgd3_f"],
-                   cgd5=row["cgd5_f"])
+                   cgd5=row["cgd5_f"], gm_lag=row["gm_lag_s"], r_lag=row["lag_ohm"],
+                   c_lag=row["c_lag_f"])
 
     @classmethod
     def of_sized(cls, cell):
@@ -165,6 +170,10 @@ def _cell_stages(opamp, mode, sense, drive, add, capacitor):
     capacitor("cs", "out", "cms", opamp.c_sense)
     capacitor("ccms", "cms", GROUND, opamp.c_cms / 2)
     add("gc", "G", ("cmc", GROUND, "cms", GROUND), opamp.gm_c / 4)
+    if opamp.gm_lag:
+        add("rlag", "R", ("cms", "cml"), 2 * opamp.r_lag)
+        capacitor("clag", "cml", GROUND, opamp.c_lag / 2)
+        add("gcl", "G", ("cmc", GROUND, "cml", GROUND), opamp.gm_lag / 4)
     add("rcmc", "R", ("cmc", GROUND), 2 / opamp.gm_c3)
     capacitor("ccmc", "cmc", GROUND, opamp.c_cmc / 2 - opamp.cgd3)
     capacitor("cgd3", "cmc", "d1", opamp.cgd3)

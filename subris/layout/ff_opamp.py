@@ -6,7 +6,6 @@ group for the side column, and the wires reach them on metal2. Metal3 links join
 that nothing else takes, and the bank's plates come down to their spines on metal3 and metal4 above the blocks.
 """
 
-import itertools
 
 from subris.sizing.multiplicity import MIM, opamp_devices
 
@@ -15,12 +14,12 @@ from .fb_ota import Placed, ring_entry
 from .magic import METALS, LayoutError, Place, Rect, Script, bounding, nm
 
 PORTS = ["in_p", "in_n", "out_p", "out_n", "iref", "vdd", "vss"]
-PAIRS = [("sink_pair", "M6_p", "M6_n"), ("cmfb_pair", "MC1", "MC2"), ("input_pair", "M1_p", "M1_n"),
-         ("load_pair", "M3_p", "M3_n"), ("second_pair", "M5_p", "M5_n")]
-BIAS = ["MB", "MT", "MCT_a", "MCT_b", "MC3", "MC4"]
+PAIRS = [("sink_pair", "M6_p", "M6_n"), ("lag_pair", "MC1L", "MC2L"), ("cmfb_pair", "MC1", "MC2"),
+         ("input_pair", "M1_p", "M1_n"), ("load_pair", "M3_p", "M3_n"), ("second_pair", "M5_p", "M5_n")]
+BIAS = ["MB", "MT", "MCT_a", "MCT_b", "MCTL", "MC3", "MC4"]
 STARTUP = ["MSD", "MSX_p", "MSX_n", "MSL"]
-CHAINS = [("RZ_p", "RZ_n"), ("RISO_p", "RISO_n"), ("RS_p", "RS_n"), ("RV_t", "RV_b"), ("RG_a", "RG_b")]
-CAPS = ("CC_p", "CC_n", "CS_p", "CS_n")
+CHAINS = [("RZ_p", "RZ_n"), ("RISO_p", "RISO_n"), ("RS_p", "RS_n"), ("RV_t", "RV_b"), ("RG_a", "RG_b"), ("RL_a", "RL_b")]
+CAPS = ("CC_p", "CC_n", "CS_p", "CS_n", "CL")
 CHANNELS = ("left_outer", "left_inner", "right_inner", "right_outer")
 
 DUMMY_FINGERS = 2
@@ -485,7 +484,7 @@ class Builder:
     def bank_groups(self):
         devices = self.devices
         return [passives.Group(name, devices[name]["top"], devices[name]["bottom"], devices[name]["m"], fill)
-                for name, fill in zip(CAPS, ("left", "right", "left", "right"))]
+                for name, fill in zip(CAPS, ("left", "right", "left", "right", "left"))]
 
     def band_routes(self, exits, levels):
         """Shapes of the bank's runs: each exit down to its level and along to the nearest spine of its net."""
@@ -506,6 +505,31 @@ class Builder:
             plan.append((net, layer, vertical, run, stack, channel, y))
         return shapes, plan
 
+    def first_order(self, exits, levels):
+        """The first assignment of levels to exits, in the order of itertools.permutations, whose runs clash nowhere.
+
+        Exits take their levels one at a time and a clash prunes the branch, because with ten exits the
+        permutations alone run to millions.
+        """
+        count = len(exits)
+
+        def search(k, used, shapes, chosen):
+            if k == count:
+                return chosen
+            for index in range(count):
+                if index in used:
+                    continue
+                added, _ = self.band_routes([exits[k]], [levels[index]])
+                merged = {layer: shapes[layer] + added[layer] for layer in SPACE}
+                if clashes(merged):
+                    continue
+                found = search(k + 1, used | {index}, merged, chosen + [index])
+                if found is not None:
+                    return found
+            return None
+
+        return search(0, frozenset(), {layer: [] for layer in SPACE}, [])
+
     def plan_bank(self, base):
         """Rows of the bank and the order of its runs: the smallest cell whose runs clash nowhere, then the fewest slots."""
         groups = self.bank_groups()
@@ -519,13 +543,10 @@ class Builder:
             vss_level = levels[0] + BAND_STEP
             place = Place(-(bank.outline.x0 + bank.outline.x1) // 2, vss_level + BANK_CLEAR - bank.outline.y0)
             exits = [(net, layer, place.rect(rect)) for net, layer, rect in bank.exits]
-            for order in itertools.permutations(range(count)):
-                placed_levels = [levels[order[k]] for k in range(count)]
-                shapes, _ = self.band_routes(exits, placed_levels)
-                if not clashes(shapes):
-                    break
-            else:
+            order = self.first_order(exits, levels)
+            if order is None:
                 continue
+            placed_levels = [levels[index] for index in order]
             outline = place.rect(bank.outline)
             size = below.union(outline)
             key = (size.width * size.height, passives.MimBank.slot_count(groups, rows))

@@ -111,7 +111,9 @@ def opamp_devices(opamp):
         "MT": mirrored("MT", "tail", reference),
         "M6": mirrored("M6", "sink", reference),
         "MCT": mirrored("MCT", "cmfb_tail", reference),
+        "MCTL": mirrored("MCTL", "lag_tail", reference),
         "M1": fingers("M1"), "M5": fingers("M5"), "MC1": fingers("MC1"), "MC3": fingers("MC3"),
+        "MCL": fingers("MCL"),
     }
     counts["M3"] = mirrored("M3", "load", counts["MC3"])
     # the CMFB pair's tail split in two, one under each source
@@ -141,6 +143,9 @@ def opamp_devices(opamp):
         fet("MC2", NFET, "cf", "cmr", "ctail_b", "vss", "MC1"),
         fet("MCT_a", NFET, "ctail_a", "iref", "vss", "vss", "MCT_a"),
         fet("MCT_b", NFET, "ctail_b", "iref", "vss", "vss", "MCT_a"),
+        fet("MC1L", NFET, "cmc", "cmsl", "ctail_l", "vss", "MCL"),
+        fet("MC2L", NFET, "cf", "cmrl", "ctail_l", "vss", "MCL"),
+        fet("MCTL", NFET, "ctail_l", "iref", "vss", "vss", "MCTL"),
         fet("MC3", PFET, "cmc", "cmc", "vdd", "vdd", "MC3"),
         fet("MC4", PFET, "cf", "cf", "vdd", "vdd", "MC3"),
         fet("MSD", NFET, "su", "cms", "vss", "vss", "MSD"),
@@ -158,6 +163,15 @@ def opamp_devices(opamp):
     devices.append(_res("RV_b", resistors["divider"], "cmr", "vss"))
     devices.append(_res("RG_a", resistors["degeneration"], "ctail_a", "cdm"))
     devices.append(_res("RG_b", resistors["degeneration"], "ctail_b", "cdm"))
+    # The lag pair sees the difference of the sense node and the divider through one low-pass, half
+    # of its resistor on each side and CL between them, so that the divider's supply ripple reaches
+    # it no sooner than the sense node does.
+    lag = resistors["lag"]
+    if lag["segments"] % 2:
+        raise MultiplicityError(f"the lag resistor's {lag['segments']} segments do not split in two")
+    half_lag = {**lag, "segments": lag["segments"] // 2}
+    devices.append(_res("RL_a", half_lag, "cms", "cmsl"))
+    devices.append(_res("RL_b", half_lag, "cmr", "cmrl"))
 
     cc, cs = opamp["cc"], opamp["cs"]
     units = _whole(cc["units"], "cc units")
@@ -168,4 +182,7 @@ def opamp_devices(opamp):
                         "w": cc["unit_um"], "l": cc["unit_um"], "m": units})
         devices.append({"name": f"CS_{half}", "kind": "mim", "model": MIM, "top": "cms", "bottom": f"out_{half}",
                         "w": cs["unit_um"], "l": cs["unit_um"], "m": sense_units})
+    lag_cap = opamp["lag"]
+    devices.append({"name": "CL", "kind": "mim", "model": MIM, "top": "cmsl", "bottom": "cmrl",
+                    "w": lag_cap["unit_um"], "l": lag_cap["unit_um"], "m": _whole(lag_cap["units"], "lag units")})
     return devices

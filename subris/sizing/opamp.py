@@ -28,13 +28,16 @@ def settings_of(data):
         "noise_fraction": cell["noise_fraction"], "most_fingers": cell["most_fingers"],
         "output_corner": cell["output_corner"], "gbw_at": cell["gbw_at"],
         "output_gm_id": data["opamp"]["output_gm_id"], "tail_a": cell["tail_a"], "zero_over_p2": cell["zero_over_p2"],
-        "sense_cap_units": cell["sense_cap_units"],
+        "sense_cap_units": cell["sense_cap_units"], "lag_cap_units": cell["lag_cap_units"],
+        "lag_share": cell["lag_share"], "loop_gain_allowance_db": cell["loop_gain_allowance_db"],
         "fets": {
             "M1": {"l_um": cell["pair_l_um"]}, "M3": {"l_um": cell["load_l_um"]},
             "M5": {"l_um": cell["output_l_um"]}, "M6": dict(bias), "MT": dict(bias), "MB": dict(bias),
             "MCT": dict(bias),
             "MC1": {"l_um": cell["bias_l_um"], "fingers": cell["cmfb_fingers"]},
             "MC3": {"l_um": cell["load_l_um"], "fingers": cell["cmfb_load_fingers"]},
+            "MCL": {"l_um": cell["bias_l_um"], "fingers": cell["lag_fingers"]},
+            "MCTL": dict(bias),
             "MSD": {"l_um": cell["detector_l_um"], "w_um": cell["detector_w_um"], "fingers": 1},
             "MSL": {"l_um": cell["pullup_l_um"], "w_um": cell["pullup_w_um"], "fingers": 1},
             "MSX": {"l_um": cell["follower_l_um"], "w_um": cell["follower_w_um"], "fingers": 1},
@@ -49,6 +52,9 @@ def settings_of(data):
             # one of the two equal halves between the CMFB pair's sources
             "degeneration": {"w_um": cell["res_w_um"], "segment_l_um": cell["cmfb_degeneration_l_um"],
                              "segments": 1},
+            # the low-pass in front of the undegenerated CMFB pair
+            "lag": {"w_um": cell["res_w_um"], "segment_l_um": cell["res_segment_l_um"],
+                    "segments": cell["lag_segments"]},
         },
     }
 
@@ -160,15 +166,19 @@ def operating_point(cell, corner, tabs, units, vdd):
     if source < 0.05:
         raise SizingError(f"{corner}: the input pair leaves the tail {source:.2f} V")
     m3 = pfet.at_density(fets["M3"]["l_um"], tail / 2 / width("M3"), vds=m5["vgs"])
-    cmfb_source = source
+    cmfb_source = lag_source = source
     for _ in range(OPERATING_ITERATIONS):
-        cmfb = mirrored("MCT", max(cmfb_source, 0.05))
-        mc = nfet.at_density(fets["MC1"]["l_um"], cmfb / 2 / width("MC1"), vds=1.0, vsb=min(max(cmfb_source, 0.0), 1.5))
+        fast = mirrored("MCT", max(cmfb_source, 0.05))
+        mc = nfet.at_density(fets["MC1"]["l_um"], fast / 2 / width("MC1"), vds=1.0, vsb=min(max(cmfb_source, 0.0), 1.5))
         cmfb_source = vcm - mc["vgs"]
+        slow = mirrored("MCTL", max(lag_source, 0.05))
+        mcl = nfet.at_density(fets["MCL"]["l_um"], slow / 2 / width("MCL"), vds=1.0, vsb=min(max(lag_source, 0.0), 1.5))
+        lag_source = vcm - mcl["vgs"]
+    cmfb = fast + slow
     mc3 = pfet.at_density(fets["MC3"]["l_um"], cmfb / 2 / width("MC3"), vds=m3["vgs"])
     mt = nfet.at_vgs(fets["MT"]["l_um"], gate, vds=max(source, 0.05))
     m6 = nfet.at_density(fets["M6"]["l_um"], sink / width("M6"), vds=vcm)
-    scale = {name: width(name) for name in ("M1", "M3", "M5", "M6", "MC1", "MC3", "MT")}
+    scale = {name: width(name) for name in ("M1", "M3", "M5", "M6", "MC1", "MC3", "MCL", "MT")}
     return {
         "tail_a": tail, "sink_a": sink, "cmfb_a": cmfb, "iref_a": iref,
         "v_tail": source, "v_d1": d1, "v_iref": gate, "vcm": vcm,
@@ -179,9 +189,10 @@ def operating_point(cell, corner, tabs, units, vdd):
         "c_d1_f": m5["cgg_w"] * scale["M5"] + m1["cdd_w"] * scale["M1"] + m3["cdd_w"] * scale["M3"],
         "c_own_f": m5["cdd_w"] * scale["M5"] + m6["cdd_w"] * scale["M6"],
         "c_in_f": m1["cgg_w"] * scale["M1"],
-        "gm_c_s": mc["gm"] * scale["MC1"], "gm_c3_s": mc3["gm"] * scale["MC3"], "gds_t_s": mt["gds"] * scale["MT"],
+        "gm_c_s": mc["gm"] * scale["MC1"], "gmbs_c_s": mc["gmbs"] * scale["MC1"], "gm_c3_s": mc3["gm"] * scale["MC3"], "gds_t_s": mt["gds"] * scale["MT"],
         "c_cmc_f": 2 * m3["cgg_w"] * scale["M3"] + (mc3["cgg_w"] + mc3["cdd_w"]) * scale["MC3"]
-        + mc["cdd_w"] * scale["MC1"],
+        + mc["cdd_w"] * scale["MC1"] + mcl["cdd_w"] * scale["MCL"],
+        "gm_lag_s": mcl["gm"] * scale["MCL"], "c_lag_gate_f": mcl["cgg_w"] * scale["MCL"],
         "cgd3_f": m3["cgd_w"] * scale["M3"], "cgd5_f": m5["cgd_w"] * scale["M5"],
         "c_cms_f": mc["cgg_w"] * scale["MC1"],
     }
@@ -221,12 +232,20 @@ def figures(cell, corner, point, units, load_f):
     # gm3 gm_eff / (2 gm_c3) per volt at the pins, which the second stages turn into output as they
     # do the pair's gm1. The input common mode reaches the first-stage drains only through the
     # tail's output conductance, in the sense that raises the outputs.
+    # Each degenerated source follows its gate, so the body effect adds to
+    # the degeneration. The lag pair adds its gm at DC and drops out above
+    # its low-pass, so cmfb_scale is the degenerated pair's alone and
+    # cmfb_dc_scale both.
     degeneration = 2 * resistance(units, resistors["degeneration"])
-    gm_c = point["gm_c_s"] / (1 + point["gm_c_s"] * degeneration / 2)
+    gm_c = point["gm_c_s"] / (1 + (point["gm_c_s"] + point["gmbs_c_s"]) * degeneration / 2)
     cmfb_scale = point["gm3_s"] * gm_c / (2 * point["gm_c3_s"] * point["gm1_s"])
+    lag_ohm = resistance(units, resistors["lag"])
+    c_lag = cell["lag"]["units"] * units["mim_f"] + point["c_lag_gate_f"]
     return {
-        "degeneration_ohm": degeneration, "gm_c_eff_s": gm_c,
-        "cmfb_scale": cmfb_scale, "cmfb_pole_hz": point["gm_c3_s"] / (2 * math.pi * point["c_cmc_f"]),
+        "degeneration_ohm": degeneration, "gm_c_eff_s": gm_c, "gm_lag_s": point["gm_lag_s"],
+        "lag_ohm": lag_ohm, "c_lag_f": c_lag, "lag_pole_hz": 1 / (2 * math.pi * lag_ohm * c_lag),
+        "cmfb_scale": cmfb_scale, "cmfb_dc_scale": cmfb_scale * (1 + point["gm_lag_s"] / gm_c),
+        "cmfb_pole_hz": point["gm_c3_s"] / (2 * math.pi * point["c_cmc_f"]),
         "cm_input_gain": -point["gds_t_s"] / (2 * point["gm1_s"]),
         "dc_gain_db": 20 * math.log10(first * second), "first_gain": first, "second_gain": second,
         "cm_gain": point["gds_t_s"] / (2 * point["gm1_s"]) * first * second,
@@ -250,8 +269,9 @@ def response(row, freqs):
 
 
 def cmfb_response(row, freqs):
-    """The CMFB's loop in the open op-amp: its scale times the main path, with its control node's pole."""
-    return [row["cmfb_scale"] * gain / (1 + 1j * f / row["cmfb_pole_hz"])
+    """The CMFB's loop in the open op-amp: its scale times the main path, with its control node's pole and the lag pair."""
+    ratio = row["gm_lag_s"] / row["gm_c_eff_s"]
+    return [row["cmfb_scale"] * gain * (1 + ratio / (1 + 1j * f / row["lag_pole_hz"])) / (1 + 1j * f / row["cmfb_pole_hz"])
             for f, gain in zip(freqs, response(row, freqs))]
 
 
@@ -291,9 +311,18 @@ def counts_for(settings, targets):
         return count
 
     counts = {"MB": reference, "MT": whole(settings["tail_a"], "tail"),
-              "M6": whole(targets["output_stage_a"], "output sink"), "MCT": whole(targets["cmfb_a"], "CMFB tail"),
-              "MC1": settings["fets"]["MC1"]["fingers"], "MC3": settings["fets"]["MC3"]["fingers"]}
-    load = counts["MT"] / counts["MCT"] * counts["MC3"]
+              "M6": whole(targets["output_stage_a"], "output sink"),
+              "MC1": settings["fets"]["MC1"]["fingers"], "MC3": settings["fets"]["MC3"]["fingers"],
+              "MCL": settings["fets"]["MCL"]["fingers"]}
+    # the CMFB's tail: the lag pair's share, and the rest split under the degenerated pair's sources
+    cmfb = whole(targets["cmfb_a"], "CMFB tail")
+    share = settings["lag_share"]
+    counts["MCTL"] = round(cmfb * share)
+    counts["MCT"] = cmfb - counts["MCTL"]
+    if not 0 < share < 1 or abs(cmfb * share - counts["MCTL"]) > 1e-9 or counts["MCT"] % 2 or not counts["MCTL"]:
+        raise SizingError(f"a CMFB tail of {cmfb} fingers does not give {share:g} of it to the lag pair "
+                          f"and an even rest to the degenerated pair")
+    load = counts["MT"] / cmfb * counts["MC3"]
     if abs(load - round(load)) > 1e-9:
         raise SizingError(f"the loads would need {load:g} fingers, which is not whole")
     counts["M3"] = round(load)
@@ -311,10 +340,12 @@ def build_cell(settings, counts, m1, m5, cc_units, rz_l_um, riso_l_um):
         "cell": settings["cell"], "finger_w_um": settings["finger_w_um"], "iref_a": settings["iref_a"],
         "reference_fingers": settings["reference_fingers"],
         "ratios": {"tail": counts["MT"] / counts["MB"], "sink": counts["M6"] / counts["MB"],
-                   "cmfb_tail": counts["MCT"] / counts["MB"], "load": counts["M3"] / counts["MC3"]},
+                   "cmfb_tail": counts["MCT"] / counts["MB"], "lag_tail": counts["MCTL"] / counts["MB"],
+                   "load": counts["M3"] / counts["MC3"]},
         "fets": fets, "counts": {**counts, "M1": m1, "M5": m5},
         "resistors": resistors, "cc": {"unit_um": settings["cc_unit_um"], "units": cc_units},
         "cs": {"unit_um": settings["cc_unit_um"], "units": settings["sense_cap_units"]},
+        "lag": {"unit_um": settings["cc_unit_um"], "units": settings["lag_cap_units"]},
     }
 
 
@@ -324,8 +355,8 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
     The pair takes the fewest fingers whose noise, with the loads', fits the
     share at the noise corner; the output device the fewest fingers that
     reach the target gm/ID at the current corner; Cc the units that put the
-    GBW at its target where it is least (or at tt 27 C); Rz the zero on p2 at
-    tt 27 C.
+    GBW at its target, raised by the loop-gain allowance, where it is least
+    (or at tt 27 C); Rz the zero on p2 at tt 27 C.
     """
     corners = corners or [corner.name for corner in TABLE_CORNERS]
     counts = counts_for(settings, targets)
@@ -370,7 +401,8 @@ def size(settings, targets, tabs, noise_tabs, units, vdd, corners=None):
         gbw_corner, gm_per_unit = pick(per_unit, greatest=False)
     else:
         gbw_corner, gm_per_unit = at, per_unit[at]
-    cc_units = max(1, math.floor(gm_per_unit / targets["gbw_hz"]))
+    gbw = targets["gbw_hz"] * 10 ** (settings["loop_gain_allowance_db"] / 20)
+    cc_units = max(1, math.floor(gm_per_unit / gbw))
     cell = cell_with(m1, m5, cc_units)
     nominal = points[NOMINAL]
     shape = figures(cell, NOMINAL, nominal, units[NOMINAL], targets["load_f"])

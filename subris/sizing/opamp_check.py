@@ -34,7 +34,11 @@ class CheckError(RuntimeError):
 
 
 def broken(text, cell):
-    """The cell with the CMFB's inputs on a port of their own (cmt) and the sense node on another (cms)."""
+    """The cell with the CMFB's inputs on a port of their own (cmt) and the sense node on another (cms).
+
+    The lag pair sees the sense node through its low-pass, so the lag
+    resistor's end on cms moves with the gates.
+    """
     lines, moved = [], 0
     for line in text.splitlines():
         words = line.split()
@@ -46,6 +50,9 @@ def broken(text, cell):
             words[2] = "cmt"
             line = " ".join(words)
             moved += 1
+        elif len(words) > 3 and words[0].upper().startswith("XRL_") and "cms" in words[1:3]:
+            words[words.index("cms", 1)] = "cmt"
+            line = " ".join(words)
         lines.append(line)
     if moved == 0:
         raise CheckError(f"no gate of {cell} sits on cms, so its common-mode loop cannot be broken there")
