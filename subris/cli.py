@@ -85,6 +85,8 @@ def _netlist(args):
     from subris.netlist import writer
     for path in writer.write(Path(args.build) / "design.json", Path(args.build) / "netlist"):
         print(f"wrote {path}")
+    for path in writer.write_banks(Path(args.build) / "design.json", Path(args.build) / "netlist"):
+        print(f"wrote {path}")
 
 
 def _check_op(args):

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import fb_ota, ff_opamp
+from . import banks, fb_ota, ff_opamp
 from .magic import LayoutError, run
 
 
@@ -45,6 +45,7 @@ def main(argv=None):
             builders.append(ff_opamp.Builder(design).build())
         else:
             print(f"{args.design} has no ff_opamp section, so only fb_ota is laid out")
+        builders += [banks.BankBuilder(design, "c1").build(), banks.BankBuilder(design, "c2").build(), banks.TrimBuilder(design).build()]
         with ThreadPoolExecutor(len(builders)) as pool:
             written = list(pool.map(lambda builder: write(builder, layout, gds), builders))
     except (OSError, KeyError, ValueError, LayoutError) as error:

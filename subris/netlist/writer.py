@@ -5,7 +5,8 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from subris.sizing.multiplicity import opamp_devices, ota_devices
+from subris.sizing import banks as bank_section
+from subris.sizing.multiplicity import MIM, NFET, PFET, opamp_devices, ota_devices
 
 ENV = Environment(loader=PackageLoader("subris.netlist", "templates"), undefined=StrictUndefined,
                   trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -19,6 +20,42 @@ def ota_netlist(design):
 def opamp_netlist(design):
     opamp = design["ff_opamp"]
     return ENV.get_template("ff_opamp.spice.j2").render(cell=opamp["cell"], devices=opamp_devices(opamp))
+
+
+BANK_CELLS = {"c1": "c1_bank", "c2": "c2_bank"}
+TRIM_CELL = "trim_inverters"
+# the inverters drive gates only, so they take the least device that the layout's tracks allow
+INVERTER = {"nfet_w": 3.0, "pfet_w": 3.0, "l": 0.5}
+
+
+def bank_netlist(design, kind):
+    banks = bank_section.section(design)
+    switch = banks["switch"]
+    bit_list = [{"index": bit, "units": units, "fingers": fingers} for bit, (units, fingers)
+                in enumerate(zip(bank_section.bit_units(banks, kind), bank_section.bit_fingers(banks, kind)))]
+    return ENV.get_template("mim_bank.spice.j2").render(
+        cell=BANK_CELLS[kind], bits=banks["bits"], bit_list=bit_list, fixed=banks[kind]["fixed_units"],
+        unit_w=banks["unit"]["w_um"], unit_l=banks["unit"]["l_um"], nfet_w=switch["nfet_w_um"],
+        pfet_w=switch["pfet_w_um"], l=switch["l_um"], mim=MIM, nfet=NFET, pfet=PFET)
+
+
+def trim_netlist(design):
+    banks = bank_section.section(design)
+    return ENV.get_template("trim_inverters.spice.j2").render(cell=TRIM_CELL, bits=banks["bits"], nfet=NFET, pfet=PFET, **INVERTER)
+
+
+def write_banks(design_path, out_dir):
+    """The two bank cells and the trim inverters, into out_dir/<cell>.spice."""
+    design = json.loads(Path(design_path).read_text())
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, text in ((BANK_CELLS["c1"], bank_netlist(design, "c1")), (BANK_CELLS["c2"], bank_netlist(design, "c2")),
+                       (TRIM_CELL, trim_netlist(design))):
+        path = out / f"{cell}.spice"
+        path.write_text(text)
+        written.append(path)
+    return written
 
 
 def bench_top(design, corner, r_scale, c_scale, iref_ota):
