@@ -226,3 +226,20 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def inverter_leakage(netlist, root, corner=Corner("ff", 125), vdd=3.6, bits=4):
+    """Supply current of the trim inverters with every input low and with every input high (A)."""
+    levels = [{"key": "low", "volts": 0.0}, {"key": "high", "volts": vdd}]
+    text = ENV.get_template("trim_leakage.spice.j2").render(
+        corner=corner.name, temp=corner.temp, models=spice.model_lines(corner.process, corner.rescap, corner.rescap),
+        netlist=Path(netlist).resolve(), cell=Path(netlist).stem, vdd=vdd, bits=bits, levels=levels)
+    done = spice.run_all([spice.Run(f"trim_leakage_{corner.name}", text)], root, jobs=1)[0]
+    values = spice.measures(done.log)
+    found = {}
+    for level in levels:
+        name = f"i_{level['key']}"
+        if name not in values or not math.isfinite(values[name]):
+            raise SwitchError(f"{corner.name}: ngspice printed no {name}")
+        found[level["key"]] = values[name]
+    return found

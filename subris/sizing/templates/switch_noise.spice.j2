@@ -17,7 +17,7 @@ let ron = 0.001 / (-i(vnear2))
 print ron
 noise v(near) vfar lin 1 {{ frequency }} {{ frequency }}
 setplot noise1
-let vnoise = onoise_spectrum[0]
+let vnoise = onoise_spectrum
 print vnoise
 .endc
 .end

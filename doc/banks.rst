@@ -1,0 +1,160 @@
+Capacitor banks and trim inverters
+==================================
+
+Each half of the filtering TIA has three 4-bit MIM banks on the trim code:
+one C1 bank from P into X and two C2 banks into N (the coupling C2 from the
+opposite output through Rd, and the series C2 towards R2 and P). The bank
+cells are ``c1_bank`` and ``c2_bank``, and the block instances ``c2_bank``
+twice per half. A third cell, ``trim_inverters``, makes the complements of the
+code for the switches' PMOS gates.
+
+Every bank is built from one 10 by 10 um cap_mim_m3_1 unit (0.206 pF at tt).
+A bank is a fixed part plus four bits of 1, 2, 4 and 8 LSBs, and the LSB is a
+whole number of units:
+
+============  ===========  ==========  ======================  ===============
+Bank          Fixed units  LSB units   Bits (units)            Switched side
+============  ===========  ==========  ======================  ===============
+``c1_bank``   45           3           3, 6, 12, 24            X
+``c2_bank``   135          9           9, 18, 36, 72           N
+============  ===========  ==========  ======================  ===============
+
+These counts come from the banks section, which the co-design will write into
+``build/design.json``. Until it does, every writer reads the provisional copy
+in ``tests/cases/banks_provisional.json`` through
+``subris.sizing.banks.section``.
+
+Circuit
+-------
+
+The fixed units sit between ``plate`` and ``node`` (the switched side, X or N).
+Each bit's units go from ``plate`` to an inner node ``bitN``, and a
+transmission gate joins ``bitN`` to ``node``. The nfet takes ``trimN`` and the
+pfet ``trimNb``. The top plates face the switches, so the bottom plate's
+parasitic to the substrate stays on the plate side, which is driven.
+
+====================  ========  ==================================================
+Port                  Kind      Function
+====================  ========  ==================================================
+plate                 inout     the unswitched side (P for C1, the Rd or R2 side for C2)
+node                  inout     the switched, low-swing side (X for C1, N for C2)
+trim0 to trim3        input     code, trim0 the LSB, asserted at vdd
+trim0b to trim3b      input     complements from ``trim_inverters``
+vdd, vss              supply    the pfets' wells and the nfets' and dummies' substrate
+====================  ========  ==================================================
+
+Note that an off bit leaves ``bitN`` floating, held only by its junctions and
+the gates' overlap, and its units follow the plate through their own
+capacitance. The plate side swings at most the output's 0.5 V, and the node
+sits at vdd/2, so no junction is forward biased in the simulations we ran,
+but nothing here has checked the floating node's level at 125 C with the
+block's real swing. The block's transient benches must show it.
+
+Switches
+--------
+
+Each bit's gate has fingers in proportion to its units (one finger per three
+units), so Ron times C is one constant and every bit's series zero sits at one
+frequency. The finger width sets that frequency and the capacitance that the
+gates add at the switched node. We take the narrowest nfet finger whose series
+zero stays at or above 150 MHz, ten times the reference block's 14.6 MHz zero
+pair, at every corner and supply. That is 8 um. At mid supply the pfet
+conducts about a tenth of what the nfet does at ss and 125 C, while its gate
+adds as much capacitance per um, so it stays at the least finger that the
+layout takes (4 um). Both are thick-oxide devices at L = 0.5 um.
+
+The trade against the capacitance at the node is below. One finger adds the
+"on" figure while its bit is on and the "off" figure while it is off, and a
+C2 bank has 45 fingers, so every C2 bank at code 15 adds about 1.0 pF at N.
+
+===========  ======================  =============  ==============
+nfet finger  least series zero        C on, finger   C off, finger
+===========  ======================  =============  ==============
+4 um         89.9 MHz (ss 125 C 3.0)  15.1 fF        2.5 fF
+6 um         129.3 MHz                18.9 fF        3.2 fF
+7 um         149.2 MHz                20.7 fF        3.5 fF
+8 um         167.7 MHz                22.6 fF        3.8 fF
+10 um        204.9 MHz                26.3 fF        4.5 fF
+===========  ======================  =============  ==============
+
+Figures per bit, from ``python -m subris.sizing.switches`` (the kit at the nine
+table corners and at 3.0 and 3.6 V, the switched node at vdd/2). Ron is read
+with a 1 mV step. The capacitance is read at 1 MHz with the far side open
+(on) or held (off), and the largest over corners and supplies is given.
+
+=====  ===  ======  =========  =======  ===============  ===============  ======  =======
+Bank   Bit  Units   Fingers    Ron tt   Ron least        Ron most         C on    C off
+=====  ===  ======  =========  =======  ===============  ===============  ======  =======
+C1     0    3       1          961      423 (ff -40 C)   1351 (ss 125 C)  22.6    3.8
+C1     1    6       2          480      211              676              45.2    7.6
+C1     2    12      4          240      106              338              90.4    15.3
+C1     3    24      8          120      53               169              180.8   30.5
+C2     0    9       3          320      141              450              67.8    11.5
+C2     1    18      6          160      70               225              135.6   22.9
+C2     2    36      12         80       35               113              271.1   45.8
+C2     3    72      24         40       18               56               542.3   91.6
+=====  ===  ======  =========  =======  ===============  ===============  ======  =======
+
+Ron is in ohm (tt is tt 27 C at 3.0 V, the least at ff -40 C and 3.6 V, the
+most at ss 125 C and 3.0 V) and the capacitance in fF. Every bit's series
+zero is 167.7 MHz or more.
+
+For the block's full model, ``switches.at_code(banks, reading, kind, code)``
+gives one bank's added capacitance at its switched node and each on bit's Ron
+at a code, from one corner's and supply's entry of
+``switches.characterise``. The bits' own capacitance is not included. N has
+two C2 banks, so it takes twice the C2 figure.
+
+The kit reads too little thermal noise in an on switch: 0.730 of 4kT/Ron
+at tt 27 C and 3.3 V, from ``.noise`` at 800 kHz (``tests/test_banks.py``, a
+listed miss). The noise figure must therefore take each on bit's noise as a
+series voltage of sqrt(4kT Ron), which ``switches.noise_shares`` gives, and not
+the kit's.
+
+Trim inverters
+--------------
+
+``trim_inverters`` has one thick-oxide inverter per bit (nfet and pfet of
+3/0.5 um) from ``trimN`` to ``trimNb``. They drive gates only and draw no
+static current. At ff 125 C and 3.6 V they leak 6.85 nA with every input low
+and 0.19 nA with every input high (``tests/test_banks.py``).
+
+Layout
+------
+
+``python -m subris.layout`` writes every cell. A bank's units sit in a
+point-symmetric array (9 by 10 for C1, 15 by 18 for C2) in a ring of dummy
+units. Each bit is paired with its mirror about the centre, so its centroid is
+the bank's. The fixed part and bit 0 both have an odd count, so they share one
+pair, and bit 0's centroid then lies 1/6 of a column pitch off the centre (the
+fixed part's 1/90).
+
+All bottom plates are ``plate`` and share one metal3 sheet. The top plates
+join up and down their column on metal4, and each column leaves through the
+gaps beside it: its bottom run down the gap on its right, and its top run and
+at most one net in its middle through the gap on its left. Below and above
+the array these metal4 tracks drop onto metal3 buses, which run to metal1
+spines beside the switches. Nothing but top plates and their tracks is on
+metal4 over a bank. The dummies' plates are tied together and to ``vss``.
+Each switch array is its own tap ring with one continuous thick-oxide marker.
+
+Sign-off
+--------
+
+``signoff run signoff/filtering_tia.toml`` passes DRC, LVS and extraction on
+all three cells. The bank cells are extracted with parasitics "c".
+
+==================  ============  ===========================================
+Cell                Area (um2)    Wiring from extraction
+==================  ============  ===========================================
+``c1_bank``         33,874        1,626 fF
+``c2_bank``         78,636        4,339 fF
+``trim_inverters``  1,226         82 fF
+==================  ============  ===========================================
+
+One half takes ``c1_bank`` and two ``c2_bank``, so the six banks of the block
+take 0.38 mm2, more than three times the specification's 0.12 mm2 stretch row.
+The extracted wiring adds about 5.5 % to every group's capacitance between its
+top plates and the plate sheet (0.51 pF on the C1 fixed part and 1.54 pF on
+the C2 one), which keeps the bits' ratios. It also puts 72 fF (C1) and
+130 fF (C2) from ``node`` to the supplies and the trim lines.
