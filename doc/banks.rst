@@ -43,12 +43,11 @@ trim0b to trim3b      input     complements from ``trim_inverters``
 vdd, vss              supply    the pfets' wells and the nfets' and dummies' substrate
 ====================  ========  ==================================================
 
-Note that an off bit leaves ``bitN`` floating, held only by its junctions and
-the gates' overlap, and its units follow the plate through their own
-capacitance. The plate side swings at most the output's 0.5 V, and the node
-sits at vdd/2, so no junction is forward biased in the simulations we ran,
-but nothing here has checked the floating node's level at 125 C with the
-block's real swing. The block's transient benches must show it.
+Note that an off bit leaves ``bitN`` floating, held only by its switch's
+junctions and gate overlap, while its units follow the plate. Its DC level is
+set by leakage alone. We have not simulated that level or its swing, so the
+block's transient benches must show that no junction on ``bitN`` is forward
+biased at 125 C with the full output swing.
 
 Switches
 --------
@@ -136,7 +135,7 @@ at most one net in its middle through the gap on its left. Below and above
 the array these metal4 tracks drop onto metal3 buses, which run to metal1
 spines beside the switches. Nothing but top plates and their tracks is on
 metal4 over a bank. The dummies' plates are tied together and to ``vss``.
-Each switch array is its own tap ring with one continuous thick-oxide marker.
+Each switch array sits in its own tap ring.
 
 Sign-off
 --------
