@@ -1,4 +1,4 @@
-"""Command line: subris tables | solve | damping-map | size | codesign | netlist | check-op | layout | loopgain."""
+"""Command line: subris tables | solve | damping-map | size | codesign | netlist | check-op | layout | loopgain | reference."""
 
 import argparse
 import json
@@ -10,6 +10,7 @@ from subris import BUILD
 from subris.block_bench import BenchError
 from subris.equations.filtering_tia import SolveError
 from subris.sizing.ota import SizingError
+from subris.sizing.ota_reference import ReferenceError
 from subris.gmid.lookup import TableError
 from subris.gmid.sweep import SweepError
 from subris.loopgain import LoopGainError
@@ -122,6 +123,35 @@ def _layout(args):
     return layout_main(["--design", str(Path(args.build) / "design.json"), "--out", str(args.build)])
 
 
+def _reference(args):
+    from subris.sizing import ota_reference as reference
+    build = Path(args.build)
+    design_path = build / "design.json"
+    design = json.loads(design_path.read_text())
+    runs = build / "runs" / "ota_reference"
+    if args.action == "size":
+        section = reference.size(design, runs / "size", args.jobs)
+        reference.write(design_path, section)
+        print(f"wrote {reference.CELL} into {design_path}: segment {section['resistor']['segment_l_um']} um, "
+              f"least gm R1 {section['search'][-1]['least_gm_r1']:.3f} against {section['target_gm_r1']:.3f}")
+        return 0
+    if args.action == "check":
+        report = reference.check(design, runs / "check", args.jobs)
+        points = reference.operating_points(design, runs / "points", args.jobs)
+        out = build / "ota_reference.json"
+        out.write_text(json.dumps({"gm_r1": report, "operating_points": points}, indent=1, sort_keys=True) + "\n")
+        print(reference.gm_table(report))
+        print()
+        print(reference.current_table(report))
+        print()
+        print(reference.points_table(points))
+        return 0 if report["least"]["holds_floor"] and all(row["unique"] for row in points.values()) else 1
+    rows = reference.startup(design, runs / "startup", args.jobs, corners=args.corner)
+    (build / "ota_reference_startup.json").write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
+    print(reference.startup_table(rows))
+    return 0 if all(row["reached"] for row in rows.values()) else 1
+
+
 def _loopgain(args):
     from subris import block_bench
     build = Path(args.build)
@@ -180,14 +210,18 @@ def main(argv=None):
                       help="a folder of the cells' netlists to use instead of the schematic ones, such as "
                            "sign-off's extracted build/signoff/filtering_tia/netlists")
     loop.add_argument("--jobs", type=int, default=None)
+    bias = sub.add_parser("reference", help="the OTA's constant-gm reference: size it, check it at every corner, ramp its supply")
+    bias.add_argument("action", choices=("size", "check", "startup"))
+    bias.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    bias.add_argument("--corner", action="append", default=[], help="startup only: one corner of the specification; repeatable")
     args = parser.parse_args(argv)
     started = time.monotonic()
     handler = {"tables": _tables, "solve": _solve, "damping-map": _damping_map, "size": _size, "codesign": _codesign, "netlist": _netlist, "check-op": _check_op,
-               "layout": _layout, "loopgain": _loopgain}[args.command]
+               "layout": _layout, "loopgain": _loopgain, "reference": _reference}[args.command]
     try:
         status = handler(args) or 0
     except (TargetError, SolveError, SizingError, SpiceError, SweepError, TableError, CheckError,
-            BenchError, LoopGainError) as exc:
+            BenchError, LoopGainError, ReferenceError) as exc:
         print(f"subris {args.command}: {exc}", file=sys.stderr)
         return 2
     print(f"subris {args.command}: {time.monotonic() - started:.0f} s")

@@ -6,6 +6,7 @@ from pathlib import Path
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from subris.sizing.multiplicity import opamp_devices, ota_devices
+from subris.sizing.ota_reference import devices as reference_devices
 
 ENV = Environment(loader=PackageLoader("subris.netlist", "templates"), undefined=StrictUndefined,
                   trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -19,6 +20,11 @@ def ota_netlist(design):
 def opamp_netlist(design):
     opamp = design["ff_opamp"]
     return ENV.get_template("ff_opamp.spice.j2").render(cell=opamp["cell"], devices=opamp_devices(opamp))
+
+
+def reference_netlist(design):
+    section = design["ota_reference"]
+    return ENV.get_template("ota_reference.spice.j2").render(cell=section["cell"], devices=reference_devices(section))
 
 
 def bench_top(design, corner, r_scale, c_scale, iref_ota):
@@ -44,6 +50,8 @@ def write(design_path, out_dir):
     cells = [(design["ota"]["cell"], ota_netlist)]
     if "ff_opamp" in design:
         cells.append((design["ff_opamp"]["cell"], opamp_netlist))
+    if "ota_reference" in design:
+        cells.append((design["ota_reference"]["cell"], reference_netlist))
     for cell, render in cells:
         path = out / f"{cell}.spice"
         path.write_text(render(design))
