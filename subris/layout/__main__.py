@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import fb_ota, ff_opamp
+from . import fb_ota, ff_opamp, ota_reference
 from .magic import LayoutError, run
 
 
@@ -45,6 +45,8 @@ def main(argv=None):
             builders.append(ff_opamp.Builder(design).build())
         else:
             print(f"{args.design} has no ff_opamp section, so only fb_ota is laid out")
+        if "ota_reference" in design:
+            builders.append(ota_reference.Builder(design).build())
         with ThreadPoolExecutor(len(builders)) as pool:
             written = list(pool.map(lambda builder: write(builder, layout, gds), builders))
     except (OSError, KeyError, ValueError, LayoutError) as error:

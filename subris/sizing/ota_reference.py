@@ -288,6 +288,12 @@ def greatest(per_corner, key="gm_r1"):
         raise ReferenceError(str(error)) from error
 
 
+def floor_verdict(per_corner, floor):
+    """The least gm R1 and whether it holds the floor; a value under the floor by any amount misses."""
+    corner, value = least(per_corner)
+    return {"corner": corner, "gm_r1": value, "holds_floor": value >= floor}
+
+
 def target_gm_r1(design):
     ota = design["solved_from"]["ota"]
     return ota["gm_r1_floor"] * (1 + ota["floor_allowance"])
@@ -351,7 +357,6 @@ def check(design, root, jobs=2, limits=None):
             "i_total_a": with_reference["i_ota_a"] + with_reference["i_reference_a"],
         }
     floor = design["solved_from"]["ota"]["gm_r1_floor"]
-    least_corner, least_value = least(spec_rows)
     greatest_corner, greatest_value = greatest(spec_rows)
     worst_corner, worst_current = greatest(table_rows, "i_total_a")
     network_least = design["network"].get("closed_form", {}).get("least_gm_r1")
@@ -359,19 +364,28 @@ def check(design, root, jobs=2, limits=None):
     return {
         "floor": floor, "target": target_gm_r1(design), "network_least_gm_r1": network_least, "gm_margin": margin,
         "spec": spec_rows, "table": table_rows,
-        "least": {"corner": least_corner, "gm_r1": least_value, "holds_floor": least_value >= floor},
+        "least": floor_verdict(spec_rows, floor),
         "greatest": {"corner": greatest_corner, "gm_r1": greatest_value},
         "worst_current": {"corner": worst_corner, "i_total_a": worst_current},
     }
 
 
-def operating_points(design, root, jobs=2, limits=None, nodesets=NODESETS):
+def _pick_corners(spec, corners):
+    if not corners:
+        return spec
+    unknown = sorted(set(corners) - {c.name for c in spec})
+    if unknown:
+        raise ReferenceError(f"no specification corner {', '.join(unknown)}")
+    return [c for c in spec if c.name in corners]
+
+
+def operating_points(design, root, jobs=2, limits=None, nodesets=NODESETS, corners=None):
     """The DC solution from each initial guess at every specification corner; one spread per corner."""
     read_design(design)
     section = design.get(CELL)
     if not isinstance(section, dict):
         raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
-    corners = run_corners(design, limits)[:-len(TABLE_CORNERS)]
+    corners = _pick_corners(run_corners(design, limits)[:-len(TABLE_CORNERS)], corners)
     netlists = _write_netlists(design, section, Path(root) / "netlist")
     runs, keys = [], []
     for corner in corners:
@@ -403,12 +417,7 @@ def startup(design, root, jobs=2, limits=None, corners=None, ramps=RAMPS_S):
     section = design.get(CELL)
     if not isinstance(section, dict):
         raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
-    spec = run_corners(design, limits)[:-len(TABLE_CORNERS)]
-    if corners:
-        unknown = sorted(set(corners) - {c.name for c in spec})
-        if unknown:
-            raise ReferenceError(f"no specification corner {', '.join(unknown)}")
-        spec = [c for c in spec if c.name in corners]
+    spec = _pick_corners(run_corners(design, limits)[:-len(TABLE_CORNERS)], corners)
     netlists = _write_netlists(design, section, Path(root) / "netlist")
     jobs_list = [(corner, ramp) for corner in spec for ramp in (0, *ramps)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
