@@ -136,9 +136,9 @@ def _reference(args):
               f"least gm R1 {section['search'][-1]['least_gm_r1']:.3f} against {section['target_gm_r1']:.3f}")
         return 0
     if args.action == "check":
-        report = reference.check(design, runs / "check", args.jobs)
+        report = reference.check(design, runs / "check", args.jobs, netlists=args.netlists)
         points = reference.operating_points(design, runs / "points", args.jobs)
-        out = build / "ota_reference.json"
+        out = build / ("ota_reference_extracted.json" if args.netlists else "ota_reference.json")
         out.write_text(json.dumps({"gm_r1": report, "operating_points": points}, indent=1, sort_keys=True) + "\n")
         print(reference.gm_table(report))
         print()
@@ -214,6 +214,9 @@ def main(argv=None):
     bias.add_argument("action", choices=("size", "check", "startup"))
     bias.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     bias.add_argument("--corner", action="append", default=[], help="startup only: one corner of the specification; repeatable")
+    bias.add_argument("--netlists", default=None,
+                      help="check only: a folder with both cells' netlists, such as sign-off's extracted "
+                           "build/signoff/filtering_tia/netlists, in place of the schematic ones")
     args = parser.parse_args(argv)
     started = time.monotonic()
     handler = {"tables": _tables, "solve": _solve, "damping-map": _damping_map, "size": _size, "codesign": _codesign, "netlist": _netlist, "check-op": _check_op,

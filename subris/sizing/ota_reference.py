@@ -250,10 +250,19 @@ def gm_r1(design, gm_s, r1_unit_ohm):
     return gm_s * design["network"]["r1_ohm"] * r1_unit_ohm / nominal
 
 
-def evaluate(design, section, root, corners, jobs=2, ideal=False):
+def given_netlists(design, folder):
+    """Both cells' netlists from a folder, such as sign-off's extracted ones; each must be there."""
+    paths = tuple(Path(folder) / f"{cell}.spice" for cell in (design["ota"]["cell"], CELL))
+    for path in paths:
+        if not path.is_file():
+            raise ReferenceError(f"no netlist {path}")
+    return tuple(path.resolve() for path in paths)
+
+
+def evaluate(design, section, root, corners, jobs=2, ideal=False, netlists=None):
     """gm R1 and the supply currents per corner, with the reference (or sizing's ideal source) feeding the OTA."""
     root = Path(root)
-    netlists = _write_netlists(design, section, root / "netlist")
+    netlists = netlists or _write_netlists(design, section, root / "netlist")
     runs = []
     for corner in corners:
         current = design["ota"]["corners"][corner.table]["iref_a"] if ideal else None
@@ -331,8 +340,11 @@ def size(design, root, jobs=2, limits=None):
     return section
 
 
-def check(design, root, jobs=2, limits=None):
-    """The reference in design.json at every corner against the ideal source: gm R1, currents and the pickers' verdicts."""
+def check(design, root, jobs=2, limits=None, netlists=None):
+    """The reference in design.json at every corner against the ideal source: gm R1, currents and the pickers' verdicts.
+
+    With a folder of netlists both cells come from there, the ideal-source runs too.
+    """
     read_design(design)
     section = design.get(CELL)
     if not isinstance(section, dict):
@@ -340,8 +352,9 @@ def check(design, root, jobs=2, limits=None):
     corners = run_corners(design, limits)
     spec = corners[:-len(TABLE_CORNERS)]
     table = corners[-len(TABLE_CORNERS):]
-    figures = evaluate(design, section, Path(root) / "reference", corners, jobs)
-    ideal = evaluate(design, section, Path(root) / "ideal", table, jobs, ideal=True)
+    given = given_netlists(design, netlists) if netlists else None
+    figures = evaluate(design, section, Path(root) / "reference", corners, jobs, netlists=given)
+    ideal = evaluate(design, section, Path(root) / "ideal", table, jobs, ideal=True, netlists=given)
     spec_rows = {f"{c.name}@{c.vdd:.1f}": figures[f"{c.name}@{c.vdd:.1f}"] for c in spec}
     table_rows = {}
     for c in table:
@@ -362,6 +375,7 @@ def check(design, root, jobs=2, limits=None):
     network_least = design["network"].get("closed_form", {}).get("least_gm_r1")
     margin = design["ota"].get("gm_margin")
     return {
+        "netlists": str(netlists) if netlists else "schematic",
         "floor": floor, "target": target_gm_r1(design), "network_least_gm_r1": network_least, "gm_margin": margin,
         "spec": spec_rows, "table": table_rows,
         "least": floor_verdict(spec_rows, floor),
@@ -447,7 +461,7 @@ def write(design_path, section):
 
 def gm_table(report):
     floor, network, margin = report["floor"], report["network_least_gm_r1"], report["gm_margin"]
-    lines = [f"OTA gm R1 with {CELL} in place of the ideal source; floor {floor}, "
+    lines = [f"OTA gm R1 with {CELL} in place of the ideal source ({report['netlists']} netlists); floor {floor}, "
              f"network least {network:.2f} x margin {margin} = {network * margin:.2f}",
              f"{'corner':<13} {'vdd':>4} {'gm mS':>7} {'gm R1':>8} {'over floor %':>12} {'over least':>10} {'Iref uA':>8}"]
     for name, row in report["spec"].items():
