@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 SUBRIS := $(PYTHON) -m subris.cli --build $(BUILD)
 SIGNOFF_CONFIG := signoff/filtering_tia.toml
 CELL := fb_ota
-GUARD_CELLS := fb_ota ff_opamp
+GUARD_CELLS := fb_ota ff_opamp ota_reference
 
 # each stage prints its wall time
 STAGE = @start=$$(date +%s); echo "== stage $(1)"; $(2) && echo "== stage $(1): $$(( $$(date +%s) - start )) s"
@@ -40,6 +40,7 @@ $(BUILD)/solve/.done: $(VENV)/.installed $(TARGET) $(wildcard subris/equations/*
 size: $(BUILD)/design.json
 $(BUILD)/design.json: $(BUILD)/tables/.done $(BUILD)/solve/.done $(wildcard subris/sizing/*.py)
 	$(call STAGE,sizing,$(SUBRIS) size --target $(TARGET))
+	$(call STAGE,reference,$(SUBRIS) reference size)
 
 netlist: $(BUILD)/netlist/$(CELL).spice
 $(BUILD)/netlist/$(CELL).spice: $(BUILD)/design.json $(wildcard subris/netlist/*.py subris/netlist/templates/*.j2) subris/sizing/multiplicity.py

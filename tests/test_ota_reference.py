@@ -192,6 +192,16 @@ def test_without_the_start_up_a_ramp_misses(sized, tmp_path):
     rows = json.loads((copy_root / "build" / "ota_reference_startup.json").read_text())
     assert len(rows) == 2 * len(START_CORNERS)
 
+    # the zero-current state also shows as a second operating point
+    script = ("import json, sys; from subris.sizing import ota_reference as r; "
+              "design = json.loads(open(sys.argv[1]).read()); "
+              "points = r.operating_points(design, sys.argv[2], corners=['tt']); "
+              "print(json.dumps({c: row['unique'] for c, row in points.items()}))")
+    done = subprocess.run([sys.executable, "-c", script, str(copy_root / "build" / "design.json"), str(tmp_path / "points")],
+                          cwd=copy_root, capture_output=True, text=True, env={"PYTHONPATH": str(copy_root), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert json.loads(done.stdout.splitlines()[-1]) == {"tt": False}
+
 
 def test_one_operating_point_from_every_initial_guess(sized, tmp_path):
     points = reference.operating_points(sized, tmp_path, corners=START_CORNERS)

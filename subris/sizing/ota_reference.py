@@ -38,8 +38,8 @@ RAMPS_S = (10e-6, 1e-3)
 SETTLE_S = 200e-6
 RAMP_POINTS = 4000
 STARTUP_TOLERANCE = 0.01
-# initial guesses of the DC solution: the off state, the rails swapped, and two in between
-NODESETS = {
+# starting node voltages as fractions of the supply: the off state, the rails swapped, and two in between
+STARTS = {
     "off": {"gn": 0.0, "gp": 1.0, "vcn": 0.0, "vcp": 1.0, "su": 1.0},
     "full": {"gn": 1.0, "gp": 0.0, "vcn": 1.0, "vcp": 0.0, "su": 0.0},
     "middle": {"gn": 0.5, "gp": 0.5, "vcn": 0.5, "vcp": 0.5, "su": 0.5},
@@ -223,18 +223,18 @@ def _common(design, corner, netlists):
                 r1_model=RES[unit["w_um"]], r1_l=unit["l_um"], frequency=design["target"]["if_hz"])
 
 
-def op_deck(design, corner, netlists, ideal=None, nodeset=None):
-    text = None
-    if nodeset:
-        text = " ".join(f"v(xref.{node})={fraction * corner.vdd:.4g}" for node, fraction in nodeset.items())
-    return ENV.get_template("ota_reference_op.spice.j2").render(ideal=ideal, nodeset=text,
-                                                                **_common(design, corner, netlists))
+def op_deck(design, corner, netlists, ideal=None):
+    return ENV.get_template("ota_reference_op.spice.j2").render(ideal=ideal, **_common(design, corner, netlists))
 
 
-def ramp_deck(design, corner, netlists, ramp):
-    stop = ramp + SETTLE_S if ramp else 0
+def ramp_deck(design, corner, netlists, ramp, initial=None):
+    """A supply ramp, a start from set node voltages at full supply (initial), or the DC solution when neither is given."""
+    stop = ramp + SETTLE_S if ramp or initial else 0
+    ic = None
+    if initial:
+        ic = " ".join(f"v(xref.{node})={fraction * corner.vdd:.4g}" for node, fraction in initial.items())
     return ENV.get_template("ota_reference_ramp.spice.j2").render(
-        ramp=ramp, stop=stop, step=stop / RAMP_POINTS, window=SETTLE_S / 10, **_common(design, corner, netlists))
+        ramp=ramp, ic=ic, stop=stop, step=stop / RAMP_POINTS, window=SETTLE_S / 10, **_common(design, corner, netlists))
 
 
 def _positive(found, key, name):
@@ -393,27 +393,37 @@ def _pick_corners(spec, corners):
     return [c for c in spec if c.name in corners]
 
 
-def operating_points(design, root, jobs=2, limits=None, nodesets=NODESETS, corners=None):
-    """The DC solution from each initial guess at every specification corner; one spread per corner."""
+def operating_points(design, root, jobs=2, limits=None, starts=STARTS, corners=None):
+    """Where the reference settles from each set of node voltages at full supply, against its DC solution, per corner.
+
+    The start is a transient from the set voltages because ngspice's operating point search takes a nodeset
+    only as a hint and finds the conducting state even where the zero-current state also holds.
+    """
     read_design(design)
     section = design.get(CELL)
     if not isinstance(section, dict):
         raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
     corners = _pick_corners(run_corners(design, limits)[:-len(TABLE_CORNERS)], corners)
     netlists = _write_netlists(design, section, Path(root) / "netlist")
-    runs, keys = [], []
-    for corner in corners:
-        for label, nodeset in nodesets.items():
-            runs.append(spice.Run(f"dc_{corner.name}_{label}", op_deck(design, corner, netlists, None, nodeset)))
-            keys.append((corner.name, label))
+    jobs_list = [(corner, label) for corner in corners for label in ("dc", *starts)]
+
+    def one(job):
+        corner, label = job
+        deck = ramp_deck(design, corner, netlists, 0, None if label == "dc" else starts[label])
+        done = spice.run_all([spice.Run(f"start_{corner.name}_{label}", deck)], root, 1)[0]
+        return _positive(spice.measures(done.log), "i_dc_a" if label == "dc" else "i_end_a", done.name)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        values = list(pool.map(one, jobs_list))
     found = {}
-    for (corner, label), done in zip(keys, spice.run_all(runs, root, jobs)):
-        found.setdefault(corner, {})[label] = _positive(spice.measures(done.log), "i_sink_a", done.name)
+    for (corner, label), value in zip(jobs_list, values):
+        found.setdefault(corner.name, {})[label] = value
     result = {}
     for corner, currents in found.items():
-        low, high = min(currents.values()), max(currents.values())
-        spread = (high - low) / high if high > 0 else math.inf
-        result[corner] = {"currents_a": currents, "spread": spread, "unique": high > 0 and spread <= UNIQUE_TOLERANCE}
+        dc = currents.pop("dc")
+        spread = max(abs(value / dc - 1) for value in currents.values()) if dc > 0 else math.inf
+        result[corner] = {"dc_a": dc, "currents_a": currents, "spread": spread,
+                          "unique": dc > 0 and spread <= UNIQUE_TOLERANCE}
     return result
 
 
@@ -491,10 +501,10 @@ def current_table(report):
 
 
 def points_table(result):
-    lines = [f"{'corner':<13} " + " ".join(f"{label:>9}" for label in NODESETS) + f" {'spread':>9} verdict",
-             f"{'':<13} " + " ".join(f"{'uA':>9}" for _ in NODESETS)]
+    lines = [f"{'corner':<13} {'DC':>9} " + " ".join(f"{label:>9}" for label in STARTS) + f" {'spread':>9} verdict",
+             f"{'':<13} {'uA':>9} " + " ".join(f"{'uA':>9}" for _ in STARTS)]
     for corner, row in result.items():
-        lines.append(f"{corner:<13} " + " ".join(f"{row['currents_a'][label] * 1e6:9.3f}" for label in NODESETS)
+        lines.append(f"{corner:<13} {row['dc_a'] * 1e6:9.3f} " + " ".join(f"{row['currents_a'][label] * 1e6:9.3f}" for label in STARTS)
                      + f" {row['spread']:9.2e} {'one point' if row['unique'] else 'MORE THAN ONE'}")
     return "\n".join(lines)
 

@@ -3,9 +3,6 @@
 .include {{ ota_netlist }}
 .include {{ reference_netlist }}
 .temp {{ temp }}
-{% if nodeset %}
-.nodeset {{ nodeset }}
-{% endif %}
 Vdd vdd 0 {{ vdd }}
 Vota vdd vdd_ota 0
 Vref vdd vdd_ref 0
