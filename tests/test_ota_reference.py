@@ -14,6 +14,7 @@ from subris import BUILD, ROOT
 from subris.layout import ota_reference as layout
 from subris.layout.magic import LayoutError
 from subris.netlist import writer
+from subris.sizing.multiplicity import PFET
 from subris.sizing import ota_reference as reference
 
 START_CORNERS = ["tt", "ss_m40c_3v0"]
@@ -206,3 +207,21 @@ def test_without_the_start_up_a_ramp_misses(sized, tmp_path):
 def test_one_operating_point_from_every_initial_guess(sized, tmp_path):
     points = reference.operating_points(sized, tmp_path, corners=START_CORNERS)
     assert all(row["unique"] for row in points.values()), reference.points_table(points)
+
+
+def test_the_reference_supply_current_is_the_sum_of_its_pmos_sources(sized, tmp_path):
+    """The reported current, read at the cell's supply source, against its PMOS devices' own drain currents."""
+    from subris import spice
+    section = sized["ota_reference"]
+    corner = next(c for c in reference.run_corners(sized) if c.name == "tt")
+    netlists = reference._write_netlists(sized, section, tmp_path / "netlist")
+    deck = reference.op_deck(sized, corner, netlists)
+    pmos = [d["name"] for d in reference.devices(section) if d["kind"] == "fet" and d["s"] == "vdd"]
+    lets = "".join(f"let id_{name.lower()} = @m.xref.x{name.lower()}.m{PFET}[id]\nprint id_{name.lower()}\n" for name in pmos)
+    deck = deck.replace("ac lin", lets + "ac lin", 1)
+    done = spice.run_all([spice.Run("sum", deck)], tmp_path, 1)[0]
+    found = spice.measures(done.log)
+    total = sum(abs(found[f"id_{name.lower()}"]) for name in pmos)
+    assert len(pmos) == 5
+    assert found["i_reference_a"] == pytest.approx(total, rel=1e-3)
+    assert found["i_reference_a"] > 2 * found["i_sink_a"] / section["output_ratio"]

@@ -65,10 +65,16 @@ network, and it prints the full model's margins beside the bench's. With
 `--netlists build/signoff/filtering_tia/netlists` it runs on the cells that
 the last sign-off run extracted. The loop-gain note gives the tables.
 
+`subris reference size` sizes the OTA's constant-gm reference (`ota_reference`)
+from the OTA's section of `build/design.json`, and `subris reference check` and
+`subris reference startup` read the OTA's gm R1 on it at the specification's 13
+corners, its current at the table corners, its operating point and its start-up
+from supply ramps. The reference note gives the tables.
+
 The layout writer leaves a manifest of every guard ring beside each GDS, and
 the project's rule script (`python -m subris.rules.guard_ring`, KLayout
 Python) fails unless each listed group of devices sits in a closed tap ring on
-its net, contacted on li and metal1. `make check` runs it on both cells.
+its net, contacted on li and metal1. `make check` runs it on every cell.
 
 On a fresh machine, from the repository's root:
 
