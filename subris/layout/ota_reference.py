@@ -1,6 +1,5 @@
 """The OTA's reference cell: one column of device arrays and resistor chains, every net on a metal1 spine to the left."""
 
-from subris.sizing.multiplicity import NFET, PFET
 from subris.sizing.ota_reference import ReferenceError, devices as reference_devices
 
 from . import mos, passives
