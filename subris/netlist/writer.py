@@ -7,6 +7,7 @@ from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from subris.sizing import banks as bank_section
 from subris.sizing.multiplicity import MIM, NFET, PFET, opamp_devices, ota_devices
+from subris.sizing.ota_reference import devices as reference_devices
 
 ENV = Environment(loader=PackageLoader("subris.netlist", "templates"), undefined=StrictUndefined,
                   trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -56,6 +57,9 @@ def write_banks(design_path, out_dir):
         path.write_text(text)
         written.append(path)
     return written
+def reference_netlist(design):
+    section = design["ota_reference"]
+    return ENV.get_template("ota_reference.spice.j2").render(cell=section["cell"], devices=reference_devices(section))
 
 
 def bench_top(design, corner, r_scale, c_scale, iref_ota):
@@ -81,6 +85,8 @@ def write(design_path, out_dir):
     cells = [(design["ota"]["cell"], ota_netlist)]
     if "ff_opamp" in design:
         cells.append((design["ff_opamp"]["cell"], opamp_netlist))
+    if "ota_reference" in design:
+        cells.append((design["ota_reference"]["cell"], reference_netlist))
     for cell, render in cells:
         path = out / f"{cell}.spice"
         path.write_text(render(design))
