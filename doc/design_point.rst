@@ -603,8 +603,9 @@ earlier op-amp, with Cc of 19 units, missed the loop gain (24.9 dB, 24.5
 extracted), and Cc is now sized for the GBW target raised by the 0.8 dB that
 extraction took there.
 
-The block's current at 3.3 V from ``subris size`` on this point, with the
-op-amp's sized current and the bias share of the co-design:
+The block's current at 3.3 V from ``subris size`` on this point before its
+banks went onto whole units (the next section), with the op-amp's sized
+current and the bias share of the co-design:
 
 .. list-table::
    :header-rows: 1
@@ -666,3 +667,102 @@ specification's 1.5 mA by 20 %, and the row stays listed as unmet
 (``filtering_tia:spec:quiescent_current``). The bias share is still the
 co-design's 0.06 mA, because the OTA's own reference, built in the banks and
 bias round, is not in this table yet.
+
+On whole units and real switches
+--------------------------------
+
+The point above was solved with continuous capacitors. ``subris size`` now
+moves it onto whole units of one MIM unit (the banks note): a 9.53 um unit
+(0.187 pF), C1 of 45 fixed and 3 LSB units (12.05 pF at k = 1) and C2 of
+180 and 12 (48.19 pF, rounded up from 40 pF to whole switch fingers). The
+switches' capacitance, 2.46 pF at N and 0.31 pF at X, goes into every half
+circuit, and the network is solved again for the cutoff and Q with R1 and R2
+free. R1 moves from 8708 to 8456 ohm and R2 from 3556 to 3086 ohm.
+
+The switches raise the least gm R1 from 106.69 to 108.57 at ss 125 C, so the
+OTA runs at 113.99 instead of 112.59, its 5 % margin over the new least and
+no longer its own floor. The sized op-amp in the network then reads the
+least gm R1 at 113.33 (tt -40 C), so the zero ratio holds with 0.6 % to
+spare, and its margins are 51.6 degrees differential and 67.9 common mode in
+the model (``subris size``). The co-design's search itself still reads its
+margins on the two-pole model, where no setting holds 45 degrees with the
+switches' capacitance, which is why the OTA's gm R1 is raised after the
+search rather than searched with it.
+
+On the loop-gain bench the point on whole units holds 59.2 degrees or more
+differential and 64.7 or more common mode at 13 corners on both sides of
+each code's residual, with 25.7 dB or more of loop gain at 800 kHz, on the
+schematic with the 8 um switch fingers that sizing first chose (``subris
+loopgain``). The bench's stand-in switches the banks by ideal elements, so
+the switches' capacitance is not in that reading.
+
+The block's current at 3.3 V from ``subris size`` on this point, with the
+OTA on sizing's ideal reference current and the bias share of the
+co-design, is 1.873 mA at ff 125 C (1.805 mA before the whole units), all of
+it the OTA's higher gm R1. The op-amp's output stages are still sized for the
+co-design's drive into the continuous 40 pF of C2, not for the 48.19 pF on
+whole units, which would ask about a fifth more peak current of them. On its
+own constant-gm reference (the reference note) the OTA and the reference
+draw 1.528 mA at ff 125 C against 1.298 mA for the OTA alone in sizing,
+because the reference holds gm R1 at 114.0 at its coldest corner and the hot
+corners then run 7 % higher (``subris reference check``). With the
+reference, the op-amp's 0.452 mA and no other bias, the block reaches about
+1.98 mA at ff 125 C. That sum has not been simulated as one circuit, and the
+table below is still sizing's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA
+     - op-amp
+     - bias
+     - block
+   * - tt -40 C
+     - 0.766 mA
+     - 0.445 mA
+     - 0.060 mA
+     - 1.272 mA
+   * - tt 27 C
+     - 0.934 mA
+     - 0.447 mA
+     - 0.060 mA
+     - 1.441 mA
+   * - tt 125 C
+     - 1.143 mA
+     - 0.450 mA
+     - 0.060 mA
+     - 1.654 mA
+   * - ss -40 C
+     - 0.669 mA
+     - 0.443 mA
+     - 0.060 mA
+     - 1.172 mA
+   * - ss 27 C
+     - 0.815 mA
+     - 0.445 mA
+     - 0.060 mA
+     - 1.320 mA
+   * - ss 125 C
+     - 0.998 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.506 mA
+   * - ff -40 C
+     - 0.909 mA
+     - 0.448 mA
+     - 0.060 mA
+     - 1.417 mA
+   * - ff 27 C
+     - 1.109 mA
+     - 0.449 mA
+     - 0.060 mA
+     - 1.619 mA
+   * - ff 125 C
+     - 1.360 mA
+     - 0.452 mA
+     - 0.060 mA
+     - 1.873 mA
+
+It misses the specification's 1.5 mA at five of the nine corners, by 25 % at
+ff 125 C, and stays listed as unmet (``filtering_tia:spec:quiescent_current``).

@@ -53,10 +53,13 @@ First review
        for the PMOS mirror, a 5 % gm margin and a per-corner current table.
      - Partly. ``tests/test_codesign.py`` holds the block's current per
        corner at or below 1.5 mA, with a case just past it that must fail,
-       and the sized point misses it at 1.795 mA at ff 125 C with the sized
-       op-amp (a listed miss, three attempts in the design-point note). The OTA at 0.5 um with a 5 %
-       margin and a replica reference replaced the plan's 1 um at 0.3 uA/um.
-       The op bench is not built (``subris:review:dr2``).
+       and the sized point on whole units misses it at 1.873 mA at ff
+       125 C with the sized op-amp (a listed miss, three attempts in the
+       design-point note). With the OTA on its own constant-gm reference
+       the OTA and reference draw 1.528 mA there (``subris reference
+       check``), about 1.98 mA for the block. The OTA at 0.5 um with a 5 %
+       margin and a replica reference replaced the plan's 1 um at
+       0.3 uA/um. The op bench is not built (``subris:review:dr2``).
    * - DR3
      - An OTA half at 0.5 uA/um and L = 0.5 um has go = 0.4 mS at P and
        1.2 pF at N, which gives a zero ratio of 9.72 where an ideal cell
@@ -126,8 +129,10 @@ First review
      - k from 0.70 to 1.40 with a step of at most 6.7 %.
      - Partly. The equation layer sets each bank's fixed part and LSB for k
        from 0.70 to 1.40 in 6.67 % steps, and ``tests/test_equations.py``
-       refuses a bank one step past 6.7 %. The trim search is not built
-       (``subris:sizing:banks``, ``subris:bench:ac``).
+       refuses a bank one step past 6.7 %. On whole units the code moves
+       the full model's cutoff 1.9 % short of 1/k at code 0 and 1.0 % past
+       it at code 15 (listed misses in ``tests/test_banks.py``). The trim
+       search is not built (``subris:bench:ac``).
    * - DR10
      - Area was counted at mid-code and without the level-shift capacitors.
      - minor
@@ -454,14 +459,23 @@ code, which the transistor loop decides.
      - Two references, one on a replica of the OTA half, each with
        res_high_po of R1's width.
      - The op-amp's part closes as not needed with DR15. The OTA's
-       reference is open (``subris:review:dr16``).
+       reference (``ota_reference``, the reference note) holds the OTA's gm
+       R1 at 114.0 to 122.2 over the 13 corners against its operating
+       113.99, starts from 10 us and 1 ms ramps at all 13 corners, and has
+       one operating point at each (``subris reference check`` and
+       ``startup``, ``tests/test_ota_reference.py`` with its start-up
+       fault). Its spread costs 12 % of OTA current at ff 125 C
+       (``subris:review:dr16``).
    * - DR17
      - With the 20 um unit C1's LSB is 0.69 of a unit and C2's 2.30, so the
        banks cannot be built from whole units.
      - serious
      - One common unit, whole-unit LSBs inside the co-design, and the
        network solved again on them.
-     - Not built yet (``subris:review:dr17``).
+     - ``subris size`` puts both banks on a 9.53 um unit (C1 45 + 3, C2
+       180 + 12 units) and solves R1 and R2 again with the switches'
+       capacitance. ``tests/test_banks.py`` holds the whole units and Q
+       within 1 % at codes 0, 7 and 15 (1.0075, 1.0051, 1.0065).
    * - DR18
      - A flat CMFB tail against a tracking first-stage tail moves the output
        common mode 117 mV at ff 125 C.

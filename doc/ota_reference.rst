@@ -108,19 +108,20 @@ Sizing
 (its L, finger width, reference fingers and the OTA cell itself) and writes
 the ``ota_reference`` section. The segment length is the only free value. It
 is searched on ngspice runs of the OTA fed by the reference at the
-specification's 13 corners until the least gm R1 sits between the floor plus
-its 1 % allowance (112.593) and 0.2 % above that, and it is then rounded down
-to 0.01 um. R1 at a corner is the network's R1 scaled by the unit resistor's
-simulated value in the same deck, as in the OTA's sign-off bench. When the OTA
-is sized again (for example at 80 fingers), ``make size`` runs the search
-again. The reference target took two steps (12.00 um, then 11.99 um).
+specification's 13 corners until the least gm R1 sits between the OTA's
+operating gm R1 from the co-design (113.994 on whole-unit banks with their
+switches, 2 % over the floor of 111.478) and 0.2 % above that, and it is then
+rounded down to 0.01 um. R1 at a corner is the network's R1 scaled by the
+unit resistor's simulated value in the same deck, as in the OTA's sign-off
+bench. When the OTA or its operating gm R1 changes, ``make size`` runs the
+search again. The present target took its segment to 11.40 um.
 
 gm R1 at the specification's corners
 ------------------------------------
 
 ``subris reference check`` gives the table below on the schematic netlists.
-The network's least gm R1 is 107.92 and the sizing's margin is 1.05, so the
-last column is held against 1.05.
+The network's least gm R1 on whole units with the switches is 108.57 and the
+sizing's margin is 1.05, so the last column is held against 1.05.
 
 .. list-table:: OTA gm R1 with the reference (schematic)
    :header-rows: 1
@@ -128,100 +129,99 @@ last column is held against 1.05.
    * - Corner
      - gm (mS)
      - gm R1
-     - Over the floor (%)
-     - Over the network's least
-     - Sink current (uA)
+     - over the floor (%)
+     - over the least
+     - Iref (uA)
    * - tt
-     - 13.371
-     - 116.427
-     - 4.44
-     - 1.079
-     - 14.222
+     - 13.928
+     - 117.781
+     - 5.65
+     - 1.0914
+     - 14.932
    * - tt_m40c_3v0
-     - 13.384
-     - 113.371
-     - 1.70
-     - 1.051
-     - 11.347
+     - 13.945
+     - 114.710
+     - 2.90
+     - 1.0629
+     - 11.908
    * - tt_m40c_3v6
-     - 13.463
-     - 114.041
-     - 2.30
-     - 1.057
-     - 11.422
+     - 14.029
+     - 115.399
+     - 3.52
+     - 1.0693
+     - 11.986
    * - tt_125c_3v0
-     - 12.869
-     - 118.632
-     - 6.42
-     - 1.099
-     - 17.756
+     - 13.406
+     - 120.020
+     - 7.66
+     - 1.1121
+     - 18.660
    * - tt_125c_3v6
-     - 12.951
-     - 119.389
-     - 7.10
-     - 1.106
-     - 17.870
+     - 13.496
+     - 120.822
+     - 8.38
+     - 1.1195
+     - 18.785
    * - ss_m40c_3v0
-     - 11.779
-     - 112.650
-     - 1.05
-     - 1.044
-     - 9.945
+     - 12.276
+     - 114.018
+     - 2.28
+     - 1.0565
+     - 10.434
    * - ss_m40c_3v6
-     - 11.835
-     - 113.190
-     - 1.54
-     - 1.049
-     - 10.007
+     - 12.336
+     - 114.576
+     - 2.78
+     - 1.0617
+     - 10.499
    * - ss_125c_3v0
-     - 11.329
-     - 117.923
-     - 5.78
-     - 1.093
-     - 15.530
+     - 11.806
+     - 119.341
+     - 7.05
+     - 1.1058
+     - 16.313
    * - ss_125c_3v6
-     - 11.378
-     - 118.426
-     - 6.23
-     - 1.097
-     - 15.609
+     - 11.859
+     - 119.872
+     - 7.53
+     - 1.1107
+     - 16.397
    * - ff_m40c_3v0
-     - 15.639
-     - 113.932
-     - 2.20
-     - 1.056
-     - 13.369
+     - 16.286
+     - 115.221
+     - 3.36
+     - 1.0676
+     - 14.034
    * - ff_m40c_3v6
-     - 15.755
-     - 114.774
-     - 2.96
-     - 1.064
-     - 13.463
+     - 16.408
+     - 116.082
+     - 4.13
+     - 1.0756
+     - 14.132
    * - ff_125c_3v0
-     - 15.057
-     - 119.366
-     - 7.08
-     - 1.106
-     - 21.050
+     - 15.683
+     - 120.738
+     - 8.31
+     - 1.1188
+     - 22.145
    * - ff_125c_3v6
-     - 15.226
-     - 120.706
-     - 8.28
-     - 1.119
-     - 21.280
+     - 15.868
+     - 122.161
+     - 9.58
+     - 1.1320
+     - 22.400
 
-Every corner holds the floor. The least is ss -40 C at 3.0 V (112.650), the
-greatest ff 125 C at 3.6 V (120.706), a spread of 7.2 %. The sizing's margin
-line, 1.05 times the network's least (113.32), is not held at ss -40 C: 1.044
-at 3.0 V and 1.049 at 3.6 V. The OTA is sized 1 % over its floor rather than
-at that line, so raising the reference to the line would cost about another
-0.6 % of current at every corner.
+Every corner holds the floor and the sizing's margin line. The least is
+ss -40 C at 3.0 V (114.018), the greatest ff 125 C at 3.6 V (122.161), a
+spread of 7.1 %. The in-network model with the sized op-amp needs 113.33 at
+tt -40 C, where the reference gives 114.7 or more.
 
 With ``--netlists build/signoff/filtering_tia/netlists`` the same command runs
-both cells as sign-off extracted them. The least is then 112.463 at
-ss -40 C 3.0 V (0.88 % over the floor) and the greatest 120.490. The same run
-with sizing's ideal source reads 112.129 at tt, which is the figure that
-sign-off's own OTA bench reports at tt, so the two benches agree.
+both cells as sign-off extracted them. On the reference as first sized (to
+112.593) its least was 112.463 at ss -40 C 3.0 V and the same run with
+sizing's ideal source read 112.129 at tt, the figure that sign-off's own OTA
+bench reported at tt, so the two benches agree. It was not run again on the
+present cells.
 
 Current
 -------
@@ -242,74 +242,75 @@ the reference.
      - OTA and reference
      - Over the ideal source (%)
    * - tt_m40c
-     - 0.696
-     - 0.730
-     - 0.740
-     - 0.033
-     - 0.773
-     - 5.9
+     - 0.731
+     - 0.766
+     - 0.777
+     - 0.034
+     - 0.811
+     - 5.8
    * - tt_27c
-     - 0.848
-     - 0.889
-     - 0.927
-     - 0.037
-     - 0.964
-     - 8.5
+     - 0.891
+     - 0.934
+     - 0.974
+     - 0.038
+     - 1.012
+     - 8.4
    * - tt_125c
-     - 1.038
-     - 1.088
-     - 1.166
-     - 0.042
-     - 1.207
+     - 1.091
+     - 1.143
+     - 1.226
+     - 0.043
+     - 1.269
      - 11.0
    * - ss_m40c
-     - 0.608
      - 0.638
-     - 0.641
-     - 0.029
-     - 0.670
-     - 5.1
+     - 0.669
+     - 0.673
+     - 0.030
+     - 0.703
+     - 5.0
    * - ss_27c
-     - 0.740
-     - 0.776
-     - 0.804
-     - 0.032
-     - 0.835
+     - 0.777
+     - 0.815
+     - 0.844
+     - 0.033
+     - 0.877
      - 7.6
    * - ss_125c
-     - 0.906
-     - 0.950
-     - 1.009
-     - 0.036
-     - 1.045
+     - 0.952
+     - 0.998
+     - 1.060
+     - 0.038
+     - 1.098
      - 10.0
    * - ff_m40c
-     - 0.826
-     - 0.865
-     - 0.884
-     - 0.039
-     - 0.923
-     - 6.7
+     - 0.868
+     - 0.909
+     - 0.928
+     - 0.040
+     - 0.969
+     - 6.5
    * - ff_27c
-     - 1.007
-     - 1.055
-     - 1.108
-     - 0.043
-     - 1.151
-     - 9.1
+     - 1.059
+     - 1.109
+     - 1.164
+     - 0.045
+     - 1.208
+     - 8.9
    * - ff_125c
-     - 1.233
-     - 1.292
-     - 1.403
-     - 0.049
-     - 1.452
+     - 1.298
+     - 1.360
+     - 1.476
+     - 0.051
+     - 1.528
      - 12.3
 
-The worst corner is ff 125 C, at 1.452 mA for the OTA and its reference,
-against 1.292 mA for the OTA on the ideal source. Of the reference's own 37 uA
-at tt, 14.3 uA are the core, 14.1 uA the ``vcp`` branch (MN3's single finger
-at L = 0.5 um carries twice a core branch's current because of its higher
-drain voltage), 6.6 uA the ``vcn`` branch and 1.6 uA the start-up pull-up. Longer MN3 and MP3 with
+The worst corner is ff 125 C, at 1.528 mA for the OTA and its reference,
+against 1.360 mA for the OTA on the ideal source. Of the reference's own
+current at tt about 14 uA are the core and 14 uA the ``vcp`` branch (MN3's
+single finger at L = 0.5 um carries twice a core branch's current because of
+its higher drain voltage), with the rest in the ``vcn`` branch and the
+start-up pull-up (figures of the first sizing). Longer MN3 and MP3 with
 smaller bias diodes would save most of the two bias branches, which has not
 been tried.
 
@@ -360,8 +361,8 @@ the left and runs on a metal1 spine beside the column.
 The guard-ring manifest ``build/layout/ota_reference.guard.json`` lists all
 nine rings, and ``python -m subris.rules.guard_ring`` passes them. Sign-off
 (``signoff run signoff/filtering_tia.toml``) passes the cell in DRC, in LVS
-(23 devices and 3 ports) and in extraction (568 fF of wiring), and its
-``ota_reference.area_um2`` is 15,933 um2 (about 108 um by 147 um).
+(23 devices and 3 ports) and in extraction, and its
+``ota_reference.area_um2`` is 15,869 um2 (about 109 um by 147 um).
 
 What is not covered
 -------------------

@@ -30,7 +30,8 @@ SECTIONS = {
         "network": ({"rd_ohm": NON_NEGATIVE},
                     {"c2_f": POSITIVE, "r2_ohm": POSITIVE, "r1_ohm": POSITIVE}),
         "banks": ({"bits": WHOLE, "k_min": POSITIVE, "k_max": POSITIVE, "max_step": POSITIVE,
-                   "mim_unit_um": POSITIVE}, {}),
+                   "mim_unit_um": POSITIVE, "switch_l_um": POSITIVE, "switch_nfet_w_um": POSITIVE,
+                   "switch_pfet_w_um": POSITIVE, "switch_units_per_finger": WHOLE}, {}),
         "ota": ({key: POSITIVE for key in (
             "gm_margin", "max_density_a_per_um", "current_budget_a", "finger_w_um", "unit_fingers", "reference_fingers",
             "rdc_doublet_max_hz", "rb_min_omega_rc", "res_w_um", "res_segment_l_um", "mim_unit_um",

@@ -1,7 +1,9 @@
 """Capacitor banks: the section, the common-centroid arrays, the switches' sizing and noise, the netlists."""
 
 import copy
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -13,9 +15,12 @@ from subris.sizing.corners import Corner
 from subris.sizing.multiplicity import NFET
 
 
+PROVISIONAL = Path(__file__).resolve().parent / "cases" / "banks_provisional.json"
+
+
 @pytest.fixture(scope="module")
 def section():
-    return banks.section(None)
+    return banks.section(json.loads(PROVISIONAL.read_text()))
 
 
 @pytest.fixture(scope="module")
@@ -26,6 +31,27 @@ def typical(section, tmp_path_factory):
 
 
 # the section
+
+def test_sizing_writes_every_bank_in_whole_units_of_one_unit(design):
+    # the fixed part is exactly fifteen LSBs, so that each code scales the bank by one k
+    found = banks.section(design)
+    for kind in banks.KINDS:
+        assert found[kind]["fixed_units"] == 15 * found[kind]["lsb_units"], kind
+    unit_f = design["banks"]["unit"]["f"]
+    network = design["network"]
+    for kind, key in (("c1", "c1_f"), ("c2", "c2_f")):
+        assert 0.7 * network[key] == pytest.approx(found[kind]["fixed_units"] * unit_f, rel=1e-9), kind
+
+
+@pytest.mark.parametrize("code", ["0", "7", "15"])
+def test_q_and_the_cutoff_hold_within_1_percent_at_codes_0_7_and_15(design, code):
+    # at tt the code moves the cutoff by 1/k, so the cutoff times k is held against the target
+    row = design["banks"]["codes"][code]
+    target = design["target"]
+    print(f"code {code}: k {row['k']:.4f}, Q {row['q']:.4f}, cutoff times k {row['cutoff_times_k_hz'] / 1e6:.4f} MHz")
+    assert row["q"] == pytest.approx(target["q"], rel=0.01)
+    assert row["cutoff_times_k_hz"] == pytest.approx(target["cutoff_hz"], rel=0.01)
+
 
 def test_bits_are_binary_multiples_of_the_lsb(section):
     assert banks.bit_units(section, "c1") == [3, 6, 12, 24]
@@ -39,7 +65,7 @@ def test_bits_are_binary_multiples_of_the_lsb(section):
 
 
 def _provisional():
-    return copy.deepcopy(banks.provisional())
+    return copy.deepcopy(json.loads(PROVISIONAL.read_text()))
 
 
 @pytest.mark.parametrize("change, says", [
@@ -135,7 +161,8 @@ def test_the_bank_cells_wire_without_clashes(design):
 
 # netlists
 
-def test_bank_netlist_holds_every_unit_and_finger(design, section):
+def test_bank_netlist_holds_every_unit_and_finger(design):
+    section = banks.section(design)
     for kind in banks.KINDS:
         text = writer.bank_netlist(design, kind)
         header = next(line for line in text.splitlines() if line.startswith(".subckt"))

@@ -321,8 +321,9 @@ def test_binding_corner_holds_the_greatest_least_gm_r1(design):
 
 
 def test_ota_runs_at_the_margin_or_its_floor(design):
+    # the margin is over the least gm R1 of the network on whole units with the banks' switches
     chosen = design["codesign"]["chosen"]
-    assert chosen["gm_r1"] == pytest.approx(max(1.05 * chosen["least_gm_r1"], 111.478 * 1.01))
+    assert chosen["gm_r1"] == pytest.approx(max(1.05 * design["banks"]["least_gm_r1"], 111.478 * 1.01))
     for corner, row in design["ota"]["corners"].items():
         assert row["gm_s"] * row["r1_ohm"] >= chosen["gm_r1"] * (1 - 1e-6), corner
 
@@ -448,3 +449,47 @@ def test_margins_with_the_cell_are_the_probes_reading(cell_context):
     # the two-pole model reads the differential margin far lower, as the loop-gain note shows
     assert rows["tt_27c"]["pm_dm_deg"] > two_pole["tt_27c"]["pm_dm_deg"] + 20
     assert context.gbw_spread == 0.0
+
+
+# whole units of the banks
+
+BANKS = {"bits": 4, "k_min": 0.7, "k_max": 1.4}
+
+
+def test_unit_for_makes_c1s_lsb_whole_by_hand():
+    # 2 fF/um2 and 0.15 fF/um of edge: C1 of 12 pF has an LSB of 0.56 pF, three units of 0.187 pF
+    side, count = codesign.unit_for(12e-12, BANKS, 0.206e-12, 2e-15, 0.15e-15)
+    assert count == 3
+    assert 2e-15 * side ** 2 + 4 * 0.15e-15 * side == pytest.approx(0.56e-12 / 3, rel=2e-3)
+
+
+@pytest.mark.parametrize("largest, count", [(0.2e-12, 1), (0.1999e-12, 2)], ids=["at the largest", "just past it"])
+def test_unit_for_counts_one_more_unit_just_past_the_largest(largest, count):
+    # an LSB of exactly 0.2 pF
+    c1 = 0.2e-12 / (0.7 / 15)
+    assert codesign.unit_for(c1, BANKS, largest, 2e-15, 0.15e-15)[1] == count
+
+
+def test_unit_for_rounds_the_count_up_to_whole_switch_fingers():
+    assert codesign.unit_for(12e-12, BANKS, 0.206e-12, 2e-15, 0.15e-15, multiple=2)[1] == 4
+    assert codesign.unit_for(12e-12, BANKS, 0.206e-12, 2e-15, 0.15e-15, multiple=3)[1] == 3
+
+
+def test_a_network_solve_with_other_than_two_free_elements_is_refused():
+    with pytest.raises(SizingError, match="two free elements"):
+        codesign.solve_network(None, Network(8e3, 3e3, 12e-12, 40e-12), None, None, fm.Extras(), free=("r1",))
+
+
+@pytest.mark.parametrize("n_f, x_f", [(-1e-12, 0.0), (float("nan"), 0.0), ("2p", 0.0), (0.0, None)])
+def test_garbled_switch_capacitance_is_refused(n_f, x_f):
+    context = codesign.Context.__new__(codesign.Context)
+    context.extras = fm.Extras()
+    with pytest.raises(SizingError):
+        context.use_switches(n_f, x_f)
+
+
+def test_the_switches_raise_the_least_gm_r1_and_the_ota_runs_at_its_margin_over_it(design):
+    banks = design["banks"]
+    assert banks["least_gm_r1"] > banks["least_gm_r1_without_switches"]
+    assert banks["operating_gm_r1"]["with_switches"] >= banks["least_gm_r1"] * design["ota"]["gm_margin"] - 1e-9
+    assert design["codesign"]["chosen"]["gm_r1"] == banks["operating_gm_r1"]["with_switches"]

@@ -230,7 +230,7 @@ def test_rdc_effect_is_small_at_the_doublet_bound():
 @pytest.fixture(scope="module")
 def reference():
     data = target.load(REFERENCE)
-    return data, solve.filtering(data, mim_unit_f=0.8e-12)
+    return data, solve.filtering(data, mim_unit_f=0.2e-12)
 
 
 def test_reference_solve_reports_the_network(reference):
@@ -240,8 +240,9 @@ def test_reference_solve_reports_the_network(reference):
     assert network["q"] == pytest.approx(1.0, rel=1e-6)
     assert network["zero_ratio"] >= 10.0
     assert network["least_gm_s"] < network["design_gm_s"]
-    # 0.8 pF units of 20 um: 400 um2 a unit
-    assert network["full_code_plate_um2"] == pytest.approx(network["full_code_f"] / 0.8e-12 * 400, rel=1e-12)
+    # 0.2 pF units of the target's 10 um: 100 um2 a unit
+    assert data["banks"]["mim_unit_um"] == 10.0
+    assert network["full_code_plate_um2"] == pytest.approx(network["full_code_f"] / 0.2e-12 * 100, rel=1e-12)
 
 
 def test_reference_table_prints_every_row(reference):

@@ -270,8 +270,8 @@ DR1_OPAMP = fm.OpAmp(gbw_hz=25e6, p2_hz=150e6, dc_gain=1e3, cx=3e-12, riso=100.0
 # Rd settings on either side of each loop's stability edge, for the present cell at tt 27 C in the
 # co-design's network (its own op-amp holds both loops; this one is set to ring). The differential
 # cases take a small input common-mode gain, so that the common-mode loop stays put while they ring.
-DR1_CASES = [("dm", 110.0, "unstable"), ("dm", 140.0, "stable"), ("cm", 1150.0, "unstable"),
-             ("cm", 1200.0, "stable")]
+DR1_CASES = [("dm", 70.0, "unstable"), ("dm", 90.0, "stable"), ("cm", 1000.0, "unstable"),
+             ("cm", 1050.0, "stable")]
 DR1_CM_INPUT_GAIN = {"dm": 0.05, "cm": 0.4}
 
 

@@ -4,7 +4,6 @@ import json
 import math
 from pathlib import Path
 
-PROVISIONAL = Path(__file__).resolve().parents[2] / "tests" / "cases" / "banks_provisional.json"
 KINDS = ("c1", "c2")
 SWITCHED = {"c1": "x", "c2": "n"}
 LEAST_FINGER_UM = 3.9  # the switch arrays' four source and drain tracks need this much diffusion
@@ -68,18 +67,9 @@ def checked(design):
     return result
 
 
-def provisional():
-    """The provisional section, read from tests/cases until design.json carries one."""
-    try:
-        return json.loads(PROVISIONAL.read_text())
-    except (OSError, ValueError) as error:
-        raise BankError(f"cannot read {PROVISIONAL}: {error}") from None
-
-
 def section(design):
-    """The banks that every writer uses. The co-design does not write design["banks"] yet, so the provisional file stands in."""
-    del design
-    return checked(provisional())
+    """The banks that every writer uses: design["banks"], which sizing writes on whole units, checked."""
+    return checked(design)
 
 
 def bit_units(banks, kind):

@@ -281,6 +281,13 @@ class Context:
         self.margin_hz = MARGIN_HZ
         self.least_margin_deg = {"dm": LEAST_MARGIN_DEG, "cm": LEAST_MARGIN_DEG}
 
+    def use_switches(self, n_f, x_f):
+        """The bank switches' capacitance at N and at X, in every half circuit from now on."""
+        if not all(isinstance(value, float) and math.isfinite(value) and value >= 0 for value in (n_f, x_f)):
+            raise SizingError(f"the switches' capacitance must be a finite number of farads, not {n_f!r} and {x_f!r}")
+        self.extras = replace(self.extras, wiring={("n", fm.GROUND): n_f, ("x", fm.GROUND): x_f})
+        self._solved = {}
+
     def use_cells(self, cells, current_a, allowance_deg=None):
         """Read the margins and the loop gain on a sized op-amp's own circuit, one per corner, whose current is fixed.
 
@@ -517,14 +524,15 @@ def area(context, levers):
     """MIM plate at full code, banks and level-shift capacitors, in um2 (spacing not counted)."""
     network, _ = context.network_of(levers)
     banks = tia.full_code_capacitance(network, context.data["banks"]["k_max"])
-    unit_um2 = context.data["banks"]["mim_unit_um"] ** 2
+    # the context's MIM unit is the OTA's, whose plate area goes with its capacitance
+    unit_um2 = context.data["ota"]["mim_unit_um"] ** 2
     return (banks / context.mim_unit_f + 2 * levers.cls_units) * unit_um2
 
 
 def area_c2_limit(context, levers):
     """The C2 above which the plate alone passes the area limit, with C1 of this setting's network."""
     network, _ = context.network_of(levers)
-    unit_um2 = context.data["banks"]["mim_unit_um"] ** 2
+    unit_um2 = context.data["ota"]["mim_unit_um"] ** 2
     plate_f = context.area_limit_um2 / unit_um2 * context.mim_unit_f - 2 * levers.cls_units * context.mim_unit_f
     return (plate_f / (2 * context.data["banks"]["k_max"]) - network.c1) / 2
 
@@ -567,9 +575,15 @@ def response_figures(reading, request):
     return cutoff, reading.figures.q, 20 * math.log10(gain(request.if_hz))
 
 
-def solve_network(request, network, ota, opamp, extras):
-    """R1 (unless given), C1 and R2 for the cutoff, Q and transimpedance of the full model, C2 and Rd held."""
-    free = ["c1", "r2"] + (["r1"] if request.r1_ohm is None else [])
+def solve_network(request, network, ota, opamp, extras, free=None):
+    """R1 (unless given), C1 and R2 for the cutoff, Q and transimpedance of the full model, C2 and Rd held.
+
+    With free given, only those two elements move, for the cutoff and Q alone.
+    """
+    fixed_free = free is not None
+    if fixed_free and len(free) != 2:
+        raise SizingError(f"the cutoff and Q need two free elements, not {list(free)}")
+    free = list(free) if fixed_free else ["c1", "r2"] + (["r1"] if request.r1_ohm is None else [])
 
     def network_of(x):
         return replace(network, **{name: math.exp(value) for name, value in zip(free, x)})
@@ -577,7 +591,7 @@ def solve_network(request, network, ota, opamp, extras):
     def residuals(x):
         cutoff, q, zt = response_figures(fm.transfer(network_of(x), ota, opamp, extras), request)
         errors = [math.log(cutoff / request.cutoff_hz), math.log(q / request.q)]
-        if request.r1_ohm is None:
+        if request.r1_ohm is None and not fixed_free:
             errors.append((zt - request.zt_dbohm) / 20 * math.log(10))
         return errors
 
@@ -589,6 +603,68 @@ def solve_network(request, network, ota, opamp, extras):
     if max(abs(e) for e in result.fun) > 1e-6:
         raise SizingError(f"the full model's network could not be solved (residuals {list(result.fun)})")
     return network_of(result.x)
+
+
+def whole_units(context, levers, gm_r1, opamp, banks, unit_f, network, multiple=1):
+    """The chosen network on whole units of one MIM unit, with each LSB exactly its fixed part over the steps.
+
+    Both banks are rounded to whole LSBs and R1 and R2 are solved again for the cutoff and Q. R1
+    goes as 1/C1, so the unit is chosen to make C1's LSB whole (unit_for), and C2's rounding then
+    moves R1 and the transimpedance little.
+    """
+    steps = 2 ** banks["bits"] - 1
+    ratio = banks["k_min"] * steps / (banks["k_max"] - banks["k_min"])
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise SizingError(f"a fixed part of {ratio:g} LSBs is not a whole number of units")
+    ratio = round(ratio)
+    lsb_per_c = (banks["k_max"] - banks["k_min"]) / steps
+
+    # Each LSB is a whole number of the switches' fingers too. C2 rounds up, because the switches'
+    # capacitance at N costs zero ratio and a larger C2 dilutes it.
+    def rounded(c_f, up=False):
+        count = lsb_per_c * c_f / unit_f / multiple
+        units = max(1, math.ceil(count - 1e-9) if up else round(count)) * multiple
+        return units, ratio * units * unit_f / banks["k_min"]
+
+    request = context.request(levers.c2_f, levers.rd_ohm)
+    context._solved[levers] = network
+    scaled, ota, _ = context.at_corner(levers, NOMINAL, gm_r1)
+    if ota is None:
+        raise SizingError("the OTA leaves the tables at the chosen network")
+    extras = context.extras_for(levers)
+    c1_units, c1 = rounded(network.c1)
+    c2_units, c2 = rounded(network.c2, up=True)
+    network = solve_network(request, replace(network, c1=c1, c2=c2), ota, opamp, extras, free=("r1", "r2"))
+    return network, {"c1": {"fixed_units": ratio * c1_units, "lsb_units": c1_units},
+                     "c2": {"fixed_units": ratio * c2_units, "lsb_units": c2_units}}
+
+
+def unit_for(c1_f, banks, largest_f, per_um2_f, per_um_f, grid_um=0.01, multiple=1):
+    """The side of the square MIM unit that makes C1's LSB a whole number of units, at most the largest unit.
+
+    The number is a multiple of `multiple`, the units that one switch finger serves.
+
+    The unit's capacitance is taken as area plus edge, per_um2_f w^2 + 4 per_um_f w.
+    """
+    lsb = (banks["k_max"] - banks["k_min"]) / (2 ** banks["bits"] - 1) * c1_f
+    count = math.ceil(lsb / largest_f / multiple - 1e-9) * multiple
+    wanted = lsb / count
+    side = (-4 * per_um_f + math.sqrt(16 * per_um_f ** 2 + 4 * per_um2_f * wanted)) / (2 * per_um2_f)
+    return round(side / grid_um) * grid_um, count
+
+
+def code_figures(context, levers, network, gm_r1, opamp, banks, codes=(0, 7, 15)):
+    """Cutoff times k, Q and transimpedance of the full model at tt 27 C at each of some codes."""
+    request = context.request(levers.c2_f, levers.rd_ohm)
+    scaled, ota, _ = context.at_corner(levers, NOMINAL, gm_r1)
+    steps = 2 ** banks["bits"] - 1
+    rows = {}
+    for code in codes:
+        k = banks["k_min"] + (banks["k_max"] - banks["k_min"]) * code / steps
+        coded = replace(network, c1=network.c1 * k, c2=network.c2 * k)
+        cutoff, q, zt = response_figures(fm.transfer(coded, ota, opamp, context.extras_for(levers)), request)
+        rows[str(code)] = {"k": k, "cutoff_hz": cutoff, "cutoff_times_k_hz": cutoff * k, "q": q, "zt_dbohm": zt}
+    return rows
 
 
 def settle_network(context, levers, opamp, ratio_opamp=None, iterations=NETWORK_ITERATIONS):

@@ -9,7 +9,8 @@ from subris.netlist import writer
 from subris.sizing import ota as ota_sizing
 from subris.equations import filtering_tia as tia
 from subris.gmid.noise import NoiseTable
-from subris.sizing import codesign, passives
+from subris.sizing import banks as bank_section
+from subris.sizing import codesign, passives, switches
 from subris.sizing import opamp as opamp_sizing
 from subris.sizing.corners import TABLE_CORNERS
 
@@ -121,6 +122,80 @@ def block_network(closed, chosen, data):
     })
 
 
+def mim_unit(side_um, ota_target, runs_root, name):
+    """One MIM unit's capacitance at tt 27 C from the kit."""
+    found = passives.units([c for c in TABLE_CORNERS if c.name == NOMINAL], ota_target["res_w_um"],
+                           ota_target["res_segment_l_um"], side_um, Path(runs_root) / name)
+    return found[NOMINAL]["mim_f"]
+
+
+def whole_unit_banks(context, chosen, data, ota_target, ota_unit_f, runs_root):
+    """The chosen network moved onto whole units of one MIM unit, and the banks' section of design.json.
+
+    The unit is the largest square, at most the target's mim_unit_um, whose whole number makes C1's
+    LSB, read from the kit's area and edge capacitance. chosen["network"] takes the network on whole
+    units, so the OTA, the op-amp and the block's checks all see it. The least gm R1 is read again
+    on it with the switches' capacitance, and chosen["gm_r1"] takes the operating gm R1 it needs.
+    """
+    target = data["banks"]
+    levers = codesign.Levers(**chosen["levers"])
+    opamp = context.opamp(levers)
+    context.use_switches(0.0, 0.0)
+    largest_um, ota_um = target["mim_unit_um"], ota_target["mim_unit_um"]
+    if largest_um == ota_um:
+        raise ota_sizing.SizingError("the banks' largest unit must differ from the OTA's to read area and edge apart")
+    largest_f = mim_unit(largest_um, ota_target, runs_root, "bank_unit_largest")
+    # area and edge capacitance from two sizes of the same square unit
+    per_um2 = (ota_unit_f / ota_um - largest_f / largest_um) / (ota_um - largest_um)
+    per_um = (largest_f - per_um2 * largest_um ** 2) / (4 * largest_um)
+    per_finger = target["switch_units_per_finger"]
+    side, _ = codesign.unit_for(chosen["network"]["c1_f"], target, largest_f, per_um2, per_um, multiple=per_finger)
+    unit_f = mim_unit(side, ota_target, runs_root, "bank_unit")
+    solved = chosen["network"]
+    start = tia.Network(solved["r1_ohm"], solved["r2_ohm"], solved["c1_f"], solved["c2_f"], solved["rd_ohm"])
+    network, units = codesign.whole_units(context, levers, chosen["gm_r1"], opamp, target, unit_f, start, per_finger)
+    context._solved[levers] = network
+    bare, _, _ = context.least(levers, opamp)
+
+    # the switches' capacitance at N (both C2 banks) and X (C1) at the code that adds most, then
+    # the network solved again with it
+    section = {"bits": target["bits"], "unit": {"w_um": side, "l_um": side},
+               "c1": {**units["c1"], "switched": "x"}, "c2": {**units["c2"], "switched": "n"},
+               "switch": {"l_um": target["switch_l_um"], "nfet_w_um": target["switch_nfet_w_um"],
+                          "pfet_w_um": target["switch_pfet_w_um"],
+                          "units_per_finger": target["switch_units_per_finger"]}}
+    section = bank_section.checked({"banks": section})
+    nominal = [c for c in TABLE_CORNERS if c.name == NOMINAL]
+    readings = switches.characterise(section, Path(runs_root) / "switches", jobs=1, corners=nominal)
+    codes = range(2 ** target["bits"])
+    added = {kind: max(switches.at_code(section, reading, kind, code)["c_added_f"]
+                       for reading in readings[NOMINAL]["supplies"].values() for code in codes)
+             for kind in bank_section.KINDS}
+    switch_caps = {"n_f": 2 * added["c2"], "x_f": added["c1"], "corner": NOMINAL}
+    context.use_switches(switch_caps["n_f"], switch_caps["x_f"])
+    network, units = codesign.whole_units(context, levers, chosen["gm_r1"], opamp, target, unit_f, start, per_finger)
+    before = dict(chosen["network"])
+    chosen["network"] = {**before, "r1_ohm": network.r1, "r2_ohm": network.r2, "c1_f": network.c1, "c2_f": network.c2}
+    context._solved[levers] = network
+    least, binding, _ = context.least(levers, opamp)
+    searched = chosen["gm_r1"]
+    chosen["gm_r1"] = codesign.operating_gm_r1(context, least)
+    figures = codesign.code_figures(context, levers, network, chosen["gm_r1"], opamp, target)
+    return codesign.plain({
+        "generator": "subris size: the co-design's network on whole MIM units",
+        **section,
+        "unit": {**section["unit"], "f": unit_f},
+        "c1": {**units["c1"], "switched": "x"},
+        "c2": {**units["c2"], "switched": "n"},
+        "continuous": before,
+        "switch_caps": switch_caps,
+        "least_gm_r1_without_switches": bare,
+        "least_gm_r1": least, "binding_corner": binding, "zero_ratio_holds": least <= chosen["gm_r1"],
+        "operating_gm_r1": {"searched": searched, "with_switches": chosen["gm_r1"]},
+        "codes": figures,
+    })
+
+
 def size(target_path, out_path, tables_root, runs_root):
     data = target.load(target_path)
     if data["target"]["block"] != "filtering_tia":
@@ -134,11 +209,15 @@ def size(target_path, out_path, tables_root, runs_root):
     mim = {name: u["mim_f"] for name, u in units.items()}
     res = {name: u["res_ohm"] for name, u in units.items()}
     tabs = ota_sizing.tables(tables_root)
-    found = codesign.search(codesign.Context(data, tabs, units, mim[NOMINAL]),
-                            codesign.grid_of(data, network["c2_f"], network["rd_ohm"]),
+    context = codesign.Context(data, tabs, units, mim[NOMINAL])
+    found = codesign.search(context, codesign.grid_of(data, network["c2_f"], network["rd_ohm"]),
                             data["codesign"]["reference_opamp"])
     chosen, evaluated = found[0], found[1]
     levers = chosen["levers"]
+    # The banks' switches load N and X, which raises the least gm R1, so the OTA runs at the
+    # operating gm R1 of the network on whole units with the switches. The search itself reads
+    # its margins on the two-pole model, which holds no setting with them (the design-point note).
+    banks = whole_unit_banks(context, chosen, data, ota_target, mim[NOMINAL], runs_root)
     network = block_network(network, chosen, data)
     r1 = {name: network["r1_ohm"] * u["r1_unit_ohm"] / units[NOMINAL]["r1_unit_ohm"] for name, u in units.items()}
     targets = {name: chosen["gm_r1"] / value for name, value in r1.items()}
@@ -204,6 +283,7 @@ def size(target_path, out_path, tables_root, runs_root):
         },
         "codesign": codesign.summary(chosen, evaluated),
         "opamp": codesign.opamp_targets(chosen, data),
+        "banks": banks,
     }
 
     # the op-amp for the co-design's targets, then both cells in the block's model

@@ -479,6 +479,8 @@ def in_network(data, design, tabs, units, cell):
 
     chosen = design["codesign"]["chosen"]
     context = codesign.Context(data, tabs, units, units[NOMINAL]["mim_f"])
+    caps = design["banks"]["switch_caps"]
+    context.use_switches(caps["n_f"], caps["x_f"])
     levers = codesign.Levers(**chosen["levers"])
     network = chosen["network"]
     context._solved[levers] = tia.Network(network["r1_ohm"], network["r2_ohm"], network["c1_f"],

@@ -4,7 +4,7 @@ The core is a cascoded beta multiplier whose NMOS pair and PMOS mirror are the
 OTA's own devices at its L and finger width. Its resistor is res_high_po of
 R1's width, so the OTA's gm times R1 holds over the corners. The segment
 length is searched until the least gm R1 over the specification's corners sits
-at the OTA's floor plus its allowance.
+at the OTA's operating gm R1 from the co-design.
 """
 
 import json
@@ -304,12 +304,21 @@ def floor_verdict(per_corner, floor):
 
 
 def target_gm_r1(design):
+    """The OTA's operating gm R1 of the co-design, which holds the floor with its allowance and the
+    margin over the least gm R1 with the banks' switches."""
+    try:
+        value = design["codesign"]["chosen"]["gm_r1"]
+    except (KeyError, TypeError):
+        raise ReferenceError("design.json has no codesign.chosen.gm_r1 to size the reference for") from None
     ota = design["solved_from"]["ota"]
-    return ota["gm_r1_floor"] * (1 + ota["floor_allowance"])
+    floor = ota["gm_r1_floor"] * (1 + ota["floor_allowance"])
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < floor:
+        raise ReferenceError(f"codesign.chosen.gm_r1 {value!r} is garbled or under the floor with its allowance {floor:.3f}")
+    return value
 
 
 def size(design, root, jobs=2, limits=None):
-    """The segment length whose least gm R1 over the specification's corners is the floor plus its allowance."""
+    """The segment length whose least gm R1 over the specification's corners is the OTA's operating gm R1."""
     read_design(design)
     corners = run_corners(design, limits)[:-len(TABLE_CORNERS)]
     target = target_gm_r1(design)
@@ -372,7 +381,12 @@ def check(design, root, jobs=2, limits=None, netlists=None):
     floor = design["solved_from"]["ota"]["gm_r1_floor"]
     greatest_corner, greatest_value = greatest(spec_rows)
     worst_corner, worst_current = greatest(table_rows, "i_total_a")
-    network_least = design["network"].get("closed_form", {}).get("least_gm_r1")
+    # the least gm R1 of the network on whole units with the banks' switches, which the OTA's
+    # operating gm R1 carries its margin over
+    try:
+        network_least = design["banks"]["least_gm_r1"]
+    except (KeyError, TypeError):
+        raise ReferenceError("design.json has no banks.least_gm_r1 to hold the reference against") from None
     margin = design["ota"].get("gm_margin")
     return {
         "netlists": str(netlists) if netlists else "schematic",

@@ -8,7 +8,13 @@ second-order filtering TIA (`filtering_tia`). Its network is solved from the
 target by the equation layer (`subris solve`). Its two central cells, the
 class-AB feedback OTA (`fb_ota`) and the feed-forward op-amp (`ff_opamp`), are
 sized from templated gm/ID tables and 800 kHz noise tables, written as Jinja2
-netlists and laid out by generated Magic Tcl. The plain first-order active-RC
+netlists and laid out by generated Magic Tcl. So are the OTA's constant-gm
+reference (`ota_reference`), the trimmed capacitor banks (`c1_bank`,
+`c2_bank`) with their transmission gates, and the trim inverters
+(`trim_inverters`). `subris size` puts the banks on whole units of one MIM
+unit and carries their switches' capacitance into the network, and
+`python -m subris.sizing.switches` prints each bit's on-resistance and
+capacitance at the nine table corners. The plain first-order active-RC
 TIA (`first_order_tia`) is solved by the same command.
 
 ## Targets
