@@ -689,12 +689,13 @@ margins on the two-pole model, where no setting holds 45 degrees with the
 switches' capacitance, which is why the OTA's gm R1 is raised after the
 search rather than searched with it.
 
-On the loop-gain bench the point on whole units holds 59.2 degrees or more
+On the loop-gain bench the point on whole units holds 59.3 degrees or more
 differential and 64.7 or more common mode at 13 corners on both sides of
-each code's residual, with 25.7 dB or more of loop gain at 800 kHz, on the
-schematic with the 8 um switch fingers that sizing first chose (``subris
-loopgain``). The bench's stand-in switches the banks by ideal elements, so
-the switches' capacitance is not in that reading.
+each code's residual, with 25.7 dB or more of loop gain at 800 kHz, and
+50.3, 61.2 and 25.3 dB with sign-off's extracted cells (``subris loopgain``
+and ``subris loopgain --netlists build/signoff/filtering_tia/netlists``). The
+bench's stand-in switches the banks by ideal elements, so the switches'
+capacitance is not in that reading.
 
 The block's current at 3.3 V from ``subris size`` on this point, with the
 OTA on sizing's ideal reference current and the bias share of the

@@ -217,6 +217,17 @@ or more, and the least gain margin is 8.0 dB. The differential margin of the ext
 the cost of the loop gain at 800 kHz (Cc of 18 units reads about 24.9 dB
 extracted there).
 
+The tables above were taken on the co-design's continuous network (C2 of
+40 pF). On the network on whole units of the banks' MIM unit (the banks
+note: C2 of 48.19 pF and the OTA at gm R1 113.99) the same commands read
+59.3 to 81.9 degrees differential, 64.7 to 78.9 common mode and 25.7 dB or
+more at 800 kHz on the schematic, and 50.3 to 74.9, 61.2 to 75.2 and 25.3 dB
+with the extracted cells, each worst at the same corners as above. The
+model still agrees within 3 degrees except at the 3.6 V rows at -40 C (up to
+4.5 degrees high). The
+stand-in switches its banks by ideal elements, so the transmission gates'
+capacitance at N and X is not in these readings.
+
 Second readings at the worst corner of each mode come from
 ``block_bench.closed_loop_deck`` (an ac sweep of the closed loop and a 2 uA
 input step with a 1 ns edge), on the schematic of the op-amp with its

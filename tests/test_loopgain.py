@@ -340,11 +340,9 @@ def test_the_models_probe_reads_the_two_pole_loop_of_an_ideal_source(design):
         assert np.max(np.abs(probed / broken - 1)) < 1e-6
 
 
-def test_the_cells_open_loop_gain_is_its_two_stages_by_hand(design):
-    # the cell's own nodes driven from X with nothing at the pin but Riso and the sense resistors
-    row = design["ff_opamp"]["corners"]["tt_27c"]
-    cell = fm.OpAmpCell.from_sizing(row, 0.4e-12)
-    found = []
+def _cell_alone(cell, mode, sources):
+    """The op-amp cell's own elements from X to its output stage, with the given extra elements."""
+    found = [nodal.Element(name, kind, nodes, value) for name, kind, nodes, value in sources]
 
     def add(name, kind, nodes, value=None):
         found.append(nodal.Element(name, kind, nodes, value))
@@ -353,9 +351,15 @@ def test_the_cells_open_loop_gain_is_its_two_stages_by_hand(design):
         if value > 0:
             add(name, "C", (a, b), value)
 
-    add("vin", "V", ("x", GROUND), 1.0)
-    add("riso", "R", ("oi", "out"), cell.riso)
-    fm._cell_stages(cell, "dm", "x", "oi", add, capacitor)
+    fm._cell_stages(cell, mode, "x", "oi", add, capacitor)
+    return found
+
+
+def test_the_cells_open_loop_gain_is_its_two_stages_by_hand(design):
+    # the cell's own nodes driven from X with nothing at the pin but Riso and the sense resistors
+    row = design["ff_opamp"]["corners"]["tt_27c"]
+    cell = fm.OpAmpCell.from_sizing(row, 0.4e-12)
+    found = _cell_alone(cell, "dm", [("vin", "V", ("x", GROUND), 1.0), ("riso", "R", ("oi", "out"), cell.riso)])
     gain = nodal.solve_numeric(found, [10.0])["oi"][0]
     second = cell.gm5 / (cell.g_o + 1 / (cell.riso + cell.r_sense))
     assert abs(gain) == pytest.approx(cell.gm1 / cell.g_d1 * second, rel=1e-3)
@@ -375,21 +379,9 @@ def test_the_lag_pair_adds_its_gm_at_dc_and_drops_out_above_its_pole(design):
     plain = dataclasses.replace(cell, gm_lag=0.0)
 
     def cmc(model, freq):
-        found = []
-
-        def add(name, kind, nodes, value=None):
-            found.append(nodal.Element(name, kind, nodes, value))
-
-        def capacitor(name, a, b, value):
-            if value > 0:
-                add(name, "C", (a, b), value)
-
-        add("vin", "V", ("x", GROUND), 0.0)
-        add("vsense", "V", ("cms_drive", GROUND), 1.0)
-        fm._cell_stages(model, "cm", "x", "oi", add, capacitor)
         # the sense node driven through a tiny resistor, so the lag's resistor still loads it
-        add("rdrive", "R", ("cms_drive", "cms"), 1e-3)
-        add("ro", "R", ("out", GROUND), 1.0)
+        found = _cell_alone(model, "cm", [("vin", "V", ("x", GROUND), 0.0), ("vsense", "V", ("cms_drive", GROUND), 1.0),
+                                          ("rdrive", "R", ("cms_drive", "cms"), 1e-3), ("ro", "R", ("out", GROUND), 1.0)])
         return nodal.solve_numeric(found, [freq])["cmc"][0]
 
     pole = 1 / (2 * math.pi * cell.r_lag * cell.c_lag)

@@ -190,7 +190,7 @@ def whole_unit_banks(context, chosen, data, ota_target, ota_unit_f, runs_root):
         "continuous": before,
         "switch_caps": switch_caps,
         "least_gm_r1_without_switches": bare,
-        "least_gm_r1": least, "binding_corner": binding, "zero_ratio_holds": least <= chosen["gm_r1"],
+        "least_gm_r1": least, "binding_corner": binding,
         "operating_gm_r1": {"searched": searched, "with_switches": chosen["gm_r1"]},
         "codes": figures,
     })
