@@ -702,68 +702,84 @@ OTA on sizing's ideal reference current and the bias share of the
 co-design, is 1.873 mA at ff 125 C (1.805 mA before the whole units), all of
 it the OTA's higher gm R1. The op-amp's output stages are still sized for the
 co-design's drive into the continuous 40 pF of C2, not for the 48.19 pF on
-whole units, which would ask about a fifth more peak current of them. On its
-own constant-gm reference (the reference note) the OTA and the reference
-draw 1.528 mA at ff 125 C against 1.298 mA for the OTA alone in sizing,
-because the reference holds gm R1 at 114.0 at its coldest corner and the hot
-corners then run 7 % higher (``subris reference check``). With the
-reference, the op-amp's 0.452 mA and no other bias, the block reaches about
-1.98 mA at ff 125 C. That sum has not been simulated as one circuit, and the
-table below is still sizing's.
+whole units, which would ask about a fifth more peak current of them.
+
+``make size`` then sizes the OTA's own constant-gm reference (the reference
+note) and runs the OTA on it at the nine table corners at 3.3 V. ``subris
+reference size`` writes that table into ``build/design.json``
+(``block_current.with_reference``) and prints it. The reference holds gm R1 at
+114.0 at its coldest corner, so the hot corners run up to 7 % higher and draw
+more current than sizing's ideal reference current gave them:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - OTA
+     - OTA on sizing's current
+     - OTA on its reference
+     - reference
      - op-amp
-     - bias
      - block
    * - tt -40 C
      - 0.766 mA
+     - 0.777 mA
+     - 0.034 mA
      - 0.445 mA
-     - 0.060 mA
-     - 1.272 mA
+     - 1.256 mA
    * - tt 27 C
      - 0.934 mA
+     - 0.974 mA
+     - 0.038 mA
      - 0.447 mA
-     - 0.060 mA
-     - 1.441 mA
+     - 1.459 mA
    * - tt 125 C
      - 1.143 mA
+     - 1.226 mA
+     - 0.043 mA
      - 0.450 mA
-     - 0.060 mA
-     - 1.654 mA
+     - 1.719 mA
    * - ss -40 C
      - 0.669 mA
+     - 0.673 mA
+     - 0.030 mA
      - 0.443 mA
-     - 0.060 mA
-     - 1.172 mA
+     - 1.146 mA
    * - ss 27 C
      - 0.815 mA
+     - 0.844 mA
+     - 0.033 mA
      - 0.445 mA
-     - 0.060 mA
-     - 1.320 mA
+     - 1.322 mA
    * - ss 125 C
      - 0.998 mA
+     - 1.060 mA
+     - 0.038 mA
      - 0.448 mA
-     - 0.060 mA
-     - 1.506 mA
+     - 1.546 mA
    * - ff -40 C
      - 0.909 mA
+     - 0.928 mA
+     - 0.040 mA
      - 0.448 mA
-     - 0.060 mA
-     - 1.417 mA
+     - 1.416 mA
    * - ff 27 C
      - 1.109 mA
+     - 1.164 mA
+     - 0.045 mA
      - 0.449 mA
-     - 0.060 mA
-     - 1.619 mA
+     - 1.658 mA
    * - ff 125 C
      - 1.360 mA
+     - 1.476 mA
+     - 0.051 mA
      - 0.452 mA
-     - 0.060 mA
-     - 1.873 mA
+     - 1.980 mA
 
-It misses the specification's 1.5 mA at five of the nine corners, by 25 % at
-ff 125 C, and stays listed as unmet (``filtering_tia:spec:quiescent_current``).
+The block needs 1.980 mA at ff 125 C, 32 % over the specification's 1.5 mA,
+and misses it at four of the nine corners. The op-amp's column includes its
+own 5 uA reference current, whose source is not built (DR19), the banks draw
+no current, and the trim inverters leak at most 7 nA (the banks note). DR2's
+test holds this table against 1.5 mA with a case just past it, and it is a
+listed miss. The reference's spread is the first lever. A reference that
+followed the OTA's gm over temperature more closely would give back most of
+the 0.17 mA that it costs at ff 125 C.

@@ -306,7 +306,11 @@ the reference.
      - 12.3
 
 The worst corner is ff 125 C, at 1.528 mA for the OTA and its reference,
-against 1.360 mA for the OTA on the ideal source. Of the reference's own
+against 1.360 mA for the OTA on the ideal source. ``subris reference size``
+(run by ``make size``) runs the same nine corners after its search and
+writes the block's table with the op-amp's sized current into
+``build/design.json`` (``block_current.with_reference``): 1.980 mA at
+ff 125 C (the design-point note). Of the reference's own
 current at tt about 14 uA are the core and 14 uA the ``vcp`` branch (MN3's
 single finger at L = 0.5 um carries twice a core branch's current because of
 its higher drain voltage), with the rest in the ``vcn`` branch and the

@@ -136,6 +136,10 @@ def _reference(args):
         reference.write(design_path, section)
         print(f"wrote {reference.CELL} into {design_path}: segment {section['resistor']['segment_l_um']} um, "
               f"least gm R1 {section['search'][-1]['least_gm_r1']:.3f} against {section['target_gm_r1']:.3f}")
+        # the block's current table with the OTA on this reference
+        table = reference.block_table(json.loads(design_path.read_text()), runs / "block", args.jobs)
+        reference.write_block(design_path, table)
+        print(reference.block_current_table(table))
         return 0
     if args.action == "check":
         report = reference.check(design, runs / "check", args.jobs, netlists=args.netlists)

@@ -333,6 +333,12 @@ def test_block_current_within_the_limit_at_its_worst_corner(design):
     assert block["worst_a"] <= 1.5e-3, f"{block['worst_corner']}: {block['worst_a'] * 1e3:.3f} mA"
 
 
+def test_block_current_on_the_otas_own_reference_within_the_limit(design):
+    # DR2 with the OTA and its constant-gm reference simulated instead of sizing's ideal current
+    block = design["block_current"]["with_reference"]
+    assert block["worst_a"] <= 1.5e-3, f"{block['worst_corner']}: {block['worst_a'] * 1e3:.3f} mA"
+
+
 def test_sized_network_meets_its_cutoff_q_and_transimpedance_in_the_full_model(design):
     # review case R3.1: the closed form leaves RP and the real cell out
     chosen = design["codesign"]["chosen"]

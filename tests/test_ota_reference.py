@@ -224,3 +224,34 @@ def test_the_reference_supply_current_is_the_sum_of_its_pmos_sources(sized, tmp_
     assert len(pmos) == 5
     assert found["i_reference_a"] == pytest.approx(total, rel=1e-3)
     assert found["i_reference_a"] > 2 * found["i_sink_a"] / section["output_ratio"]
+
+
+# the block's current table on the reference
+
+@pytest.mark.parametrize("order", [("tt_27c", "ff_125c"), ("ff_125c", "tt_27c")])
+def test_the_current_verdict_takes_the_greatest_corner_in_either_order(order):
+    values = {"tt_27c": 1.4e-3, "ff_125c": 1.6e-3}
+    rows = {name: {"total_a": values[name]} for name in order}
+    table = reference.current_verdict(rows, 1.5e-3)
+    assert (table["worst_corner"], table["worst_a"], table["meets"]) == ("ff_125c", 1.6e-3, False)
+
+
+@pytest.mark.parametrize("total, meets", [(1.5e-3, True), (1.5001e-3, False)], ids=["at the limit", "just past it"])
+def test_the_current_verdict_just_inside_and_past_the_limit(total, meets):
+    assert reference.current_verdict({"ff_125c": {"total_a": total}}, 1.5e-3)["meets"] is meets
+
+
+def test_a_block_table_without_the_op_amps_currents_fails(design):
+    broken = json.loads(json.dumps(design))
+    broken.pop("ff_opamp")
+    with pytest.raises(reference.ReferenceError, match="op-amp"):
+        reference.block_table(broken, "unused")
+
+
+def test_the_block_table_in_design_json_adds_its_branches(design):
+    table = design["block_current"]["with_reference"]
+    assert set(table["corners"]) == {"tt_m40c", "tt_27c", "tt_125c", "ss_m40c", "ss_27c", "ss_125c",
+                                     "ff_m40c", "ff_27c", "ff_125c"}
+    for name, row in table["corners"].items():
+        assert row["total_a"] == pytest.approx(row["ota_a"] + row["reference_a"] + row["opamp_a"], rel=1e-12)
+        assert row["opamp_a"] == design["ff_opamp"]["corners"][name]["current_a"]

@@ -474,6 +474,59 @@ def startup(design, root, jobs=2, limits=None, corners=None, ramps=RAMPS_S):
     return rows
 
 
+def block_table(design, root, jobs=2):
+    """The block's current at the OTA's supply at the nine table corners with the OTA on this reference.
+
+    The OTA and the reference come from ngspice, the op-amp from its sizing (its 5 uA reference
+    current included, whose own source is not built). The banks draw nothing, and the trim
+    inverters leak nanoamperes, which the table leaves out.
+    """
+    read_design(design)
+    section = design.get(CELL)
+    if not isinstance(section, dict):
+        raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
+    try:
+        opamp = {name: row["current_a"] for name, row in design["ff_opamp"]["corners"].items()}
+        limit = design["block_current"]["limit_a"]
+    except (KeyError, TypeError):
+        raise ReferenceError("the design has no sized op-amp currents or block current limit") from None
+    table = run_corners(design)[-len(TABLE_CORNERS):]
+    figures = evaluate(design, section, Path(root), table, jobs)
+    rows = {}
+    for corner in table:
+        found = figures[f"{corner.name}@{corner.vdd:.1f}"]
+        if corner.name not in opamp:
+            raise ReferenceError(f"the op-amp has no sized current at {corner.name}")
+        rows[corner.name] = {"ota_a": found["i_ota_a"], "reference_a": found["i_reference_a"],
+                             "opamp_a": opamp[corner.name],
+                             "total_a": found["i_ota_a"] + found["i_reference_a"] + opamp[corner.name]}
+    return current_verdict(rows, limit)
+
+
+def current_verdict(rows, limit_a):
+    """The worst corner of a current table and whether it holds the limit; a corner over it by any amount misses."""
+    corner, worst = greatest(rows, "total_a")
+    return {"generator": "subris reference size: the OTA and its reference in ngspice, the op-amp's sized current",
+            "corners": rows, "worst_corner": corner, "worst_a": worst, "limit_a": limit_a, "meets": worst <= limit_a}
+
+
+def write_block(design_path, table):
+    path = Path(design_path)
+    design = json.loads(path.read_text())
+    design["block_current"]["with_reference"] = table
+    path.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
+
+
+def block_current_table(table):
+    lines = [f"{'corner':<9}{'OTA':>8}{'ref':>8}{'op-amp':>8}{'block':>8}", f"{'':<9}{'mA':>8}{'mA':>8}{'mA':>8}{'mA':>8}"]
+    for name, row in table["corners"].items():
+        lines.append(f"{name:<9}{row['ota_a'] * 1e3:8.3f}{row['reference_a'] * 1e3:8.3f}{row['opamp_a'] * 1e3:8.3f}"
+                     f"{row['total_a'] * 1e3:8.3f}")
+    lines.append(f"worst {table['worst_corner']}: {table['worst_a'] * 1e3:.3f} mA, "
+                 f"{'holds' if table['meets'] else 'MISSES'} the {table['limit_a'] * 1e3:.2f} mA limit")
+    return "\n".join(lines)
+
+
 def write(design_path, section):
     path = Path(design_path)
     design = json.loads(path.read_text())
