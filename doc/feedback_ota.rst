@@ -88,8 +88,10 @@ Sizing
 The OTA is sized together with its network by the co-design, which the
 design-point note describes: the search picks L, the width and CLS with the
 network's damping and the op-amp's targets, and it sets the gm R1 that the
-bias must hold at every corner (112.59 for the reference target, the cell's
-own floor of 111.478 plus 1 %). The gm target at each corner is that product
+bias must hold at every corner. For the reference target that is 113.99, 5 %
+over the least gm R1 of the network on whole-unit banks with their switches
+(the banks note). The search itself found 112.59, the cell's own floor of
+111.478 plus 1 %, before the banks went onto whole units. The gm target at each corner is that product
 over R1 at the corner, and R1's spread over the corners comes from ngspice
 runs of a res_high_po segment, not from a typed factor.
 

@@ -347,7 +347,7 @@ In the block
 ------------
 
 Sizing puts the cell into the co-design's full model with the chosen network
-and OTA at its operating gm R1 of 112.59. The margins and the loop gain take
+and OTA at its operating gm R1 of 113.99. The margins and the loop gain take
 the cell as its own small-signal circuit (``OpAmpCell``, the loop-gain note),
 read by the loop-gain bench's probe. The zero ratio takes its two-pole model
 (GBW, DC gain, p2, zero, p3, Riso, the pair's capacitance, the CMFB's scale
@@ -363,34 +363,35 @@ prints the table below for all nine corners.
      - PM cm (deg)
      - least gm R1
    * - tt 27 C
-     - 29.54
-     - 68.3
-     - 74.5
-     - 110.71
+     - 29.36
+     - 63.4
+     - 72.5
+     - 112.61
    * - ss 125 C
-     - 26.20
-     - 80.1
-     - 77.8
-     - 108.89
+     - 26.03
+     - 75.3
+     - 76.0
+     - 110.45
    * - ff 125 C
-     - 28.30
-     - 64.3
-     - 70.0
-     - 109.97
+     - 28.07
+     - 60.9
+     - 68.1
+     - 111.95
    * - ff -40 C
-     - 32.63
-     - 56.9
-     - 70.4
-     - 111.41
+     - 32.43
+     - 51.6
+     - 68.4
+     - 113.22
 
-The zero ratio holds, because the least gm R1 with this op-amp is 111.60
-(tt -40 C), under the operating 112.59, and every closed-loop pole stays in
-the left half plane. The model's margins agree with the transistor bench
-within 3 degrees in both modes except at the 3.6 V rows at -40 C (up to 4.5
-degrees high). On transistors the block holds 54.6 degrees or more
-differential and 66.9 or more common mode, and its loop gain at 800 kHz is
-25.9 dB or more (45.7, 63.4 and 25.4 dB with the extracted cells, the
-loop-gain note).
+These figures are on the network on whole units of the banks' MIM unit with
+the switches' capacitance (the banks note). The zero ratio holds, because the
+least gm R1 with this op-amp is 113.33 (tt -40 C), under the operating
+113.99, and every closed-loop pole stays in the left half plane. The model's
+margins agree with the transistor bench within 3 degrees in both modes except
+at the 3.6 V rows at -40 C (up to 4.5 degrees high). On transistors the
+block holds 59.3 degrees or more differential and 64.7 or more common mode,
+and its loop gain at 800 kHz is 25.7 dB or more (50.3, 61.2 and 25.3 dB with
+the extracted cells, the loop-gain note).
 
 Before the loop-gain bench existed, sizing read the block with the cell's
 two-pole model behind an ideal source at Riso. That model put the
