@@ -120,14 +120,8 @@ def bank_rows(groups, unit, below, spines=()):
     return best[1]
 
 
-class Builder:
-    def __init__(self, design):
-        self.ota = design["ota"]
-        self.cell = self.ota["cell"]
-        self.devices = device_table(self.ota)
-        self.script = Script()
-
-    # drawing in the top cell
+class Drawing:
+    """Straight runs of metal in a builder's own top cell, through its self.script."""
 
     def paint(self, layer, rect):
         self.script.paint(layer, rect)
@@ -137,6 +131,14 @@ class Builder:
 
     def vline(self, layer, x, y0, y1, width=LINE):
         self.paint(layer, Rect(x - width // 2, min(y0, y1), x + width // 2, max(y0, y1)))
+
+
+class Builder(Drawing):
+    def __init__(self, design):
+        self.ota = design["ota"]
+        self.cell = self.ota["cell"]
+        self.devices = device_table(self.ota)
+        self.script = Script()
 
     def stack(self, lower, upper, x, y, size=800):
         self.script.via(lower, upper, Rect(x - size // 2, y - size // 2, x + size // 2, y + size // 2))

@@ -3,7 +3,7 @@
 from subris.sizing.ota_reference import ReferenceError, devices as reference_devices
 
 from . import mos, passives
-from .fb_ota import Placed, ring_entry
+from .fb_ota import LINE, Drawing, Placed, ring_entry
 from .magic import LayoutError, Place, Rect, Script, bounding, nm
 
 PORTS = ["iref", "vdd", "vss"]
@@ -13,7 +13,6 @@ SPINE_WIDTH = 1000
 SPINE_PITCH = 2000
 SPINE_CLEAR = 3000  # from the blocks' left edge to the first spine
 LEVEL = 1500  # between the resistor ends' runs
-LINE = 600
 
 
 def centroid_order(ratio, output):
@@ -63,7 +62,7 @@ def row(name, table, order, supply, dummies=DUMMY_FINGERS):
     return mos.MosArray(name, first["model"], nm(first["w"]), nm(first["l"]), [slots], supply, dict.fromkeys(sorted(nets), "left"))
 
 
-class Builder:
+class Builder(Drawing):
     def __init__(self, design):
         section = design.get("ota_reference")
         if not isinstance(section, dict):
@@ -76,15 +75,6 @@ class Builder:
             raise LayoutError(f"{self.cell}: {error}") from None
         self.script = Script()
         self.placed = {}
-
-    def paint(self, layer, rect):
-        self.script.paint(layer, rect)
-
-    def hline(self, layer, y, x0, x1, width=LINE):
-        self.paint(layer, Rect(min(x0, x1), y - width // 2, max(x0, x1), y + width // 2))
-
-    def vline(self, layer, x, y0, y1, width=LINE):
-        self.paint(layer, Rect(x - width // 2, min(y0, y1), x + width // 2, max(y0, y1)))
 
     def arrays(self):
         table = self.devices

@@ -349,15 +349,21 @@ def size(design, root, jobs=2, limits=None):
     return section
 
 
+def sized_section(design):
+    """The design checked, and its reference section, which subris reference size writes."""
+    read_design(design)
+    section = design.get(CELL)
+    if not isinstance(section, dict):
+        raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
+    return section
+
+
 def check(design, root, jobs=2, limits=None, netlists=None):
     """The reference in design.json at every corner against the ideal source: gm R1, currents and the pickers' verdicts.
 
     With a folder of netlists both cells come from there, the ideal-source runs too.
     """
-    read_design(design)
-    section = design.get(CELL)
-    if not isinstance(section, dict):
-        raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
+    section = sized_section(design)
     corners = run_corners(design, limits)
     spec = corners[:-len(TABLE_CORNERS)]
     table = corners[-len(TABLE_CORNERS):]
@@ -413,10 +419,7 @@ def operating_points(design, root, jobs=2, limits=None, starts=STARTS, corners=N
     The start is a transient from the set voltages because ngspice's operating point search takes a nodeset
     only as a hint and finds the conducting state even where the zero-current state also holds.
     """
-    read_design(design)
-    section = design.get(CELL)
-    if not isinstance(section, dict):
-        raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
+    section = sized_section(design)
     corners = _pick_corners(run_corners(design, limits)[:-len(TABLE_CORNERS)], corners)
     netlists = _write_netlists(design, section, Path(root) / "netlist")
     jobs_list = [(corner, label) for corner in corners for label in ("dc", *starts)]
@@ -451,10 +454,7 @@ def _ramp_one(design, netlists, corner, ramp, root):
 
 def startup(design, root, jobs=2, limits=None, corners=None, ramps=RAMPS_S):
     """Each corner's DC output current, then its value at the end of every supply ramp; a run misses beyond 1 %."""
-    read_design(design)
-    section = design.get(CELL)
-    if not isinstance(section, dict):
-        raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
+    section = sized_section(design)
     spec = _pick_corners(run_corners(design, limits)[:-len(TABLE_CORNERS)], corners)
     netlists = _write_netlists(design, section, Path(root) / "netlist")
     jobs_list = [(corner, ramp) for corner in spec for ramp in (0, *ramps)]
@@ -481,10 +481,7 @@ def block_table(design, root, jobs=2):
     current included, whose own source is not built). The banks draw nothing, and the trim
     inverters leak nanoamperes, which the table leaves out.
     """
-    read_design(design)
-    section = design.get(CELL)
-    if not isinstance(section, dict):
-        raise ReferenceError(f"the design has no {CELL} section: run subris reference size")
+    section = sized_section(design)
     try:
         opamp = {name: row["current_a"] for name, row in design["ff_opamp"]["corners"].items()}
         limit = design["block_current"]["limit_a"]
