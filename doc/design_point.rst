@@ -591,11 +591,12 @@ block, and no candidate reaches 1.5 mA.
 Whether the op-amp must follow the trim code was read from the same bench.
 Over its GBW spread on a constant reference current (22.3 MHz at ss 125 C
 and 3.0 V to 45.1 MHz at ff -40 C and 3.6 V on the extracted cell, 25.2 to
-53.3 MHz in sizing at 3.3 V) both modes hold 45 degrees at every corner, and
-the loop gain at 800 kHz holds 25 dB at the slowest corner, 25.9 dB on the
-schematic and 25.4 dB extracted at ss 125 C and 3.0 V on its best code. The
-op-amp therefore does not need Cc on the code, and DR15, the op-amp's part
-of DR16, DR18 and DR20 close as not needed (``subris loopgain`` and
+53.3 MHz in sizing at 3.3 V) both modes hold 45 degrees at every corner on
+the stand-in with ideal bank switches, and the loop gain at 800 kHz holds
+25 dB at the slowest corner, 25.9 dB on the schematic and 25.4 dB extracted
+at ss 125 C and 3.0 V on its best code. The op-amp therefore does not need
+Cc on the code, and DR15, the op-amp's part of DR16, DR18 and DR20 close as
+not needed (``subris loopgain`` and
 ``subris loopgain --netlists build/signoff/filtering_tia/netlists`` on the
 present sizing). The margin that this leaves is thin in one place: the
 extracted differential margin is 45.7 degrees at ss -40 C and 3.6 V. The
@@ -695,7 +696,10 @@ each code's residual, with 25.7 dB or more of loop gain at 800 kHz, and
 50.3, 61.2 and 25.3 dB with sign-off's extracted cells (``subris loopgain``
 and ``subris loopgain --netlists build/signoff/filtering_tia/netlists``). The
 bench's stand-in switches the banks by ideal elements, so the switches'
-capacitance is not in that reading.
+capacitance is not in that reading. With the shipped banks' transmission
+gates and extracted parasitics in its place, the differential margin falls
+under 45 degrees at the -40 C corners, and the specification's row is unmet
+on the built cells (the loop-gain note).
 
 The block's current at 3.3 V from ``subris size`` on this point, with the
 OTA on sizing's ideal reference current and the bias share of the

@@ -36,13 +36,15 @@ First review
        closed-loop pole in the left half plane with at least 45.3 degrees
        differential and 58.5 common mode at every corner, on the op-amp's
        targets (``tests/test_codesign.py``). The loop-gain bench on the
-       transistor cells in an ideal network (``subris loopgain``, the
-       loop-gain note) reads 58.2 degrees or more differential at 13
-       corners on both sides of each code's residual, and with the CMFB pair
-       degenerated 58.6 or more common mode; with sign-off's extracted cells
-       50.8 and 55.5 (``tests/test_loopgain.py``; ``subris:review:dr1``,
+       transistor cells in an ideal network with ideal bank switches
+       (``subris loopgain``, the loop-gain note) reads 59.3 degrees or more
+       differential and 64.7 or more common mode at 13 corners on both sides
+       of each code's residual on whole-unit banks, and 50.3 and 61.2 with
+       sign-off's extracted cells. With the shipped banks in place of those
+       switches the differential margin falls under 45 degrees at the -40 C
+       corners (F12). ``tests/test_loopgain.py``; ``subris:review:dr1``,
        ``filtering_tia:spec:phase_margin_dm``,
-       ``filtering_tia:spec:phase_margin_cm``).
+       ``filtering_tia:spec:phase_margin_cm``.
    * - DR2
      - R1 is lowest at ff with low R, so the least gm rises to about 13.9 mS
        with Rd, and a 25 % gm margin on a constant-gm bias costs 1.57 to
@@ -446,9 +448,10 @@ code, which the transistor loop decides.
      - serious
      - One common MIM unit of about 10 um for every bank, so that Cc stays
        near 4 pF.
-     - Closed as not needed. On transistors both modes hold 45 degrees and
-       the loop gain at 800 kHz holds 25 dB over the op-amp's GBW spread on
-       a constant reference current, so Cc is not on the code
+     - Closed as not needed. On transistors, on the stand-in with ideal
+       bank switches, both modes hold 45 degrees and the loop gain at
+       800 kHz holds 25 dB over the op-amp's GBW spread on a constant
+       reference current, so Cc is not on the code
        (``subris loopgain``, schematic and extracted, the design-point
        note). The banks still take one 10 um unit.
    * - DR16
@@ -925,6 +928,28 @@ Both are described in the loop-gain note.
        shows failed source stepping or a transient op fails.
      - ``tests/test_loopgain.py`` (logs of each kind, runs on different
        operating points in both orders).
+
+Found on the shipped banks
+--------------------------
+
+It is described in the loop-gain note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F12
+     - The shipped banks, extracted with their transmission gates, in place
+       of the stand-in's ideal switches: the differential margin falls under
+       45 degrees at the -40 C corners.
+     - serious
+     - None in this round, and the row stays listed as unmet.
+     - ``filtering_tia:spec:phase_margin_dm``.
 
 Found while building the full model
 -----------------------------------

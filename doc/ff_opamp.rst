@@ -389,9 +389,12 @@ least gm R1 with this op-amp is 113.33 (tt -40 C), under the operating
 113.99, and every closed-loop pole stays in the left half plane. The model's
 margins agree with the transistor bench within 3 degrees in both modes except
 at the 3.6 V rows at -40 C (up to 4.5 degrees high). On transistors the
-block holds 59.3 degrees or more differential and 64.7 or more common mode,
-and its loop gain at 800 kHz is 25.7 dB or more (50.3, 61.2 and 25.3 dB with
-the extracted cells, the loop-gain note).
+stand-in with ideal switches holds 59.3 degrees or more differential and
+64.7 or more common mode, and its loop gain at 800 kHz is 25.7 dB or more
+(50.3, 61.2 and 25.3 dB with the extracted cells, the loop-gain note). With
+the shipped banks' transmission gates and extracted parasitics in place of
+those switches, the differential margin falls under 45 degrees at the -40 C
+corners (the loop-gain note).
 
 Before the loop-gain bench existed, sizing read the block with the cell's
 two-pole model behind an ideal source at Riso. That model put the

@@ -224,9 +224,27 @@ note: C2 of 48.19 pF and the OTA at gm R1 113.99) the same commands read
 more at 800 kHz on the schematic, and 50.3 to 74.9, 61.2 to 75.2 and 25.3 dB
 with the extracted cells, each worst at the same corners as above. The
 model still agrees within 3 degrees except at the 3.6 V rows at -40 C (up to
-4.5 degrees high). The
-stand-in switches its banks by ideal elements, so the transmission gates'
-capacitance at N and X is not in these readings.
+4.5 degrees high).
+
+These are the stand-in's margins. It switches its banks by ideal elements,
+so the transmission gates' capacitance at N and X and the banks' own
+parasitics are not in them. With the shipped bank cells in place of those
+switches the differential margin falls under 45 degrees at every -40 C
+corner, so the specification's row is unmet on the built cells and not only
+unrun on a top. One run of that case was made outside the flow and is not
+kept. It used this bench's probe, corners and codes on sign-off's extracted
+``fb_ota``, ``ff_opamp``, ``ota_reference`` and ``trim_inverters`` with six
+extracted bank instances (``c1_bank`` between P and X, and two ``c2_bank`` at
+N on each side), the OTA on its own reference and the network's resistors
+ideal at each corner's scale. It read the following:
+
+- 37.1 to 43.1 degrees differential at the six -40 C corners, least at ff
+  -40 C and 3.6 V on code 15 (crossing at 64.6 MHz, 9.6 dB of gain margin);
+- 48.0 degrees or more differential at the other seven corners;
+- 60.9 degrees or more common mode at all 13.
+
+This bench cannot read the case until its banks are the cells themselves,
+and the design review keeps it as F12.
 
 Second readings at the worst corner of each mode come from
 ``block_bench.closed_loop_deck`` (an ac sweep of the closed loop and a 2 uA

@@ -17,6 +17,18 @@ unit and carries their switches' capacitance into the network, and
 capacitance at the nine table corners. The plain first-order active-RC
 TIA (`first_order_tia`) is solved by the same command.
 
+The filtering TIA's figures hold for the source that its benches assume, an
+ideal current drive (+Id/2 into one input and -Id/2 into the other) with 2 pF
+to ground on each input and 2 pF on each output. A resistive source adds the
+op-amp's voltage noise to the input noise. Behind a passive current mixer of
+7.86 kohm on each input (the mixer of *A 2.5mW Sub-GHz RF Receiver Front-End
+with Enhanced Blocker Tolerance*, section III-B) the block fails the
+specification's input-noise row of 4 pA/rtHz. One `.noise` run of the two
+schematic cells in an ideal network, at the best code and with the source's
+own noise left out, read 4.02 pA/rtHz at tt 27 C and 5.05 at ff 125 C and
+3.0 V there, against 2.79 and 3.53 on the ideal drive. That run was made
+once outside the flow and is not kept.
+
 ## Targets
 
 A target file names its block and what the user wants. For example
