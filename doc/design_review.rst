@@ -42,9 +42,9 @@ First review
        of each code's residual on whole-unit banks, and 50.3 and 61.2 with
        sign-off's extracted cells. With the shipped banks in place of those
        switches the differential margin falls under 45 degrees at the -40 C
-       corners (F12). ``tests/test_loopgain.py``; ``subris:review:dr1``,
+       corners (F12, ``tests/test_loopgain.py``, ``subris:review:dr1``,
        ``filtering_tia:spec:phase_margin_dm``,
-       ``filtering_tia:spec:phase_margin_cm``.
+       ``filtering_tia:spec:phase_margin_cm``).
    * - DR2
      - R1 is lowest at ff with low R, so the least gm rises to about 13.9 mS
        with Rd, and a 25 % gm margin on a constant-gm bias costs 1.57 to
