@@ -22,12 +22,12 @@ ideal current drive (+Id/2 into one input and -Id/2 into the other) with 2 pF
 to ground on each input and 2 pF on each output. A resistive source adds the
 op-amp's voltage noise to the input noise. Behind a passive current mixer of
 7.86 kohm on each input (the mixer of *A 2.5mW Sub-GHz RF Receiver Front-End
-with Enhanced Blocker Tolerance*, section III-B) the block fails the
-specification's input-noise row of 4 pA/rtHz. One `.noise` run of the two
-schematic cells in an ideal network, at the best code and with the source's
-own noise left out, read 4.02 pA/rtHz at tt 27 C and 5.05 at ff 125 C and
-3.0 V there, against 2.79 and 3.53 on the ideal drive. That run was made
-once outside the flow and is not kept.
+with Enhanced Blocker Tolerance*, section III-B) its input noise rises over
+the specification's 4 pA/rtHz, whose row is defined on the ideal drive. One
+`.noise` run of the two schematic cells in an ideal network, at the best
+code and with the source's own noise left out, read 4.02 pA/rtHz at tt 27 C
+and 5.05 at ff 125 C and 3.0 V there, against 2.79 and 3.53 on the ideal
+drive. That run was made once outside the flow and is not kept.
 
 ## Targets
 
